@@ -1,0 +1,61 @@
+possum-ladder full scale against VDD
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/possum_ladder.sp
+.include benches/logic_front.inc
+.include benches/stimulus.inc
+
+* Two copies of the DAC share one register: one on 2.7 V, one on 3.6 V,
+* so both see exactly the same code sequence in one run.
+vvdd_low vdd_low_source 0 2.7
+rvdd_low vdd_low_source vdd_low 0.2
+vvdd_high vdd_high_source 0 3.6
+rvdd_high vdd_high_source vdd_high 0.2
+vvddl vddl_source 0 {vdd_logic}
+rvddl vddl_source vddl 0.2
+
+* references, bias and output loads for each copy
+xboard_low vrefh_low vrefl_low ibias_low outp_low outn_low vdd_low 0 dac_board
+xboard_high vrefh_high vrefl_high ibias_high outp_high outn_high vdd_high 0 dac_board
+
+* 5 MHz clock through 50 ohm, reset released between edges
+vclk clk_source 0 pulse(0 {vdd_logic} 100n 0.5n 0.5n 99.5n 200n)
+rclk clk_source clk 50
+cclk clk 0 20f
+vrst rst_source 0 pwl(0 0 400n 0 400.5n {vdd_logic})
+rrst rst_source rst_n 50
+
+* code 0 clocked at 1.1 us, code 1023 at 2.1 us
+vcode code 0 pwl(0 512 1.0u 512 1.0005u 0 2.0u 0 2.0005u 1023)
+xpins code c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
+
+xlogic clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 vddl 0 logic_front
+xdut_low vdd_low 0 vddl ibias_low vrefh_low vrefl_low outp_low outn_low
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
+xdut_high vdd_high 0 vddl ibias_high vrefh_high vrefl_high outp_high outn_high
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
+
+.options method=gear
+.control
+set num_threads=1
+save v(outp_low) v(outn_low) v(outp_high) v(outn_high)
+tran 0.1n 3.1u 0 1n
+* read each full-scale output 900 ns after its edge
+meas tran zero_low find v(outp_low,outn_low) at=2.0u
+meas tran zero_high find v(outp_high,outn_high) at=2.0u
+meas tran full_low find v(outp_low,outn_low) at=3.0u
+meas tran full_high find v(outp_high,outn_high) at=3.0u
+let lsb = 3.0 / 1024
+let shift_zero = abs(zero_high - zero_low) / lsb
+let shift_full = abs(full_high - full_low) / lsb
+let fs_shift_lsb = shift_zero
+if shift_full > shift_zero
+  let fs_shift_lsb = shift_full
+end
+echo "zero_scale_v = $&zero_low"
+echo "full_scale_v = $&full_low"
+echo "shift_zero_lsb = $&shift_zero"
+echo "shift_full_lsb = $&shift_full"
+echo "fs_shift_lsb = $&fs_shift_lsb"
+.endc
+.end

@@ -1,0 +1,229 @@
+* possum-ladder top level
+
+* core with the follower wires open
+.subckt possum_core vdd vss vddl ibias vrefh_in vrefl_in outp outn
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5
++ fbh fbl vrefh vrefl
+
+* bias and reference buffers
+xbias ibias bias_hi bias_lo vdd vss bias_tree
+xbufh vrefh_in fbh bufh_out bias_hi vdd vss vref_hi_buffer
+xbufl vrefl_in fbl bufl_out bias_lo vdd vss vref_lo_buffer
+
+* buffer output to rail, estimated wire
+rwbufh bufh_out vrefh 0.2
+rwbufl bufl_out vrefl 0.2
+
+* rail capacitors, 4 x 67 um x 67 um each (27 pF typical)
+xcrh1 vrefh vss cap_cmim w=67u l=67u
+xcrh2 vrefh vss cap_cmim w=67u l=67u
+xcrh3 vrefh vss cap_cmim w=67u l=67u
+xcrh4 vrefh vss cap_cmim w=67u l=67u
+xcrl1 vrefl vss cap_cmim w=67u l=67u
+xcrl2 vrefl vss cap_cmim w=67u l=67u
+xcrl3 vrefl vss cap_cmim w=67u l=67u
+xcrl4 vrefl vss cap_cmim w=67u l=67u
+
+* rail wiring capacitance along the switch row
+cwrh vrefh vss 0.4p
+cwrl vrefl vss 0.4p
+
+* level shifters, one per register bit
+xls_t1  t1  g_t1  gb_t1  vdd vddl vss level_shifter
+xls_t2  t2  g_t2  gb_t2  vdd vddl vss level_shifter
+xls_t3  t3  g_t3  gb_t3  vdd vddl vss level_shifter
+xls_t4  t4  g_t4  gb_t4  vdd vddl vss level_shifter
+xls_t5  t5  g_t5  gb_t5  vdd vddl vss level_shifter
+xls_t6  t6  g_t6  gb_t6  vdd vddl vss level_shifter
+xls_t7  t7  g_t7  gb_t7  vdd vddl vss level_shifter
+xls_t8  t8  g_t8  gb_t8  vdd vddl vss level_shifter
+xls_t9  t9  g_t9  gb_t9  vdd vddl vss level_shifter
+xls_t10 t10 g_t10 gb_t10 vdd vddl vss level_shifter
+xls_t11 t11 g_t11 gb_t11 vdd vddl vss level_shifter
+xls_t12 t12 g_t12 gb_t12 vdd vddl vss level_shifter
+xls_t13 t13 g_t13 gb_t13 vdd vddl vss level_shifter
+xls_t14 t14 g_t14 gb_t14 vdd vddl vss level_shifter
+xls_t15 t15 g_t15 gb_t15 vdd vddl vss level_shifter
+xls_b0  b0  g_b0  gb_b0  vdd vddl vss level_shifter
+xls_b1  b1  g_b1  gb_b1  vdd vddl vss level_shifter
+xls_b2  b2  g_b2  gb_b2  vdd vddl vss level_shifter
+xls_b3  b3  g_b3  gb_b3  vdd vddl vss level_shifter
+xls_b4  b4  g_b4  gb_b4  vdd vddl vss level_shifter
+xls_b5  b5  g_b5  gb_b5  vdd vddl vss level_shifter
+
+* gate wiring, about 150 um of Metal2 from shifter row to switch row
+.subckt gate_wire a y
+rw a y 15
+cw y 0 12f
+.ends gate_wire
+
+xwgp_t1  gb_t1  gp_t1  gate_wire
+xwgp_t2  gb_t2  gp_t2  gate_wire
+xwgp_t3  gb_t3  gp_t3  gate_wire
+xwgp_t4  gb_t4  gp_t4  gate_wire
+xwgp_t5  gb_t5  gp_t5  gate_wire
+xwgp_t6  gb_t6  gp_t6  gate_wire
+xwgp_t7  gb_t7  gp_t7  gate_wire
+xwgp_t8  gb_t8  gp_t8  gate_wire
+xwgp_t9  gb_t9  gp_t9  gate_wire
+xwgp_t10 gb_t10 gp_t10 gate_wire
+xwgp_t11 gb_t11 gp_t11 gate_wire
+xwgp_t12 gb_t12 gp_t12 gate_wire
+xwgp_t13 gb_t13 gp_t13 gate_wire
+xwgp_t14 gb_t14 gp_t14 gate_wire
+xwgp_t15 gb_t15 gp_t15 gate_wire
+xwgp_b0  gb_b0  gp_b0  gate_wire
+xwgp_b1  gb_b1  gp_b1  gate_wire
+xwgp_b2  gb_b2  gp_b2  gate_wire
+xwgp_b3  gb_b3  gp_b3  gate_wire
+xwgp_b4  gb_b4  gp_b4  gate_wire
+xwgp_b5  gb_b5  gp_b5  gate_wire
+xwgn_t1  g_t1  gn_t1  gate_wire
+xwgn_t2  g_t2  gn_t2  gate_wire
+xwgn_t3  g_t3  gn_t3  gate_wire
+xwgn_t4  g_t4  gn_t4  gate_wire
+xwgn_t5  g_t5  gn_t5  gate_wire
+xwgn_t6  g_t6  gn_t6  gate_wire
+xwgn_t7  g_t7  gn_t7  gate_wire
+xwgn_t8  g_t8  gn_t8  gate_wire
+xwgn_t9  g_t9  gn_t9  gate_wire
+xwgn_t10 g_t10 gn_t10 gate_wire
+xwgn_t11 g_t11 gn_t11 gate_wire
+xwgn_t12 g_t12 gn_t12 gate_wire
+xwgn_t13 g_t13 gn_t13 gate_wire
+xwgn_t14 g_t14 gn_t14 gate_wire
+xwgn_t15 g_t15 gn_t15 gate_wire
+xwgn_b0  g_b0  gn_b0  gate_wire
+xwgn_b1  g_b1  gn_b1  gate_wire
+xwgn_b2  g_b2  gn_b2  gate_wire
+xwgn_b3  g_b3  gn_b3  gate_wire
+xwgn_b4  g_b4  gn_b4  gate_wire
+xwgn_b5  g_b5  gn_b5  gate_wire
+
+* P ladder switches, gb so that a set bit selects VREFH
+xswp_t1  vrefh vrefl gp_t1  sp_t1  vdd vss leg_switch
+xswp_t2  vrefh vrefl gp_t2  sp_t2  vdd vss leg_switch
+xswp_t3  vrefh vrefl gp_t3  sp_t3  vdd vss leg_switch
+xswp_t4  vrefh vrefl gp_t4  sp_t4  vdd vss leg_switch
+xswp_t5  vrefh vrefl gp_t5  sp_t5  vdd vss leg_switch
+xswp_t6  vrefh vrefl gp_t6  sp_t6  vdd vss leg_switch
+xswp_t7  vrefh vrefl gp_t7  sp_t7  vdd vss leg_switch
+xswp_t8  vrefh vrefl gp_t8  sp_t8  vdd vss leg_switch
+xswp_t9  vrefh vrefl gp_t9  sp_t9  vdd vss leg_switch
+xswp_t10 vrefh vrefl gp_t10 sp_t10 vdd vss leg_switch
+xswp_t11 vrefh vrefl gp_t11 sp_t11 vdd vss leg_switch
+xswp_t12 vrefh vrefl gp_t12 sp_t12 vdd vss leg_switch
+xswp_t13 vrefh vrefl gp_t13 sp_t13 vdd vss leg_switch
+xswp_t14 vrefh vrefl gp_t14 sp_t14 vdd vss leg_switch
+xswp_t15 vrefh vrefl gp_t15 sp_t15 vdd vss leg_switch
+xswp_b0  vrefh vrefl gp_b0  sp_b0  vdd vss leg_switch
+xswp_b1  vrefh vrefl gp_b1  sp_b1  vdd vss leg_switch
+xswp_b2  vrefh vrefl gp_b2  sp_b2  vdd vss leg_switch
+xswp_b3  vrefh vrefl gp_b3  sp_b3  vdd vss leg_switch
+xswp_b4  vrefh vrefl gp_b4  sp_b4  vdd vss leg_switch
+xswp_b5  vrefh vrefl gp_b5  sp_b5  vdd vss leg_switch
+xswp_term vrefh vrefl vdd   sp_term vdd vss leg_switch
+
+* N ladder switches, g so that they hold the complement
+xswn_t1  vrefh vrefl gn_t1  sn_t1  vdd vss leg_switch
+xswn_t2  vrefh vrefl gn_t2  sn_t2  vdd vss leg_switch
+xswn_t3  vrefh vrefl gn_t3  sn_t3  vdd vss leg_switch
+xswn_t4  vrefh vrefl gn_t4  sn_t4  vdd vss leg_switch
+xswn_t5  vrefh vrefl gn_t5  sn_t5  vdd vss leg_switch
+xswn_t6  vrefh vrefl gn_t6  sn_t6  vdd vss leg_switch
+xswn_t7  vrefh vrefl gn_t7  sn_t7  vdd vss leg_switch
+xswn_t8  vrefh vrefl gn_t8  sn_t8  vdd vss leg_switch
+xswn_t9  vrefh vrefl gn_t9  sn_t9  vdd vss leg_switch
+xswn_t10 vrefh vrefl gn_t10 sn_t10 vdd vss leg_switch
+xswn_t11 vrefh vrefl gn_t11 sn_t11 vdd vss leg_switch
+xswn_t12 vrefh vrefl gn_t12 sn_t12 vdd vss leg_switch
+xswn_t13 vrefh vrefl gn_t13 sn_t13 vdd vss leg_switch
+xswn_t14 vrefh vrefl gn_t14 sn_t14 vdd vss leg_switch
+xswn_t15 vrefh vrefl gn_t15 sn_t15 vdd vss leg_switch
+xswn_b0  vrefh vrefl gn_b0  sn_b0  vdd vss leg_switch
+xswn_b1  vrefh vrefl gn_b1  sn_b1  vdd vss leg_switch
+xswn_b2  vrefh vrefl gn_b2  sn_b2  vdd vss leg_switch
+xswn_b3  vrefh vrefl gn_b3  sn_b3  vdd vss leg_switch
+xswn_b4  vrefh vrefl gn_b4  sn_b4  vdd vss leg_switch
+xswn_b5  vrefh vrefl gn_b5  sn_b5  vdd vss leg_switch
+xswn_term vrefh vrefl vdd   sn_term vdd vss leg_switch
+
+* leg wiring into the array, equal lengths, 2 ohm each
+.subckt leg_wire a y
+rw a y 2
+cw y 0 8f
+.ends leg_wire
+
+xwlp_t1  sp_t1  lp_t1  leg_wire
+xwlp_t2  sp_t2  lp_t2  leg_wire
+xwlp_t3  sp_t3  lp_t3  leg_wire
+xwlp_t4  sp_t4  lp_t4  leg_wire
+xwlp_t5  sp_t5  lp_t5  leg_wire
+xwlp_t6  sp_t6  lp_t6  leg_wire
+xwlp_t7  sp_t7  lp_t7  leg_wire
+xwlp_t8  sp_t8  lp_t8  leg_wire
+xwlp_t9  sp_t9  lp_t9  leg_wire
+xwlp_t10 sp_t10 lp_t10 leg_wire
+xwlp_t11 sp_t11 lp_t11 leg_wire
+xwlp_t12 sp_t12 lp_t12 leg_wire
+xwlp_t13 sp_t13 lp_t13 leg_wire
+xwlp_t14 sp_t14 lp_t14 leg_wire
+xwlp_t15 sp_t15 lp_t15 leg_wire
+xwlp_b0  sp_b0  lp_b0  leg_wire
+xwlp_b1  sp_b1  lp_b1  leg_wire
+xwlp_b2  sp_b2  lp_b2  leg_wire
+xwlp_b3  sp_b3  lp_b3  leg_wire
+xwlp_b4  sp_b4  lp_b4  leg_wire
+xwlp_b5  sp_b5  lp_b5  leg_wire
+xwlp_term sp_term lp_term leg_wire
+xwln_t1  sn_t1  ln_t1  leg_wire
+xwln_t2  sn_t2  ln_t2  leg_wire
+xwln_t3  sn_t3  ln_t3  leg_wire
+xwln_t4  sn_t4  ln_t4  leg_wire
+xwln_t5  sn_t5  ln_t5  leg_wire
+xwln_t6  sn_t6  ln_t6  leg_wire
+xwln_t7  sn_t7  ln_t7  leg_wire
+xwln_t8  sn_t8  ln_t8  leg_wire
+xwln_t9  sn_t9  ln_t9  leg_wire
+xwln_t10 sn_t10 ln_t10 leg_wire
+xwln_t11 sn_t11 ln_t11 leg_wire
+xwln_t12 sn_t12 ln_t12 leg_wire
+xwln_t13 sn_t13 ln_t13 leg_wire
+xwln_t14 sn_t14 ln_t14 leg_wire
+xwln_t15 sn_t15 ln_t15 leg_wire
+xwln_b0  sn_b0  ln_b0  leg_wire
+xwln_b1  sn_b1  ln_b1  leg_wire
+xwln_b2  sn_b2  ln_b2  leg_wire
+xwln_b3  sn_b3  ln_b3  leg_wire
+xwln_b4  sn_b4  ln_b4  leg_wire
+xwln_b5  sn_b5  ln_b5  leg_wire
+xwln_term sn_term ln_term leg_wire
+
+* resistor array, both ladders
+xarray
++ lp_t1 lp_t2 lp_t3 lp_t4 lp_t5 lp_t6 lp_t7 lp_t8 lp_t9 lp_t10 lp_t11 lp_t12 lp_t13 lp_t14 lp_t15
++ lp_b0 lp_b1 lp_b2 lp_b3 lp_b4 lp_b5 lp_term
++ ln_t1 ln_t2 ln_t3 ln_t4 ln_t5 ln_t6 ln_t7 ln_t8 ln_t9 ln_t10 ln_t11 ln_t12 ln_t13 ln_t14 ln_t15
++ ln_b0 ln_b1 ln_b2 ln_b3 ln_b4 ln_b5 ln_term
++ sump sumn vss rdac_array
+
+* output wiring to the pins
+rwoutp sump outp 5
+rwoutn sumn outn 5
+cwoutp outp vss 60f
+cwoutn outn vss 60f
+.ends possum_core
+
+* DAC with both buffers closed as followers
+.subckt possum_ladder vdd vss vddl ibias vrefh_in vrefl_in outp outn
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5
+xcore vdd vss vddl ibias vrefh_in vrefl_in outp outn
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5
++ fbh fbl vrefh vrefl possum_core
+
+* sense wires from the rail to each buffer's inverting input
+rwfbh vrefh fbh 10
+rwfbl vrefl fbl 10
+cwfbh fbh vss 20f
+cwfbl fbl vss 20f
+.ends possum_ladder
