@@ -21,20 +21,21 @@ cclk clk 0 20f
 vrst rst_source 0 pwl(0 0 400n 0 400.5n {vdd_logic})
 rrst rst_source rst_n 50
 
-* code 512 clocked in on every edge
-vcode code 0 512
-xpins code c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
+* code sequence from benches/power.vec
+.model code_sequence d_source(input_file="$ROOT/benches/power.vec")
+acode [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] code_sequence
+xpins k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
 
 xlogic clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 vddl 0 logic_front
 xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
 save i(vvdd) i(vvddl) v(outp)
-tran 0.1n 3.1u 0 1n
+tran 2n 3.1u 0 5n
 * average over ten clock periods after two microseconds of settling
 meas tran ivdd_avg avg i(vvdd) from=1.1u to=3.1u
 meas tran ivddl_avg avg i(vvddl) from=1.1u to=3.1u

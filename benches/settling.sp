@@ -22,10 +22,10 @@ cclk clk 0 20f
 vrst rst_source 0 pwl(0 0 400n 0 400.5n {vdd_logic})
 rrst rst_source rst_n 50
 
-* steps clocked at 1.1, 1.7, 2.3, 2.9, 3.5 and 4.1 us; codes change at falling edges
-vcode code 0 pwl(0 512 1.0u 512 1.0005u 0 1.6u 0 1.6005u 1023 2.2u 1023 2.2005u 0
-+ 2.8u 0 2.8005u 511 3.4u 511 3.4005u 512 4.0u 512 4.0005u 511)
-xpins code c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
+* code sequence from benches/settling.vec
+.model code_sequence d_source(input_file="$ROOT/benches/settling.vec")
+acode [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] code_sequence
+xpins k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
 
 * register and DAC
 xlogic clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
@@ -33,12 +33,15 @@ xlogic clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
 xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
-save v(outp) v(outn) v(clk) v(code) v(xdut.vrefh) v(xdut.vrefl)
-tran 0.1n 4.7u 0 0.5n
+save v(outp) v(outn) v(clk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(xdut.vrefh) v(xdut.vrefl)
+tran 2n 4.7u 0 5n
 let vdiff = v(outp) - v(outn)
-wrdata settling.dat vdiff v(clk) v(code) v(xdut.vrefh) v(xdut.vrefl)
+* read the code pins at 0.45 V, below the lowest VDDL/2
+let codev = (v(c0) gt 0.45) + 2*(v(c1) gt 0.45) + 4*(v(c2) gt 0.45) + 8*(v(c3) gt 0.45) + 16*(v(c4) gt 0.45)
+let codev = codev + 32*(v(c5) gt 0.45) + 64*(v(c6) gt 0.45) + 128*(v(c7) gt 0.45) + 256*(v(c8) gt 0.45) + 512*(v(c9) gt 0.45)
+wrdata settling.dat vdiff v(clk) codev v(xdut.vrefh) v(xdut.vrefl)
 .endc
 .end

@@ -1,18 +1,11 @@
 * bench code pins
 
-* Turns the bench's code source (a voltage equal to the code) into the ten
-* CODE pins at VDDL, each through 100 ohm into 20 fF of pin and wire.
-.subckt code_pins code c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vss
-bd0 d0 vss v={vdd_logic}*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))
-bd1 d1 vss v={vdd_logic}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
-bd2 d2 vss v={vdd_logic}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
-bd3 d3 vss v={vdd_logic}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
-bd4 d4 vss v={vdd_logic}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
-bd5 d5 vss v={vdd_logic}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
-bd6 d6 vss v={vdd_logic}*(floor((v(code)+0.5)/64)-2*floor((v(code)+0.5)/128))
-bd7 d7 vss v={vdd_logic}*(floor((v(code)+0.5)/128)-2*floor((v(code)+0.5)/256))
-bd8 d8 vss v={vdd_logic}*(floor((v(code)+0.5)/256)-2*floor((v(code)+0.5)/512))
-bd9 d9 vss v={vdd_logic}*(floor((v(code)+0.5)/512)-2*floor((v(code)+0.5)/1024))
+* Drives the ten CODE pins at VDDL from the digital code sequence k9..k0,
+* with 0.5 ns edges, each through 100 ohm into 20 fF of pin and wire.
+.subckt code_pins k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vss
+.model pin_driver dac_bridge(out_low=0 out_high={vdd_logic} out_undef={0.5*vdd_logic}
++ t_rise=0.5n t_fall=0.5n input_load=1f)
+adrive [k0 k1 k2 k3 k4 k5 k6 k7 k8 k9] [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9] pin_driver
 rc0 d0 c0 100
 rc1 d1 c1 100
 rc2 d2 c2 100

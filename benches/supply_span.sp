@@ -24,9 +24,10 @@ cclk clk 0 20f
 vrst rst_source 0 pwl(0 0 400n 0 400.5n {vdd_logic})
 rrst rst_source rst_n 50
 
-* code 0 clocked at 1.1 us, code 1023 at 2.1 us
-vcode code 0 pwl(0 512 1.0u 512 1.0005u 0 2.0u 0 2.0005u 1023)
-xpins code c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
+* code sequence from benches/supply_span.vec
+.model code_sequence d_source(input_file="$ROOT/benches/supply_span.vec")
+acode [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] code_sequence
+xpins k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
 
 xlogic clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 vddl 0 logic_front
@@ -35,16 +36,24 @@ xdut_low vdd_low 0 vddl ibias_low vrefh_low vrefl_low outp_low outn_low
 xdut_high vdd_high 0 vddl ibias_high vrefh_high vrefl_high outp_high outn_high
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high)
-tran 0.1n 3.1u 0 1n
+tran 2n 3.1u 0 5n
 * read each full-scale output 900 ns after its edge
-meas tran zero_low find v(outp_low,outn_low) at=2.0u
-meas tran zero_high find v(outp_high,outn_high) at=2.0u
-meas tran full_low find v(outp_low,outn_low) at=3.0u
-meas tran full_high find v(outp_high,outn_high) at=3.0u
+meas tran zp_low find v(outp_low) at=2.0u
+meas tran zn_low find v(outn_low) at=2.0u
+meas tran zp_high find v(outp_high) at=2.0u
+meas tran zn_high find v(outn_high) at=2.0u
+meas tran fp_low find v(outp_low) at=3.0u
+meas tran fn_low find v(outn_low) at=3.0u
+meas tran fp_high find v(outp_high) at=3.0u
+meas tran fn_high find v(outn_high) at=3.0u
+let zero_low = zp_low - zn_low
+let zero_high = zp_high - zn_high
+let full_low = fp_low - fn_low
+let full_high = fp_high - fn_high
 let lsb = 3.0 / 1024
 let shift_zero = abs(zero_high - zero_low) / lsb
 let shift_full = abs(full_high - full_low) / lsb

@@ -23,16 +23,10 @@ vrst rst_source 0 pwl(0 0 400n 0 400.5n {vdd_logic})
 rrst rst_source rst_n 50
 
 * one code a period from the edge at 1.1 us, changing at falling edges
-* complement pairs: 0/1023, 511/512, 63/960, 64/959, 300/723, 100/923
-vcode code 0 pwl(0 512 1.0u 512
-+ 1.0005u 0    1.2u 0    1.2005u 1023 1.4u 1023 1.4005u 511  1.6u 511
-+ 1.6005u 512  1.8u 512  1.8005u 63   2.0u 63   2.0005u 960  2.2u 960
-+ 2.2005u 64   2.4u 64   2.4005u 959  2.6u 959  2.6005u 1023 2.8u 1023
-+ 2.8005u 0    3.0u 0    3.0005u 300  3.2u 300  3.2005u 723  3.4u 723
-+ 3.4005u 100  3.6u 100  3.6005u 923  3.8u 923  3.8005u 512  4.0u 512
-+ 4.0005u 511  4.2u 511  4.2005u 960  4.4u 960  4.4005u 63   4.6u 63
-+ 4.6005u 959  4.8u 959  4.8005u 64)
-xpins code c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
+* code sequence from benches/whole.vec
+.model code_sequence d_source(input_file="$ROOT/benches/whole.vec")
+acode [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] code_sequence
+xpins k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 0 code_pins
 
 * register and DAC
 xlogic clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
@@ -40,12 +34,15 @@ xlogic clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
 xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
-save v(outp) v(outn) v(clk) v(code)
-tran 0.1n 5.1u 0 0.5n
+save v(outp) v(outn) v(clk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
+tran 2n 5.15u 0 5n
 let vdiff = v(outp) - v(outn)
-wrdata whole.dat vdiff v(clk) v(code)
+* read the code pins at 0.45 V, below the lowest VDDL/2
+let codev = (v(c0) gt 0.45) + 2*(v(c1) gt 0.45) + 4*(v(c2) gt 0.45) + 8*(v(c3) gt 0.45) + 16*(v(c4) gt 0.45)
+let codev = codev + 32*(v(c5) gt 0.45) + 64*(v(c6) gt 0.45) + 128*(v(c7) gt 0.45) + 256*(v(c8) gt 0.45) + 512*(v(c9) gt 0.45)
+wrdata whole.dat vdiff v(clk) codev
 .endc
 .end

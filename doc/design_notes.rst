@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its
+cause and the fix that is now in the design.
+
+Level shifter too slow at the slow corners
+------------------------------------------
+
+The first level shifter (latch pull-ups 0.5 um / 1 um, pull-downs 5 um and
+two output stages starting at 1.5 um / 3 um) reached the rails 1.82 ns after
+its input at ``slow_cold`` and about 2.0 ns at ``slow_hot``. The weak pMOS
+was charging a heavily loaded latch node. The pull-ups are now
+0.8 um / 0.6 um, the pull-downs were widened to 12 um to keep twice the
+needed strength at ss, -40 C, VDD 3.6 V, VDDL 1.08 V, and the output has a
+three-stage taper with a small first stage. ``slow_hot`` now reaches the
+rail in 1.63 ns.
+
+Parameters inside a control block
+---------------------------------
+
+``{param}`` braces are not expanded inside ``.control``, so every measure
+that used them failed. Decks read supply values from nodes, or compare
+against fixed thresholds that hold over the whole supply range (the code
+pins are read at 0.45 V, below the lowest VDDL/2).
+
+No two-argument min or max in the control language
+--------------------------------------------------
+
+ngspice's ``max()`` in ``let`` returns the largest element of one vector.
+The worst of two figures is taken with ``if`` or with ``vecmax`` over a
+vector.
+
+Bit order of d_cosim with Icarus
+--------------------------------
+
+With Icarus, d_cosim maps the first node in the brackets to the most
+significant bit of the module's vector, not to bit 0. The first transient
+run loaded the wrong reset code. ``benches/logic_front.inc`` now lists both
+vectors most significant bit first, and the order was checked by a reset
+and two codes in a short probe run.
+
+One d_cosim instance per run
+----------------------------
+
+A second Icarus instance of d_cosim in the same ngspice run gets no ports
+(only a warning about mismatched input counts). ``supply_span`` therefore
+drives its two DAC copies (2.7 V and 3.6 V) from one register, and
+``startup`` runs one supply sequence in CI (VDDL lagging VDD by 1 us). The
+sequence with both supplies together runs with ``make startup-together``.
+
+Code decoding by B-sources in a transient
+-----------------------------------------
+
+The first transient decks decoded one PWL code voltage into the ten code
+pins with ``floor()`` in B-sources. Each code change is then a discontinuity
+without a breakpoint, and the run stopped with "timestep too small" at the
+first large code change. The code sequences are now XSPICE ``d_source``
+vector files (``benches/*.vec``, written by ``benches/vectors.tcl``) that
+drive the pins through a ``dac_bridge`` with 0.5 ns edges and 100 ohm.
+
+Time step of the transient benches
+----------------------------------
+
+ngspice caps the internal step at the print step when no maximum is given.
+A print step of 0.1 ns held every transient at 0.1 ns, and 2.2 us of the
+whole circuit took 7.5 minutes. The benches now use a 2 ns print step and a
+5 ns maximum step, and the truncation-error control shortens the step
+around every edge. 4.7 us of the settling bench now takes about 2 minutes.

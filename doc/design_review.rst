@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers had
+only the specification and the plan, and they worked concrete cases by hand
+at the worst corner: headroom, range, stability and start-up with real loads,
+the logic's sequences, and the CPU time of the longest run. Every finding
+below was fixed in the plan, and no limit was eased. The last column names
+the bench or run that covers the finding in this project, or the part that
+will cover it once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The start-up row could not fail. At the reset code 512 the
+       differential output is one LSB for any rail state, so a DAC with dead
+       bias, or with VDDL lagging VDD (every leg on VREFH), read ready at
+       0 us.
+     - blocks a row
+     - Ready means both rails within 0.7 mV of their inputs and each output
+       within 1.46 mV of its code-512 value, and codes 1023 and 0 must then
+       land within 1 LSB. No ready time is a failure.
+     - ``startup`` bench (VDDL lags VDD by 1 us) and the planted fault
+       ``bias_hi_open``, which must fail the ``startup`` row
+   * - 2
+     - A full-scale step moves about 8 pC through each rail. Channel and
+       overlap charge and the leg capacitance do not cancel between the P and
+       N legs. With 10 pF on each rail the rails dipped by 0.77 V and crossed.
+     - costs margin
+     - C_R of 27 pF (cap_cmim, 4 x 67 um x 67 um) on each rail
+     - ``settling`` bench prints ``rail_dip_mv`` and ``rail_error_100ns_mv``
+   * - 3
+     - The INL budget had no term for rail droop. The rail current rises
+       from 0.1 mA to 1.3 mA toward mid-scale, and R_cl times that current is
+       odd about mid-scale, at 0.31 LSB per ohm.
+     - costs margin
+     - R_cl of 0.3 ohm or less at code 512 with the ladders attached
+     - ``reference_loop`` prints the DC loop gain at codes 0 and 512, and
+       ``linearity`` prints the rail voltages at codes 0 and 512
+   * - 4
+     - Switch resistance in the fine ladder's legs and none in its rungs put
+       its binary ratio off by r/3 a stage, -0.2 LSB of DNL at each fine code
+       31 to 32 with r = 100 ohm.
+     - costs margin
+     - Each rung and the top link is R plus a linear r/2, and the switches
+       are sized at ss, 2.7 V, 125 C
+     - ``linearity`` DNL at ``slow_hot``
+   * - 5
+     - The top dummy switch sat on the output node, whose voltage follows
+       the code, and its resistance swung from 41 ohm to 278 ohm.
+     - blocks a row
+     - The dummy is removed. No MOS device sits in a path whose voltage
+       follows the code.
+     - ``linearity`` at every corner
+   * - 6
+     - Kind models never runs DRC, LVS or extraction, so the drawn array and
+       its leg wiring (20 ohm to 60 ohm after a random walk) would never be
+       checked.
+     - blocks a row
+     - A second configuration of kind analog once the array is drawn, leg
+       wiring under 10 ohm and matched within 2 ohm
+     - the drawn array, not built yet (listed in ``signoff/pending``)
+   * - 7
+     - The level shifter's worst case (ss, -40 C, VDD 3.6 V, VDDL 1.08 V)
+       was reached by no transient bench, because a DC operating point flips
+       a latch however weak its pull-down.
+     - blocks a row
+     - Pull-downs sized there with twice the needed strength, and
+       supply_span became a transient with the logic
+     - ``supply_span`` at ``slow_cold`` (its 3.6 V copy runs at VDDL
+       1.08 V), ``level_shifter`` block bench at the crossing
+   * - 8
+     - The stability rule used p2 = gm2/C_R and left out the first-stage
+       node C1, so the margin fell to about 53 degrees.
+     - blocks a row
+     - p2 = gm2 Cc / (C1 C_R + Cc (C1 + C_R)) with Cc at least 5 C1, checked
+       at light load, hot and worst-case C_R
+     - ``phase_margin_vref_hi`` and ``phase_margin_vref_lo`` at code 0 on
+       every corner
+   * - 9
+     - Switches and output devices were sized at -40 C, but r roughly doubles
+       by 125 C.
+     - costs margin
+     - Sizing at ss, 2.7 V, 125 C, which is the CI corner ``slow_hot``
+     - every row at ``slow_hot``
+   * - 10
+     - The model-agreement row could not hold with weights from separate
+       block decks, which draw another mismatch sample.
+     - blocks a row
+     - The model bench measures its weights in the same ngspice run and
+       netlist as the transistor sweep
+     - the model bench, not built yet (listed in ``signoff/pending``)
+   * - 11
+     - CI did not fit 30 minutes with a cold operating point per code.
+     - costs margin
+     - Linearity is one warm-started .dc sweep, and the planted fault aims
+       at the ``startup`` row, which runs once per corner
+     - ``linearity`` run time and the CI wall time, recorded for each run
+   * - 12
+     - The load figures were low: 0.1 mA at the light end, 1.3 mA at the
+       heavy end at typical and 1.4 mA at fast_hot.
+     - cosmetic
+     - Figures corrected, output devices sized for 2.4 mA within 0.6 V
+     - ``power`` and ``reference_loop`` benches
+   * - 13
+     - The gradient bench took unit positions from the placement table, so a
+       drawn array that departs from the table would still pass.
+     - costs margin
+     - Once the array is drawn, the gradient bench reads positions from the
+       layout
+     - the drawn array, not built yet; until then ``gradient`` reads
+       ``layout/placement.tcl``
+   * - 14
+     - The heaviest load is near codes 480 and 544, not at 512.
+     - cosmetic
+     - None. Phase margin rises with load current in this topology, so
+       code 0 is the binding case.
+     - ``reference_loop`` at codes 0 and 512
