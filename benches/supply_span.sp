@@ -36,7 +36,10 @@ xdut_low vdd_low 0 vddl ibias_low vrefh_low vrefl_low outp_low outn_low
 xdut_high vdd_high 0 vddl ibias_high vrefh_high vrefl_high outp_high outn_high
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
-.options method=gear klu
+* Help the operating point at slow_cold: nodeset the rails and shunt every
+* node with 10 Gohm, which leaves the outputs unchanged to far below 1 uV.
+.nodeset v(xdut_low.vrefh)=2.1 v(xdut_low.vrefl)=0.6 v(xdut_high.vrefh)=2.1 v(xdut_high.vrefl)=0.6
+.options method=gear klu rshunt=1e10
 .control
 set num_threads=1
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high)

@@ -67,3 +67,62 @@ A print step of 0.1 ns held every transient at 0.1 ns, and 2.2 us of the
 whole circuit took 7.5 minutes. The benches now use a 2 ns print step and a
 5 ns maximum step, and the truncation-error control shortens the step
 around every edge. 4.7 us of the settling bench now takes about 2 minutes.
+
+Start-up deck stopped at the VDDL ramp
+--------------------------------------
+
+With both supplies ramping, the start-up run stopped with "timestep too
+small" at node ``vdd`` about 0.57 us into the VDDL ramp, with gear and with
+trapezoidal integration alike. The same deck runs through with the KLU
+solver, so every transient bench now sets ``klu``. A clock made by a
+B-source square wave had the same effect and was replaced by a pulse source.
+
+Nulling resistor too large in the reference buffers
+---------------------------------------------------
+
+With Rz of about 1 kohm and Cc of 8 pF (high buffer) and 4.8 pF (low
+buffer), the zero sat below p2 at heavy load and the loop gain flattened. At
+``slow_cold`` and code 512 the unity-gain frequency reached 50 MHz to 61 MHz
+and the phase margin fell to 56 and 58 degrees, so code 512 became the
+binding case. Rz is now about 0.8 kohm with Cc of 10.1 pF and 7.5 pF, which
+gives at least 72 degrees there.
+
+Low buffer mirror at L = 5 um
+-----------------------------
+
+About 1.4 pF per mirror device put the mirror pole near 23 MHz, and the
+phase margin fell to 43 degrees at tt. The mirror is now L = 3 um.
+
+High buffer input pair at 500 um / 5 um
+---------------------------------------
+
+The pair is driven from one side, so its gate-source capacitance couples into
+the tail node (about 15 pF). The margin at ``fast_hot`` and code 0 fell from
+66.7 to 59.2 degrees. The pair is back at 400 um / 4 um.
+
+Systematic offset of the reference buffers
+------------------------------------------
+
+Unequal drain voltages in the input pair and mirror gave +0.9 mV to +2.0 mV
+in the high buffer and -0.8 mV to -1.7 mV in the low buffer, which fails the
+0.7 mV ready window of the start-up row at every corner. The mirror is now
+biased at a source-gate voltage close to the output device's, and the output
+side mirror device is 0.2 % (high buffer) and 0.3 % (low buffer) wider. The
+rails sit within 0.39 mV of their inputs at codes 0 and 512 at every corner
+in ``reference_loop``.
+
+Operating point of the whole DAC at slow_cold
+---------------------------------------------
+
+Gmin and source stepping failed on the resistor array's nodes at
+``slow_cold``, and ngspice fell back to a transient operating point that ran
+for more than 15 minutes. Every bench that needs an operating point of the
+DAC now sets ``.nodeset`` on both rails and ``rshunt=1e10``.
+
+Middlebrook injection on the sense wire
+---------------------------------------
+
+Voltage injection read the phase margin 4 degrees high (70.4 against 66.1
+degrees), because the input pair's gate load of about 4 pF sits on the sense
+wire. ``reference_loop`` uses Tian's method, which gave the same unity-gain
+frequency to five digits with the break on either side of the 10 ohm wire.
