@@ -8,11 +8,14 @@ module dac_logic (
 );
 
     // decode the coarse nibble ahead of the register
+    logic [3:0]  coarse;
     logic [15:1] therm_next;
+
+    assign coarse = code[9:6];
 
     always_comb begin
         for (int j = 1; j <= 15; j++) begin
-            therm_next[j] = (code[9:6] >= 4'(j));
+            therm_next[j] = (coarse >= 4'(j));
         end
     end
 

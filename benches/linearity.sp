@@ -1,0 +1,104 @@
+* possum-ladder static linearity, all 1024 codes
+
+.include cells/possum_ladder.sp
+
+* supplies and bias
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vdd_logic}
+ibias 0 ibias 10u
+
+* references through their source resistance
+vrefh refh_src 0 2.1
+rrefh refh_src vrefh_in 1k
+vrefl refl_src 0 0.6
+rrefl refl_src vrefl_in 1k
+
+* output loads
+vcm cm 0 1.35
+rloadp outp cm 200k
+cloadp outp 0 2p
+rloadn outn cm 200k
+cloadn outn 0 2p
+
+* code source, swept by the .dc below
+vcode code 0 0
+
+* decode the code into the register outputs
+* Add half a code before floor() so that a sweep value such as 63.9999999 still decodes as 64,
+* and compare against j - 0.5 because ngspice's B-source ">= 15" read false at exactly 15.
+bt1  t1_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 0.5)
+bt2  t2_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 1.5)
+bt3  t3_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 2.5)
+bt4  t4_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 3.5)
+bt5  t5_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 4.5)
+bt6  t6_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 5.5)
+bt7  t7_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 6.5)
+bt8  t8_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 7.5)
+bt9  t9_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 8.5)
+bt10 t10_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 9.5)
+bt11 t11_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 10.5)
+bt12 t12_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 11.5)
+bt13 t13_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 12.5)
+bt14 t14_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 13.5)
+bt15 t15_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 14.5)
+bb0  b0_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 1)  - 2 * floor((v(code) + 0.5) / 2))
+bb1  b1_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
+bb2  b2_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
+bb3  b3_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
+bb4  b4_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bb5  b5_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+
+* register output resistance
+rt1  t1_src  t1  1k
+rt2  t2_src  t2  1k
+rt3  t3_src  t3  1k
+rt4  t4_src  t4  1k
+rt5  t5_src  t5  1k
+rt6  t6_src  t6  1k
+rt7  t7_src  t7  1k
+rt8  t8_src  t8  1k
+rt9  t9_src  t9  1k
+rt10 t10_src t10 1k
+rt11 t11_src t11 1k
+rt12 t12_src t12 1k
+rt13 t13_src t13 1k
+rt14 t14_src t14 1k
+rt15 t15_src t15 1k
+rb0  b0_src  b0  1k
+rb1  b1_src  b1  1k
+rb2  b2_src  b2  1k
+rb3  b3_src  b3  1k
+rb4  b4_src  b4  1k
+rb5  b5_src  b5  1k
+
+xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
+
+* Shunt every node with 10 GOhm. Nodes inside the MOS models are nearly floating at DC, and
+* without the shunt each code takes about 31 Newton iterations instead of 19. The shunt moves
+* the INL by less than 0.001 LSB.
+.option rshunt=1e10
+
+* Start the rails near their values (the operating point fails at slow_cold
+* without it) and use KLU, which halves the time of the gmin-stepping
+* fallbacks that every code change needs with the real low buffer.
+.nodeset v(xdut.vrefh)=2.1 v(xdut.vrefl)=0.6
+.option klu
+
+.control
+set num_threads=1
+save outp outn xdut.vrefh xdut.vrefl
+
+* sweep every code, each point starting from the last
+dc vcode 0 1023 1
+
+* write code, differential output and both rails for the post script
+let diff = v(outp) - v(outn)
+let vrefh = v(xdut.vrefh)
+let vrefl = v(xdut.vrefl)
+set wr_singlescale
+set wr_vecnames
+set wr_precision=10
+wrdata linearity.dat diff vrefh vrefl
+.endc
+.end

@@ -1,0 +1,221 @@
+#!/usr/bin/env tclsh
+# Linearity under a linear sheet gradient
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout placement.tcl]
+source [file join $root scripts measure.tcl]
+
+set gradient 0.01
+set refHigh 2.1
+set refLow 0.6
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "gradient: $name is not set; run this through signoff"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+# Return a SPICE number in SI units
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?[a-z]*$} \
+            $text -> value suffix]} {
+        error "gradient: cannot read the number \"$text\""
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return [expr {double($value)}]
+}
+
+# Split the netlist into lines and find the rppd units of rdac_array, in instance order
+proc array_units {lines} {
+    set inside 0
+    set units {}
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "rdac_array"} {
+            set inside 1
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string tolower [lindex $words 4]] eq "rppd"} {
+            lappend units [list [lindex $words 0] $index]
+        }
+        incr index
+    }
+    return $units
+}
+
+# Return a copy of the netlist lines with each listed unit's l scaled by its factor
+proc scale_units {lines units factors} {
+    foreach unit $units {
+        lassign $unit instance index
+        set line [lindex $lines $index]
+        if {![regexp -nocase {(^|\s)l=(\S+)} $line -> lead value]} {
+            error "gradient: $instance has no l= to scale"
+        }
+        set length [expr {[spice_number $value] * [dict get $factors $instance]}]
+        regsub -nocase {(^|\s)l=\S+} $line "\\1l=[format %.6e $length]" line
+        lset lines $index $line
+    }
+    return $lines
+}
+
+# Return instance -> factor for a gradient along x (columns) or y (rows)
+proc gradient_factors {sites direction} {
+    global gradient
+    lassign [placement::size] rows columns
+    set extent [expr {$direction eq "x" ? $columns - 1 : $rows - 1}]
+    set factors {}
+    dict for {instance site} $sites {
+        lassign $site row column
+        set position [expr {$direction eq "x" ? $column : $row}]
+        dict set factors $instance [expr {1.0 + $gradient * ($position - $extent / 2.0) / $extent}]
+    }
+    return $factors
+}
+
+# Read the signoff netlist and the ladder units in it
+set file [open $env(SIGNOFF_NETLIST) r]
+set netlist [split [read $file] \n]
+close $file
+set units [array_units $netlist]
+puts "gradient: [llength $units] rppd units in rdac_array"
+
+# Sites from the placement table
+placement::check
+set placed {}
+set core {}
+foreach row [placement::units] {
+    lassign $row instance ladder role siteRow siteColumn
+    dict set placed $instance [list $siteRow $siteColumn]
+    dict set ladders $instance $ladder
+    if {$ladder ne "dummy"} {
+        lappend core [list $siteRow $siteColumn]
+    }
+}
+foreach unit $units {
+    if {![dict exists $placed [lindex $unit 0]]} {
+        puts stderr "gradient: [lindex $unit 0] is in the netlist but not in the placement table"
+        exit 1
+    }
+}
+if {[llength $units] != [dict size $placed]} {
+    puts stderr "gradient: [llength $units] units in the netlist, [dict size $placed] in the table"
+    exit 1
+}
+
+# Sites that a device generator would give: ladder units in instance order, row by row
+set core [lsort -integer -index 1 $core]
+set core [lsort -integer -index 0 $core]
+set sequential {}
+foreach unit $units {
+    set instance [lindex $unit 0]
+    if {[dict get $ladders $instance] eq "dummy"} {
+        dict set sequential $instance [dict get $placed $instance]
+    } else {
+        dict set sequential $instance [lindex $core 0]
+        set core [lrange $core 1 end]
+    }
+}
+
+# Take the linearity deck without its title and point its output into the run folder
+set file [open [file join $root benches linearity.sp] r]
+set bench [split [read $file] \n]
+close $file
+set body [join [lrange $bench 1 end] \n]
+if {![regexp {wrdata linearity\.dat} $body]} {
+    puts stderr "gradient: benches/linearity.sp no longer writes linearity.dat"
+    exit 1
+}
+
+# Write one netlist and deck per case
+set cases {placed_x placed_y sequential_x sequential_y}
+foreach case $cases {
+    lassign [split $case _] order direction
+    set factors [gradient_factors [set $order] $direction]
+    set scaled [scale_units $netlist $units $factors]
+    set cells [file join $folder $case.spice]
+    set file [open $cells w]
+    puts $file [join $scaled \n]
+    close $file
+
+    set data [file join $folder $case.dat]
+    set deck [file join $folder $case.sp]
+    set file [open $deck w]
+    puts $file "* rdac_array gradient, $case"
+    puts $file ".include \"$env(SIGNOFF_HEADER)\""
+    puts $file ".include \"$cells\""
+    puts $file [string map [list "wrdata linearity.dat" "wrdata $data"] $body]
+    close $file
+}
+
+# Run two decks at a time, one thread each
+proc run_decks {names} {
+    global folder root
+    set jobs {}
+    foreach case $names {
+        set deck [file join $folder $case.sp]
+        set log [file join $folder $case.log]
+        file delete -force [file join $folder $case.dat]
+        puts "gradient: simulating $case"
+        lappend jobs $case [open |[list ngspice -b $deck >& $log] w]
+    }
+    set failed {}
+    foreach {case channel} $jobs {
+        if {[catch {close $channel} message]} {
+            lappend failed "$case ($message)"
+        }
+    }
+    return $failed
+}
+
+set start [clock seconds]
+cd $root
+set failed {}
+foreach {first second} $cases {
+    lappend failed {*}[run_decks [list $first $second]]
+}
+puts "gradient: simulations took [expr {[clock seconds] - $start}] s"
+
+# Check each log for simulator errors
+foreach case $cases {
+    set file [open [file join $folder $case.log] r]
+    set log [read $file]
+    close $file
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $line]} {
+            lappend failed "$case: [string trim $line]"
+            break
+        }
+    }
+}
+if {[llength $failed]} {
+    foreach message $failed {
+        puts stderr "gradient: simulation failed: $message"
+    }
+    exit 1
+}
+
+# Measure each case
+set span [measure::ideal_span $refHigh $refLow]
+foreach case $cases {
+    if {[catch {measure::read_sweep [file join $folder $case.dat] 1024} sweep]} {
+        puts stderr "gradient: $sweep"
+        exit 1
+    }
+    set result [measure::linearity [dict get $sweep diff] $span]
+    dict set inl $case [dict get $result inl_lsb]
+    puts [format "gradient: %-13s INL %+.3f LSB at code %d, DNL %+.3f LSB at code %d" $case \
+        [dict get $result inl_signed] [dict get $result inl_code] \
+        [dict get $result dnl_signed] [dict get $result dnl_code]]
+}
+
+# Print the worse direction of each placement
+puts [format "inl_lsb = %.4f" [expr {max([dict get $inl placed_x], [dict get $inl placed_y])}]]
+puts [format "inl_sequential_lsb = %.4f" \
+    [expr {max([dict get $inl sequential_x], [dict get $inl sequential_y])}]]

@@ -1,0 +1,43 @@
+#!/usr/bin/env tclsh
+# Static linearity from the code sweep
+#
+# Usage: tclsh scripts/linearity.tcl ?sweep?   (default $SIGNOFF_DIR/linearity.dat)
+
+source [file join [file dirname [info script]] measure.tcl]
+
+# reference inputs of the bench
+set refHigh 2.1
+set refLow 0.6
+
+if {$argc > 0} {
+    set path [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set path [file join $env(SIGNOFF_DIR) linearity.dat]
+} else {
+    puts stderr "linearity: no sweep given and SIGNOFF_DIR is not set"
+    exit 2
+}
+
+# Read and check the sweep
+puts "linearity: reading $path"
+if {[catch {measure::read_sweep $path 1024} sweep]} {
+    puts stderr "linearity: $sweep"
+    exit 1
+}
+
+# Compute the figures
+set result [measure::linearity [dict get $sweep diff] [measure::ideal_span $refHigh $refLow]]
+puts [format "linearity: worst INL %+.3f LSB at code %d, worst DNL %+.3f LSB at code %d" \
+    [dict get $result inl_signed] [dict get $result inl_code] \
+    [dict get $result dnl_signed] [dict get $result dnl_code]]
+
+# Print the figures
+puts [format "inl_lsb = %.4f" [dict get $result inl_lsb]]
+puts [format "dnl_lsb = %.4f" [dict get $result dnl_lsb]]
+puts [format "missing_codes = %d" [dict get $result missing_codes]]
+puts [format "gain_error_pct = %.4f" [expr {round([dict get $result gain_error_pct] * 1e4) / 1e4}]]
+foreach code {0 512} {
+    foreach rail {vrefh vrefl} {
+        puts [format "%s_code%d_v = %.6f" $rail $code [lindex [dict get $sweep $rail] $code]]
+    }
+}

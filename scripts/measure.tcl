@@ -1,0 +1,111 @@
+# DAC static measurements
+
+namespace eval measure {
+    namespace export read_sweep linearity
+}
+
+# Read a code sweep written by ngspice wrdata (single scale, with a header line).
+# Return a dict of lists: code, diff, vrefh, vrefl. Raise an error naming the file and line
+# when the file is missing, holds a line that is not four numbers, skips a code or ends
+# before the expected count.
+proc measure::read_sweep {path {count 1024}} {
+    if {![file readable $path]} {
+        error "sweep file $path is missing or unreadable"
+    }
+    set file [open $path r]
+    set lines [split [read $file] \n]
+    close $file
+
+    set columns {code diff vrefh vrefl}
+    set result [dict create code {} diff {} vrefh {} vrefl {}]
+    set number 0
+    set next 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+
+        # skip the header of vector names
+        if {$number == 1 && [regexp {^v-sweep\s+diff\s+vrefh\s+vrefl$} $line]} continue
+
+        if {[catch {llength $line} words] || $words != 4} {
+            error "$path line $number: expected 4 columns (code, diff, vrefh, vrefl), found \"$line\""
+        }
+        foreach value $line {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path line $number: \"$value\" is not a number"
+            }
+        }
+        set code [lindex $line 0]
+        if {abs($code - $next) > 1e-6} {
+            error "$path line $number: expected code $next, found $code"
+        }
+        foreach name $columns value $line {
+            dict lappend result $name $value
+        }
+        incr next
+    }
+    if {$next != $count} {
+        error "$path holds $next codes, expected $count (truncated sweep?)"
+    }
+    dict set result code [lmap code [dict get $result code] {expr {round($code)}}]
+    return $result
+}
+
+# Compute static linearity of a monotonic-by-design transfer against the endpoint line.
+# values is the output for codes 0..N-1; idealSpan is the ideal output change from the first
+# to the last code. Return a dict: lsb, inl_lsb, inl_code, dnl_lsb, dnl_code, missing_codes,
+# gain_error_pct. inl_lsb and dnl_lsb are the largest magnitudes; inl_code and dnl_code say
+# where they sit (a DNL belongs to the upper code of its step).
+proc measure::linearity {values idealSpan} {
+    set count [llength $values]
+    if {$count < 3} {
+        error "linearity needs at least 3 codes, got $count"
+    }
+    set first [lindex $values 0]
+    set last [lindex $values end]
+    set span [expr {$last - $first}]
+    if {$span == 0} {
+        error "output does not move from the first code to the last"
+    }
+    set lsb [expr {$span / ($count - 1.0)}]
+
+    # integral error against the endpoint line
+    set inl 0.0
+    set inlCode 0
+    for {set code 0} {$code < $count} {incr code} {
+        set error [expr {([lindex $values $code] - $first) / $lsb - $code}]
+        if {abs($error) > abs($inl)} {
+            set inl $error
+            set inlCode $code
+        }
+    }
+
+    # step errors; a step of one LSB or more downward is a missing code
+    set dnl 0.0
+    set dnlCode 1
+    set missing 0
+    for {set code 1} {$code < $count} {incr code} {
+        set step [expr {([lindex $values $code] - [lindex $values $code-1]) / $lsb - 1.0}]
+        if {abs($step) > abs($dnl)} {
+            set dnl $step
+            set dnlCode $code
+        }
+        if {$step <= -1.0} {
+            incr missing
+        }
+    }
+
+    return [dict create \
+        lsb $lsb \
+        inl_lsb [expr {abs($inl)}] inl_signed $inl inl_code $inlCode \
+        dnl_lsb [expr {abs($dnl)}] dnl_signed $dnl dnl_code $dnlCode \
+        missing_codes $missing \
+        gain_error_pct [expr {($span / $idealSpan - 1.0) * 100.0}]]
+}
+
+# Return the differential span of a 10-bit DAC between references low and high
+proc measure::ideal_span {high low {bits 10}} {
+    set codes [expr {1 << $bits}]
+    return [expr {2.0 * ($high - $low) * ($codes - 1) / $codes}]
+}

@@ -1,0 +1,57 @@
+#!/usr/bin/env tclsh
+# Linearity test sweeps
+#
+# Writes the linearity_*.dat cases beside this script. Each sweep is an ideal 10-bit
+# differential ladder (2.1 V and 0.6 V references) with code errors e(k) in LSB added,
+# scaled by a gain factor, in the format that benches/linearity.sp writes.
+
+set here [file dirname [file normalize [info script]]]
+set lsb [expr {3.0 / 1024}]
+
+# Write one sweep; errors is a dict of code and error in LSB, lines limits the codes
+# written and edit replaces the line of a code
+proc write_case {name {errors {}} {gain 1.0} {lines 1024} {edit {}}} {
+    global here lsb
+    set path [file join $here linearity_$name.dat]
+    set file [open $path w]
+    puts $file " v-sweep           diff              vrefh             vrefl"
+    for {set code 0} {$code < $lines} {incr code} {
+        set error [expr {[dict exists $errors $code] ? [dict get $errors $code] : 0.0}]
+        set diff [expr {($code - 511.5 + $error) * $lsb * $gain}]
+        set vrefh [expr {2.1 - 2e-6 * $code}]
+        set vrefl [expr {0.6 + 1e-6 * $code}]
+        set line [format "%d %.8f %.7f %.7f" $code $diff $vrefh $vrefl]
+        if {[dict exists $edit $code]} {
+            set line [dict get $edit $code]
+        }
+        puts $file $line
+    }
+    close $file
+    puts "wrote $path"
+}
+
+# One step of 2 LSB at code 640. The other 1022 steps are 1021/1022 LSB, so the endpoint
+# LSB stays exact and the DNL at 640 is +1.
+set errors {}
+set position 0.0
+for {set code 1} {$code < 1024} {incr code} {
+    set position [expr {$position + ($code == 640 ? 2.0 : 1021.0 / 1022)}]
+    dict set errors $code [expr {$position - $code}]
+}
+write_case step $errors
+
+# Worst INL (+0.8) and worst DNL (-0.8) early, a smaller single-code error late, gain -1.2 %
+set errors {201 0.16 202 0.32 203 0.48 204 0.64 205 0.8 700 -0.5}
+write_case unequal_first $errors 0.988
+
+# Mirror image: a smaller error early, worst INL (-0.8) and DNL (+0.8) late, gain +0.5 %
+set errors {200 0.5 701 -0.16 702 -0.32 703 -0.48 704 -0.64 705 -0.8}
+write_case unequal_last $errors 1.005
+
+# Two downward steps past one LSB (-1.3 at 106, -1.5 at 600), one that is not (-0.95 at 900)
+set errors {101 0.26 102 0.52 103 0.78 104 1.04 105 1.3 600 -1.5 900 -0.95}
+write_case missing $errors
+
+# Failures: a sweep that stops at code 1000 and one with a corrupted number at code 517
+write_case truncated {} 1.0 1000
+write_case garbled {} 1.0 1024 {517 "517 -0.001a6484 2.0989660 0.6005170"}

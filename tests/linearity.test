@@ -1,0 +1,128 @@
+# Linearity measurement tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {start pass body error} {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set script [file join $root scripts linearity.tcl]
+source [file join $root scripts measure.tcl]
+
+# Run the post script on one case; return {exit-code figures stderr}
+proc run_case {name} {
+    global cases script
+    set path [file join $cases linearity_$name.dat]
+    set status 0
+    if {[catch {exec tclsh $script $path 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+# Return 1 when every named figure is within its tolerance of the expected value
+proc near {figures expected} {
+    foreach {name value tolerance} $expected {
+        if {![dict exists $figures $name]} {
+            return "$name missing"
+        }
+        set got [dict get $figures $name]
+        if {abs($got - $value) > $tolerance} {
+            return "$name = $got, expected $value"
+        }
+    }
+    return 1
+}
+
+# Return the library's result for one case
+proc measure_case {name} {
+    global cases
+    set sweep [measure::read_sweep [file join $cases linearity_$name.dat]]
+    return [measure::linearity [dict get $sweep diff] [measure::ideal_span 2.1 0.6]]
+}
+
+# One 2 LSB step at code 640; the INL before it is -k/1022, worst -639/1022 at code 639
+test step-figures {2 LSB step gives DNL +1 and INL 639/1022} -body {
+    lassign [run_case step] status figures
+    list $status [near $figures {
+        inl_lsb 0.62524 0.0005 dnl_lsb 1.0 0.0005 missing_codes 0 0 gain_error_pct 0.0 0.001
+    }]
+} -result {0 1}
+
+test step-position {step sits at code 640, worst INL just below it} -body {
+    set result [measure_case step]
+    list [dict get $result dnl_code] [format %.4f [dict get $result dnl_signed]] \
+        [dict get $result inl_code] [format %.4f [dict get $result inl_signed]]
+} -result {640 1.0000 639 -0.6252}
+
+test rails {rail columns are read at codes 0 and 512} -body {
+    lassign [run_case step] status figures
+    near $figures {
+        vrefh_code0_v 2.1 1e-7 vrefl_code0_v 0.6 1e-7
+        vrefh_code512_v 2.098976 1e-7 vrefl_code512_v 0.600512 1e-7
+    }
+} -result 1
+
+# Unequal errors in both orders: the worst is found early and late, with either sign
+test unequal-first {worst errors early, smaller error late, gain -1.2 %} -body {
+    lassign [run_case unequal_first] status figures
+    list $status [near $figures {
+        inl_lsb 0.8 0.0005 dnl_lsb 0.8 0.0005 missing_codes 0 0 gain_error_pct -1.2 0.001
+    }]
+} -result {0 1}
+
+test unequal-first-position {worst INL +0.8 at 205, worst DNL -0.8 at 206} -body {
+    set result [measure_case unequal_first]
+    list [dict get $result inl_code] [format %.3f [dict get $result inl_signed]] \
+        [dict get $result dnl_code] [format %.3f [dict get $result dnl_signed]]
+} -result {205 0.800 206 -0.800}
+
+test unequal-last {smaller error early, worst errors late, gain +0.5 %} -body {
+    lassign [run_case unequal_last] status figures
+    list $status [near $figures {
+        inl_lsb 0.8 0.0005 dnl_lsb 0.8 0.0005 missing_codes 0 0 gain_error_pct 0.5 0.001
+    }]
+} -result {0 1}
+
+test unequal-last-position {worst INL -0.8 at 705, worst DNL +0.8 at 706} -body {
+    set result [measure_case unequal_last]
+    list [dict get $result inl_code] [format %.3f [dict get $result inl_signed]] \
+        [dict get $result dnl_code] [format %.3f [dict get $result dnl_signed]]
+} -result {705 -0.800 706 0.800}
+
+# Steps of -1.3 and -1.5 LSB are missing codes; -0.95 and the upward +1.5 are not
+test missing-codes {two downward steps past one LSB count, others do not} -body {
+    lassign [run_case missing] status figures
+    list $status [near $figures {missing_codes 2 0 dnl_lsb 1.5 0.0005 inl_lsb 1.5 0.0005}]
+} -result {0 1}
+
+# Inputs that must fail with a message
+test truncated {a sweep of 1000 codes fails} -body {
+    lassign [run_case truncated] status figures output
+    list $status [string match "*holds 1000 codes, expected 1024*" $output] [dict exists $figures inl_lsb]
+} -result {1 1 0}
+
+test garbled {a corrupted number fails and names its line} -body {
+    lassign [run_case garbled] status figures output
+    list $status [string match {*line 519: "-0.001a6484" is not a number*} $output] \
+        [dict exists $figures inl_lsb]
+} -result {1 1 0}
+
+test missing-file {a missing sweep fails} -body {
+    lassign [run_case absent] status figures output
+    list $status [string match "*missing or unreadable*" $output]
+} -result {1 1}
+
+test flat-output {an output that never moves fails} -body {
+    list [catch {measure::linearity {0.5 0.5 0.5 0.5} 3.0} message] $message
+} -result {1 {output does not move from the first code to the last}}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
