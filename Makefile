@@ -28,6 +28,7 @@ tests:
 	tclsh tests/all.tcl
 
 signoff: $(VVP)
+	@mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

@@ -24,29 +24,31 @@ cloadn outn 0 2p
 vcode code 0 0
 
 * decode the code into the register outputs
-* Add half a code before floor() so that a sweep value such as 63.9999999 still decodes as 64,
-* and compare against j - 0.5 because ngspice's B-source ">= 15" read false at exactly 15.
-bt1  t1_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 0.5)
-bt2  t2_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 1.5)
-bt3  t3_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 2.5)
-bt4  t4_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 3.5)
-bt5  t5_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 4.5)
-bt6  t6_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 5.5)
-bt7  t7_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 6.5)
-bt8  t8_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 7.5)
-bt9  t9_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 8.5)
-bt10 t10_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 9.5)
-bt11 t11_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 10.5)
-bt12 t12_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 11.5)
-bt13 t13_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 12.5)
-bt14 t14_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 13.5)
-bt15 t15_src 0 v = {vdd_logic} * (floor((v(code) + 0.5) / 64) > 14.5)
-bb0  b0_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 1)  - 2 * floor((v(code) + 0.5) / 2))
-bb1  b1_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
-bb2  b2_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
-bb3  b3_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
-bb4  b4_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bb5  b5_src  0 v = {vdd_logic} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+* The sweep runs in half codes. A point half a code below code k already decodes as k, and
+* there each rail is held to its reference input through {rail_hold} siemens while the switches
+* change. The point at k itself is solved without the hold and starts from the held solution.
+* Compare against j - 0.5 because ngspice's B-source ">= 15" read false at exactly 15.
+bt1  t1_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 0.5)
+bt2  t2_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 1.5)
+bt3  t3_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 2.5)
+bt4  t4_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 3.5)
+bt5  t5_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 4.5)
+bt6  t6_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 5.5)
+bt7  t7_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 6.5)
+bt8  t8_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 7.5)
+bt9  t9_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 8.5)
+bt10 t10_src 0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 9.5)
+bt11 t11_src 0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 10.5)
+bt12 t12_src 0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 11.5)
+bt13 t13_src 0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 12.5)
+bt14 t14_src 0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 13.5)
+bt15 t15_src 0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 14.5)
+bb0  b0_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 1)  - 2 * floor((v(code) + 0.75) / 2))
+bb1  b1_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 2)  - 2 * floor((v(code) + 0.75) / 4))
+bb2  b2_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 4)  - 2 * floor((v(code) + 0.75) / 8))
+bb3  b3_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 8)  - 2 * floor((v(code) + 0.75) / 16))
+bb4  b4_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 16) - 2 * floor((v(code) + 0.75) / 32))
+bb5  b5_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 32) - 2 * floor((v(code) + 0.75) / 64))
 
 * register output resistance
 rt1  t1_src  t1  1k
@@ -74,6 +76,14 @@ rb5  b5_src  b5  1k
 xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
+* Hold each rail at its reference through 10 S at the half-code points only.
+* The hold is a continuation aid: without it every code change falls back to
+* gmin stepping (about 2 s a code). At every whole code it is exactly zero, in
+* current and in its Jacobian, so each written point is the DAC's own solution.
+.param rail_hold=10
+bholdh xdut.vrefh refh_src i = {rail_hold} * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefh) - v(refh_src))
+bholdl xdut.vrefl refl_src i = {rail_hold} * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefl) - v(refl_src))
+
 * Shunt every node with 10 GOhm. Nodes inside the MOS models are nearly floating at DC, and
 * without the shunt each code takes about 31 Newton iterations instead of 19. The shunt moves
 * the INL by less than 0.001 LSB.
@@ -87,17 +97,31 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 
 .control
 set num_threads=1
-save outp outn xdut.vrefh xdut.vrefl
+save code outp outn xdut.vrefh xdut.vrefl
 
-* sweep every code, each point starting from the last
-dc vcode 0 1023 1
+* sweep every code in half codes, each point starting from the last
+dc vcode 0 1023 0.5
+
+* keep the points at whole codes
+let swept_diff = v(outp) - v(outn)
+let swept_vrefh = v(xdut.vrefh)
+let swept_vrefl = v(xdut.vrefl)
+let count = (length(swept_diff) + 1) / 2
+let diff = vector(count)
+let vrefh = vector(count)
+let vrefl = vector(count)
+let k = 0
+repeat $&count
+  let diff[k] = swept_diff[2 * k]
+  let vrefh[k] = swept_vrefh[2 * k]
+  let vrefl[k] = swept_vrefl[2 * k]
+  let k = k + 1
+end
+let code = vector(count)
+setscale code
 
 * write code, differential output and both rails for the post script
-let diff = v(outp) - v(outn)
-let vrefh = v(xdut.vrefh)
-let vrefl = v(xdut.vrefl)
 set wr_singlescale
-set wr_vecnames
 set wr_precision=10
 wrdata linearity.dat diff vrefh vrefl
 .endc
