@@ -126,3 +126,36 @@ Voltage injection read the phase margin 4 degrees high (70.4 against 66.1
 degrees), because the input pair's gate load of about 4 pF sits on the sense
 wire. ``reference_loop`` uses Tian's method, which gave the same unity-gain
 frequency to five digits with the break on either side of the 10 ohm wire.
+
+Top segment never switched on in the linearity sweep
+----------------------------------------------------
+
+The first linearity run read 64 LSB of INL and one missing code at 960,
+because ngspice's B-source ``>= 15`` read false at exactly 15. The decode now
+compares against j - 0.5.
+
+Newton fallbacks in the linearity sweep
+---------------------------------------
+
+With ideal reference buffers the warm-started sweep converged in about 19
+Newton iterations a code (87 s a run at tt). With the real buffers every
+code change fell back to a cold operating point with dynamic gmin stepping,
+300 to 800 iterations at about 4 ms each, so one run took 30 to 45 minutes.
+The failing step is in the reference loops. When a switch flips, the first
+Newton iterate pushes tens of mA into a rail, the high-impedance first-stage
+output swings by volts, and the one-way output device (source-only in the
+high buffer, sink-only in the low one) is cut off in the next iterate, so the
+rail has no DC conductance and Newton cycles. The PSP models have no voltage
+limiting to stop it. ngspice options (itl2 up to 1000, gminfactor, gminsteps,
+source stepping, rshunt from 1 Mohm to 10 Gohm) and finer input steps did
+not help.
+
+The sweep now runs in half codes. At the point half a code below code k the
+inputs already decode as k, and each rail is held to its reference through
+10 S while the switches flip. The point at k is then solved with the hold
+exactly zero, in current and in its Jacobian, starting from the held
+solution, and only the whole-code points are written. On codes 0 to 63 at tt
+the result matches the plain sweep within 2.4e-7 V (8e-5 LSB). A run at tt
+takes about 94 s with no fallback. ``slow_cold`` still falls back at about
+half the codes (32 of 64 on codes 0 to 63), so a run there takes about
+17 minutes, and the 30 s target of a linearity run is not met at any corner.
