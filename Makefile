@@ -5,7 +5,7 @@ RTL     := rtl/dac_logic_cosim.sv rtl/dac_logic.sv
 VVP     := build/rtl/dac_logic.vvp
 CORNER  ?= tt
 
-.PHONY: all rtl whole test tests signoff pending startup-together clean
+.PHONY: all rtl whole test tests signoff pending startup-together datasheet clean
 
 all: whole
 
@@ -31,6 +31,10 @@ signoff: $(VVP)
 	@mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# results table from the last signoff run; RUN names that run
+datasheet:
+	tclsh scripts/datasheet.tcl build/signoff/possum_ladder/spec/values.csv "$(RUN)" > doc/results.rst
 
 pending:
 	@echo "signoff/pending:"

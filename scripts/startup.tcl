@@ -51,8 +51,12 @@ proc startup::measure {data} {
             set ready {}
         }
     }
+    # A DAC that is not ready at the release gets the release time, a lower
+    # bound of its ready time that lies above the limit, so the row fails
+    # rather than going unmeasured.
     if {$ready eq {}} {
-        error "startup: the DAC is not ready when reset is released"
+        puts [format "startup: not ready when reset is released at %.3f us" [expr {1e6 * $release}]]
+        return [dict create ready $release release $release bound 1]
     }
 
     # check the two full-scale codes after the release
@@ -66,11 +70,13 @@ proc startup::measure {data} {
         set value [settle::value_at $time [dict get $data vdiff] [expr {$edge + 198e-9}]]
         set expected [expr {1.5 * (2 * $to - 1023) / 1024.0}]
         if {abs($value - $final) > $lsb} {
-            error [format "startup: code %d is %.2f LSB from its final value 200 ns after its edge" \
+            puts [format "startup: code %d is %.2f LSB from its final value 200 ns after its edge" \
                 $to [expr {abs($value - $final) / $lsb}]]
+            return [dict create ready $release release $release bound 1]
         }
         if {abs($final - $expected) > 0.02 * 3.0} {
-            error [format "startup: code %d settles at %.4f V, expected about %.4f V" $to $final $expected]
+            puts [format "startup: code %d settles at %.4f V, expected about %.4f V" $to $final $expected]
+            return [dict create ready $release release $release bound 1]
         }
         lappend landed $to
     }
@@ -79,7 +85,7 @@ proc startup::measure {data} {
             error "startup: code $code was never clocked in after the release"
         }
     }
-    return [dict create ready $ready release $release]
+    return [dict create ready $ready release $release bound 0]
 }
 
 proc startup::main {argv} {
@@ -94,6 +100,9 @@ proc startup::main {argv} {
     set data [settle::read_wrdata $path {vdiff clk code rst_n outp outn vrefh vrefl vrefh_in vrefl_in}]
     set result [measure $data]
     puts [format "release_us = %.3f" [expr {1e6 * [dict get $result release]}]]
+    if {[dict get $result bound]} {
+        puts "startup: ready_us below is the release time, a lower bound"
+    }
     puts [format "ready_us = %.3f" [expr {1e6 * [dict get $result ready]}]]
 }
 

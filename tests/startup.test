@@ -58,25 +58,27 @@ test startup-ready {ready when the slower rail enters 0.7 mV} -setup {
     removeFile startup_ready.dat
 } -result {0 1}
 
-test startup-never {a rail 1 mV off is never ready} -setup {
+test startup-never {a rail 1 mV off is never ready and reads the release time} -setup {
     set path [makeFile "" startup_never.dat]
     write_record $path -rail_offset 1e-3
 } -body {
     lassign [run_script $path] status output
-    list $status [string match "*not ready*" $output] [figure $output ready_us]
+    puts "  never ready: [figure $output ready_us] us"
+    list $status [string match "*not ready*" $output] [expr {abs([figure $output ready_us] - 6.0) < 0.01}]
 } -cleanup {
     removeFile startup_never.dat
-} -result {1 1 {}}
+} -result {0 1 1}
 
-test startup-dead {codes that never land give no ready time} -setup {
+test startup-dead {codes that never land read the release time} -setup {
     set path [makeFile "" startup_dead.dat]
     write_record $path -dead_output 1
 } -body {
     lassign [run_script $path] status output
-    list $status [string match "*settles at*" $output] [figure $output ready_us]
+    puts "  dead output: [figure $output ready_us] us"
+    list $status [string match "*settles at*" $output] [expr {abs([figure $output ready_us] - 6.0) < 0.01}]
 } -cleanup {
     removeFile startup_dead.dat
-} -result {1 1 {}}
+} -result {0 1 1}
 
 test startup-missing {a missing file fails with a message} -body {
     lassign [run_script [file join [temporaryDirectory] no_such_file.dat]] status output
