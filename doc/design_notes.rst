@@ -159,3 +159,14 @@ the result matches the plain sweep within 2.4e-7 V (8e-5 LSB). A run at tt
 takes about 94 s with no fallback. ``slow_cold`` still falls back at about
 half the codes (32 of 64 on codes 0 to 63), so a run there takes about
 17 minutes, and the 30 s target of a linearity run is not met at any corner.
+
+A planted fault that left the start-up row unmeasured
+-----------------------------------------------------
+
+With the bias tree's output to the VREFH buffer left open, the start-up
+script stopped with "not ready when reset is released" and printed no ready
+time. signoff counts a run without a value as an error, not as a failed row,
+so the fault was not caught. A DAC that is not ready at the release (10.5 us)
+now reads the release time as its ready time, which is a lower bound that
+lies above the 10 us limit, and the log says so. The same holds when codes
+1023 and 0 do not land after the release.

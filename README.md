@@ -54,7 +54,39 @@ make test     # the Tcl tests, then signoff run on signoff/possum_ladder.toml
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make test` (the CI job) on a clean
+clone of commit 48e0d2f on 2026-12-20, simulated on the schematic netlists
+with estimated wire loads. Nothing is extracted yet, and no figure comes from
+the model, which is not built yet. The worst value over all corners, mismatch
+samples, codes and temperatures is given, and `doc/results.rst` has every
+corner.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.225 LSB | slow_hot | schematic |
+| Missing codes | 0 | 0 | every run | schematic |
+| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.431 LSB | slow_hot | schematic |
+| INL, 1 % linear gradient, no mismatch | 1.0 LSB | 0.101 LSB (0.862 LSB in instance order) | tt | schematic |
+| Full-scale step settling to 1 LSB | 120 ns | 52.5 ns | slow_hot | schematic |
+| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 65.8 deg | fast_hot, code 0 | schematic |
+| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 71.6 deg | fast_hot, code 0 | schematic |
+| Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | schematic |
+| VDD current, mid-scale, 3.3 V | 5 mA | 3.75 mA | tt | schematic |
+| Whole circuit at 5 MS/s, error at the end of a period, typical | 1 LSB | 0.083 LSB | tt | schematic |
+| Whole circuit at 5 MS/s, error at the end of a period | 1.5 LSB | 0.166 LSB | slow_hot | schematic |
+| Complemented code against negated output | 0.5 LSB | 0.0003 LSB | slow_hot | schematic |
+| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.80 us | slow_cold | schematic |
+| Model against transistors, SFDR, logic bench and flow | | not built yet | | |
+
+Other figures of the same run: the gain error is -0.29 % to -0.35 %, the
+rail dip of a full-scale step is 180 mV to 278 mV with the rail back within
+0.11 mV 100 ns after the edge, the buffers' unity-gain frequency is 14.5 MHz
+to 40.5 MHz, their closed-loop output resistance at code 512 is 0.19 ohm to
+0.30 ohm, and the planted fault `bias_hi_open` (bias tree output to the VREFH
+buffer left open) makes the start-up row fail at every corner. A linearity
+sweep takes about 2 to 5 minutes at tt and up to 30 minutes at slow_cold, far
+over its 30 s target, and the whole CI job took 45 minutes on 8 cores.
+Everything that is not met or not built yet is listed in `signoff/pending`.
 
 ## Tools
 
