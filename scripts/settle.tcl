@@ -180,14 +180,19 @@ proc settle::measure {data args} {
     return $results
 }
 
+# Find a relative data file in the run folder that signoff names.
+proc settle::run_file {path} {
+    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)] && ![file exists $path]} {
+        return [file join $::env(SIGNOFF_DIR) $path]
+    }
+    return $path
+}
+
 proc settle::main {argv} {
     if {[llength $argv] < 1} {
         error "usage: settle.tcl DATAFILE (columns vdiff clk code vrefh vrefl)"
     }
-    set path [lindex $argv 0]
-    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)] && ![file exists $path]} {
-        set path [file join $::env(SIGNOFF_DIR) $path]
-    }
+    set path [run_file [lindex $argv 0]]
     puts "settle: reading $path"
     set data [read_wrdata $path {vdiff clk code vrefh vrefl}]
     set results [measure $data]

@@ -92,10 +92,7 @@ proc startup::main {argv} {
     if {[llength $argv] < 1} {
         error "usage: startup.tcl DATAFILE"
     }
-    set path [lindex $argv 0]
-    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)] && ![file exists $path]} {
-        set path [file join $::env(SIGNOFF_DIR) $path]
-    }
+    set path [settle::run_file [lindex $argv 0]]
     puts "startup: reading $path"
     set data [settle::read_wrdata $path {vdiff clk code rst_n outp outn vrefh vrefl vrefh_in vrefl_in}]
     set result [measure $data]

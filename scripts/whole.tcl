@@ -92,10 +92,7 @@ proc whole::main {argv} {
     if {[llength $argv] < 1} {
         error "usage: whole.tcl DATAFILE (columns vdiff clk code)"
     }
-    set path [lindex $argv 0]
-    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)] && ![file exists $path]} {
-        set path [file join $::env(SIGNOFF_DIR) $path]
-    }
+    set path [settle::run_file [lindex $argv 0]]
     set skip 0
     if {[llength $argv] > 1} { set skip [lindex $argv 1] }
     puts "whole: reading $path"
