@@ -83,9 +83,10 @@ rail dip of a full-scale step is 180 mV to 278 mV with the rail back within
 0.11 mV 100 ns after the edge, the buffers' unity-gain frequency is 14.5 MHz
 to 40.5 MHz, their closed-loop output resistance at code 512 is 0.19 ohm to
 0.30 ohm, and the planted fault `bias_hi_open` (bias tree output to the VREFH
-buffer left open) makes the start-up row fail at every corner. A linearity
+buffer left open) makes the start-up row fail at all four corners, where the
+DAC is still not ready when reset is released at 10.5 us. A linearity
 sweep takes about 2 to 5 minutes at tt and up to 30 minutes at slow_cold, far
-over its 30 s target, and the whole CI job took 45 minutes on 8 cores.
+over its 30 s target, and the whole CI job took 44 minutes on 8 cores.
 Everything that is not met or not built yet is listed in `signoff/pending`.
 
 ## Tools
