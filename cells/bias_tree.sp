@@ -10,5 +10,5 @@ xmlo  bias_lo ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 ; 2x xmd
 * 20 uA source into the high buffer's nMOS diode
 xmn   pd    ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 ; 2x xmd
 xmpd  pd    pd    vdd vdd sg13_hv_pmos w=24u l=2u ng=2 ; 12 um fingers, 1.6 V of headroom left at 2.7 V
-xmhi  bias_hi pd  vdd vdd sg13_hv_pmos w=24u l=2u ng=2
+xmhi  bias_hi pd  vdd vdd sg13_hv_pmos w=24u l=2u ng=2 ; 1x xmpd, 20 uA into the high buffer
 .ends bias_tree

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was designed, with its
-cause and the fix that is now in the design.
+cause and the fix that is now in the design. The figures come from the
+block benches named in each entry (``level_shifter``, ``reference_loop``,
+``buffer_step``, ``linearity``, ``settling``, ``startup``), run with
+``signoff sim`` at the corner given, on the design of that moment.
 
 Level shifter too slow at the slow corners
 ------------------------------------------
