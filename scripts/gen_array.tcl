@@ -12,8 +12,8 @@ if {$argc > 0} {
 }
 
 # Unit and trim sizes
-set unit "w=3.5u l=67.22u b=0"
-set unitReason "5 kOhm at tt; 3.5 um x 67.22 um gives 0.11 % unit mismatch, 3 sigma complement error 0.41 LSB"
+set unit "w=3.5u l=67.27u b=0"
+set unitReason "5 kOhm at tt; 3.5 um x 67.27 um gives 0.11 % unit mismatch, 3 sigma complement error 0.41 LSB"
 set trim "w=2u l=7.7u b=0"
 set trimReason "r/2 of leg_switch, 31 ohm at tt; rsil so that it rises with temperature as r does"
 
