@@ -123,3 +123,84 @@ will cover it once it is built.
      - None. Phase margin rises with load current in this topology, so
        code 0 is the binding case.
      - ``reference_loop`` at codes 0 and 512
+   * - 15
+     - Widening only the fine switches, the plan's first fallback for poor
+       r/2 tracking, makes the fine ladder heavier than a segment leg. At
+       ``slow_hot`` with 100 ohm segment switches and 20 ohm fine switches
+       its output resistance is 2R + r/3 against 2R + r, 0.93 % apart, and
+       every segment carry steps short by about 0.6 LSB in both ladders
+       alike.
+     - blocks a row
+     - Segment and fine legs use one ``leg_switch`` cell, and any widening
+       is applied to every leg together, with the rung and link resistors
+       at half the new r
+     - ``linearity`` DNL at ``slow_hot``. A what-if run of that bench at
+       ``slow_hot`` without mismatch, with the fine legs' switches alone
+       made 5 times wider and the rsil pieces shorted, stepped -0.544 LSB at
+       every segment carry, against -0.063 LSB for the design (commit
+       63b18f2, ``signoff sim`` on a patched copy)
+   * - 16
+     - The settling script took each step's final value from the output
+       itself, so a flat 0 V output read 0 ns and passed.
+     - blocks a row
+     - The run's own gain must lie within 2 % of the load gain, each
+       full-scale step must land within 2 % of its ideal step, and the
+       1 LSB steps must move by one LSB within 0.5 LSB
+     - tcltest cases of a flat output and of a step to the wrong level
+   * - 17
+     - The complement row ran without mismatch, where the P and N ladders
+       are one netlist, so it read 0.0003 LSB by construction. With
+       mismatch the sum of the outputs for a code and its complement is
+       twice the difference between the two ladders' mid-scale voltages
+       (sigma about 0.24 LSB with 2 um x 38 um units).
+     - blocks a row
+     - The linearity script prints the worst complement error over all
+       512 code pairs of every mismatch sample, judged by the project's own
+       row ``complement_mismatch``, and the units are 3.5 um x 67.27 um
+       (0.11 % each, 3 sigma of 0.41 LSB)
+     - ``complement_mismatch`` at every corner with 10 samples; tcltest
+       cases of a known answer and of unequal errors in both orders
+   * - 18
+     - Readiness was taken against the reference inputs with a 0.7 mV
+       window, though a buffer's random offset is about 1 mV, and the check
+       after reset accepted 60 mV, so a stuck fine bit passed. Two mirror
+       finger widths of the buffers were off the 5 nm grid.
+     - blocks a row
+     - Ready is taken about each rail's and output's own settled value,
+       which must itself be plausible; after the release the settled codes
+       0, 512 and 1023 must lie on one line within 1 LSB and span the ideal
+       span within 1 %. Every finger is on the grid.
+     - tcltest cases of a stuck bit b5 and of a rail 1 mV off its input;
+       the planted fault ``bias_hi_open``
+   * - 19
+     - The linearity sweep fell back to gmin stepping at almost every code
+       at ``slow_cold``, 10 to 30 minutes a run and 334 CPU-minutes a CI
+       run, and its rail hold was shown neutral only on codes 0 to 63 at
+       typical.
+     - costs margin
+     - Holds on the latch nodes as well as the rails, exactly zero at every
+       written code, and every run re-solves eight codes with the holds off
+       and fails unless they agree within 0.001 LSB
+     - ``hold_error_lsb`` in every ``linearity`` run, the run time of each
+       corner in the closing record of each CI run
+   * - 20
+     - The rails and ground were lumped as 0.2 ohm, so the code-dependent
+       drop along the row of 44 switches was never simulated.
+     - costs margin
+     - Each rail and the ground are lines of at least four pieces along the
+       switch row, sensed at the middle, with metal, width and length
+       stated
+     - ``linearity`` at ``slow_hot`` with and without the lines
+   * - 21
+     - The whole-circuit script measures against the line through codes 0
+       and 1023 of the same record, so a record at half the level read the
+       same error and passed.
+     - blocks a row
+     - The full-scale span must also lie within 1 % of the ideal span times
+       the load gain, or the error is taken against the expected line
+     - tcltest case of a half-level record
+
+Findings 15 to 21 came from a second reading of the plan and from a review of
+the first circuit, in which its netlists, benches and measurement scripts were
+read and the settling and linearity benches were run with and without
+mismatch. The plan carries their fixes too.
