@@ -3,9 +3,12 @@
 CONFIG  := signoff/possum_ladder.toml
 RTL     := rtl/dac_logic_cosim.sv rtl/dac_logic.sv
 VVP     := build/rtl/dac_logic.vvp
+GDS     := build/layout/rdac_array.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl whole test tests signoff pending startup-together datasheet clean
+.PHONY: all rtl layout whole test tests signoff pending startup-together datasheet clean
 
 all: whole
 
@@ -15,6 +18,15 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# resistor array, drawn by Magic, then EXTBlock added over the rppd bodies
+layout: $(GDS)
+
+$(GDS): layout/rdac_array.tcl layout/placement.tcl cells/rdac_array.sp scripts/extblock.py
+	@mkdir -p $(dir $@)
+	rm -f build/layout/rdac_array_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rdac_array.tcl < /dev/null
+	$(PYTHON_EXE) scripts/extblock.py build/layout/rdac_array_magic.gds $@
 
 # whole circuit with the logic at one corner
 whole: $(VVP)
@@ -27,9 +39,11 @@ startup-together: $(VVP)
 tests:
 	tclsh tests/all.tcl
 
-signoff: $(VVP)
+signoff: $(VVP) $(GDS)
 	@mkdir -p build
+	signoff run signoff/rdac_array.toml 2>&1 | tee build/signoff_array.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # results table from the last signoff run; RUN names that run
