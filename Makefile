@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout whole test tests signoff pending startup-together datasheet clean
+.PHONY: all rtl layout picture whole test tests signoff pending startup-together datasheet clean
 
 all: whole
 
@@ -27,6 +27,10 @@ $(GDS): layout/rdac_array.tcl layout/placement.tcl cells/rdac_array.sp scripts/e
 	rm -f build/layout/rdac_array_magic.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rdac_array.tcl < /dev/null
 	$(PYTHON_EXE) scripts/extblock.py build/layout/rdac_array_magic.gds $@
+
+# picture of the drawn array for the README (outside CI)
+picture: $(GDS)
+	$(PYTHON_EXE) scripts/plot_array.py $(GDS) doc/rdac_array.png
 
 # whole circuit with the logic at one corner
 whole: $(VVP)

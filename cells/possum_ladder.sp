@@ -148,66 +148,15 @@ xswn_b4  vrefh vrefl gn_b4  sn_b4  vdd vss leg_switch
 xswn_b5  vrefh vrefl gn_b5  sn_b5  vdd vss leg_switch
 xswn_term vrefh vrefl vdd   sn_term vdd vss leg_switch
 
-* leg wiring into the array, equal lengths, 2 ohm each
-.subckt leg_wire a y
-rw a y 2
-cw y 0 8f
-.ends leg_wire
-
-xwlp_t1  sp_t1  lp_t1  leg_wire
-xwlp_t2  sp_t2  lp_t2  leg_wire
-xwlp_t3  sp_t3  lp_t3  leg_wire
-xwlp_t4  sp_t4  lp_t4  leg_wire
-xwlp_t5  sp_t5  lp_t5  leg_wire
-xwlp_t6  sp_t6  lp_t6  leg_wire
-xwlp_t7  sp_t7  lp_t7  leg_wire
-xwlp_t8  sp_t8  lp_t8  leg_wire
-xwlp_t9  sp_t9  lp_t9  leg_wire
-xwlp_t10 sp_t10 lp_t10 leg_wire
-xwlp_t11 sp_t11 lp_t11 leg_wire
-xwlp_t12 sp_t12 lp_t12 leg_wire
-xwlp_t13 sp_t13 lp_t13 leg_wire
-xwlp_t14 sp_t14 lp_t14 leg_wire
-xwlp_t15 sp_t15 lp_t15 leg_wire
-xwlp_b0  sp_b0  lp_b0  leg_wire
-xwlp_b1  sp_b1  lp_b1  leg_wire
-xwlp_b2  sp_b2  lp_b2  leg_wire
-xwlp_b3  sp_b3  lp_b3  leg_wire
-xwlp_b4  sp_b4  lp_b4  leg_wire
-xwlp_b5  sp_b5  lp_b5  leg_wire
-xwlp_term sp_term lp_term leg_wire
-xwln_t1  sn_t1  ln_t1  leg_wire
-xwln_t2  sn_t2  ln_t2  leg_wire
-xwln_t3  sn_t3  ln_t3  leg_wire
-xwln_t4  sn_t4  ln_t4  leg_wire
-xwln_t5  sn_t5  ln_t5  leg_wire
-xwln_t6  sn_t6  ln_t6  leg_wire
-xwln_t7  sn_t7  ln_t7  leg_wire
-xwln_t8  sn_t8  ln_t8  leg_wire
-xwln_t9  sn_t9  ln_t9  leg_wire
-xwln_t10 sn_t10 ln_t10 leg_wire
-xwln_t11 sn_t11 ln_t11 leg_wire
-xwln_t12 sn_t12 ln_t12 leg_wire
-xwln_t13 sn_t13 ln_t13 leg_wire
-xwln_t14 sn_t14 ln_t14 leg_wire
-xwln_t15 sn_t15 ln_t15 leg_wire
-xwln_b0  sn_b0  ln_b0  leg_wire
-xwln_b1  sn_b1  ln_b1  leg_wire
-xwln_b2  sn_b2  ln_b2  leg_wire
-xwln_b3  sn_b3  ln_b3  leg_wire
-xwln_b4  sn_b4  ln_b4  leg_wire
-xwln_b5  sn_b5  ln_b5  leg_wire
-xwln_term sn_term ln_term leg_wire
-
-* resistor array, both ladders
+* resistor array, both ladders; the leg wiring from the switches is drawn inside it
 xarray
-+ lp_t1 lp_t2 lp_t3 lp_t4 lp_t5 lp_t6 lp_t7 lp_t8 lp_t9 lp_t10 lp_t11 lp_t12 lp_t13 lp_t14 lp_t15
-+ lp_b0 lp_b1 lp_b2 lp_b3 lp_b4 lp_b5 lp_term
-+ ln_t1 ln_t2 ln_t3 ln_t4 ln_t5 ln_t6 ln_t7 ln_t8 ln_t9 ln_t10 ln_t11 ln_t12 ln_t13 ln_t14 ln_t15
-+ ln_b0 ln_b1 ln_b2 ln_b3 ln_b4 ln_b5 ln_term
++ sp_t1 sp_t2 sp_t3 sp_t4 sp_t5 sp_t6 sp_t7 sp_t8 sp_t9 sp_t10 sp_t11 sp_t12 sp_t13 sp_t14 sp_t15
++ sp_b0 sp_b1 sp_b2 sp_b3 sp_b4 sp_b5 sp_term
++ sn_t1 sn_t2 sn_t3 sn_t4 sn_t5 sn_t6 sn_t7 sn_t8 sn_t9 sn_t10 sn_t11 sn_t12 sn_t13 sn_t14 sn_t15
++ sn_b0 sn_b1 sn_b2 sn_b3 sn_b4 sn_b5 sn_term
 + sump sumn vss rdac_array
 
-* output wiring to the pins
+* output wiring from the array to the pins, an estimate outside the drawn array
 rwoutp sump outp 5
 rwoutn sumn outn 5
 cwoutp outp vss 60f

@@ -30,7 +30,7 @@ proc spice_number {text} {
     return [expr {double($value)}]
 }
 
-# Split the netlist into lines and find the rppd units of rdac_array, in instance order
+# Split the netlist into lines and find the rppd devices of rdac_array with their two nets
 proc array_units {lines} {
     set inside 0
     set units {}
@@ -43,20 +43,55 @@ proc array_units {lines} {
         } elseif {$inside && $first eq ".ends"} {
             set inside 0
         } elseif {$inside && [string tolower [lindex $words 4]] eq "rppd"} {
-            lappend units [list [lindex $words 0] $index]
+            lappend units [list [lindex $words 0] $index [lsort [lrange $words 1 2]]]
         }
         incr index
     }
     return $units
 }
 
-# Return a copy of the netlist lines with each listed unit's l scaled by its factor
+# Return instance -> sorted net pair of every rppd of the schematic, in instance order
+proc schematic_units {path} {
+    set file [open $path r]
+    set lines [split [read $file] \n]
+    close $file
+    set units {}
+    foreach unit [array_units $lines] {
+        lassign $unit instance index nets
+        dict set units $instance $nets
+    }
+    return $units
+}
+
+# Return instance -> {x y} of every rppd unit in the drawn array, from the GDS instance names
+proc drawn_units {gds} {
+    global env root
+    if {![file readable $gds]} {
+        error "the layout $gds is missing; run make layout"
+    }
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    set lines [split [exec $python [file join $root scripts unit_positions.py] $gds] \n]
+    set units {}
+    foreach line $lines {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 4} {
+            error "cannot read the instance line \"$line\""
+        }
+        lassign $line instance cell x y
+        if {[string match rppd* $cell]} {
+            dict set units $instance [list $x $y]
+        }
+    }
+    return $units
+}
+
+# Return a copy of the netlist lines with each mapped device's l scaled by its unit's factor
 proc scale_units {lines units factors} {
     foreach unit $units {
-        lassign $unit instance index
+        lassign $unit device index instance
         set line [lindex $lines $index]
         if {![regexp -nocase {(^|\s)l=(\S+)} $line -> lead value]} {
-            error "gradient: $instance has no l= to scale"
+            error "gradient: $device ($instance) has no l= to scale"
         }
         set length [expr {[spice_number $value] * [dict get $factors $instance]}]
         regsub -nocase {(^|\s)l=\S+} $line "\\1l=[format %.6e $length]" line
@@ -65,16 +100,17 @@ proc scale_units {lines units factors} {
     return $lines
 }
 
-# Return instance -> factor for a gradient along x (columns) or y (rows)
+# Return instance -> factor for a gradient along x or y over the drawn span of the unit centres
 proc gradient_factors {sites direction} {
-    global gradient
-    lassign [placement::size] rows columns
-    set extent [expr {$direction eq "x" ? $columns - 1 : $rows - 1}]
+    global gradient drawn
+    set axis [expr {$direction eq "x" ? 0 : 1}]
+    set values [lmap site [dict values $drawn] {lindex $site $axis}]
+    set low [tcl::mathfunc::min {*}$values]
+    set extent [expr {[tcl::mathfunc::max {*}$values] - $low}]
     set factors {}
     dict for {instance site} $sites {
-        lassign $site row column
-        set position [expr {$direction eq "x" ? $column : $row}]
-        dict set factors $instance [expr {1.0 + $gradient * ($position - $extent / 2.0) / $extent}]
+        set position [lindex $site $axis]
+        dict set factors $instance [expr {1.0 + $gradient * ($position - $low - $extent / 2.0) / $extent}]
     }
     return $factors
 }
@@ -86,35 +122,82 @@ close $file
 set units [array_units $netlist]
 puts "gradient: [llength $units] rppd units in rdac_array"
 
-# Sites from the placement table
+# Unit positions from the drawn array, checked against the placement table
 placement::check
-set placed {}
-set core {}
+set ladders {}
 foreach row [placement::units] {
-    lassign $row instance ladder role siteRow siteColumn
-    dict set placed $instance [list $siteRow $siteColumn]
+    lassign $row instance ladder
     dict set ladders $instance $ladder
-    if {$ladder ne "dummy"} {
-        lappend core [list $siteRow $siteColumn]
-    }
 }
-foreach unit $units {
-    if {![dict exists $placed [lindex $unit 0]]} {
-        puts stderr "gradient: [lindex $unit 0] is in the netlist but not in the placement table"
+set gds [file join $root build layout rdac_array.gds]
+if {[catch {drawn_units $gds} drawn]} {
+    puts stderr "gradient: $drawn"
+    exit 1
+}
+puts "gradient: [dict size $drawn] rppd units drawn in $gds"
+foreach instance [dict keys $ladders] {
+    if {![dict exists $drawn $instance]} {
+        puts stderr "gradient: $instance of the placement table is not drawn"
         exit 1
     }
 }
-if {[llength $units] != [dict size $placed]} {
-    puts stderr "gradient: [llength $units] units in the netlist, [dict size $placed] in the table"
-    exit 1
+foreach instance [dict keys $drawn] {
+    if {![dict exists $ladders $instance]} {
+        puts stderr "gradient: $instance is drawn but not in the placement table"
+        exit 1
+    }
 }
 
-# Sites that a device generator would give: ladder units in instance order, row by row
-set core [lsort -integer -index 1 $core]
-set core [lsort -integer -index 0 $core]
-set sequential {}
+# Map each netlist device to its unit by its two nets; the dummies all sit on vss
+set byNets {}
+dict for {instance nets} [schematic_units [file join $root cells rdac_array.sp]] {
+    if {[dict get $ladders $instance] eq "dummy"} continue
+    if {[dict exists $byNets $nets]} {
+        puts stderr "gradient: $instance and [dict get $byNets $nets] share the nets $nets"
+        exit 1
+    }
+    dict set byNets $nets $instance
+}
+set dummies [lsort [lmap {instance ladder} $ladders {expr {$ladder eq "dummy" ? $instance : [continue]}}]]
+set mapped {}
+set named {}
 foreach unit $units {
-    set instance [lindex $unit 0]
+    lassign $unit device index nets
+    if {[dict exists $byNets $nets]} {
+        set instance [dict get $byNets $nets]
+    } elseif {$nets eq {vss vss} && [llength $dummies]} {
+        set instance [lindex $dummies 0]
+        set dummies [lrange $dummies 1 end]
+    } else {
+        puts stderr "gradient: device $device on nets $nets maps to no unit"
+        exit 1
+    }
+    if {[dict exists $named $instance]} {
+        puts stderr "gradient: devices [dict get $named $instance] and $device both map to $instance"
+        exit 1
+    }
+    dict set named $instance $device
+    lappend mapped [list $device $index $instance]
+}
+if {[dict size $named] != [dict size $ladders]} {
+    puts stderr "gradient: [dict size $named] units mapped, [dict size $ladders] in the table"
+    exit 1
+}
+puts "gradient: every unit mapped by its nets"
+
+# Drawn sites, and the sites that a device generator would give: ladder units in schematic order, row by row
+set placed {}
+set core {}
+dict for {instance site} $drawn {
+    dict set placed $instance $site
+    if {[dict get $ladders $instance] ne "dummy"} {
+        lappend core $site
+    }
+}
+set core [lsort -real -index 0 $core]
+set core [lsort -real -index 1 $core]
+set sequential {}
+foreach instance [dict keys [schematic_units [file join $root cells rdac_array.sp]]] {
     if {[dict get $ladders $instance] eq "dummy"} {
         dict set sequential $instance [dict get $placed $instance]
     } else {
@@ -138,7 +221,7 @@ set cases {placed_x placed_y sequential_x sequential_y}
 foreach case $cases {
     lassign [split $case _] order direction
     set factors [gradient_factors [set $order] $direction]
-    set scaled [scale_units $netlist $units $factors]
+    set scaled [scale_units $netlist $mapped $factors]
     set cells [file join $folder $case.spice]
     set file [open $cells w]
     puts $file [join $scaled \n]
