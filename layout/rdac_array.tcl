@@ -4,9 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout placement.tcl]
 
 set output [file join $root build layout rdac_array_magic.gds]
-if {[info exists env(RDAC_GDS)]} {
-    set output $env(RDAC_GDS)
-}
 
 # Grid and wiring rules (um)
 set pitchX 6.0
@@ -31,7 +28,7 @@ set trimPitch 13.0
 set trimPadOffset 4.05
 set trimRingHalf 1.76
 
-# Sheet and via resistances of the kit, typical corner
+# Read the kit's typical sheet and via resistances
 proc read_resistances {} {
     global env
     set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
@@ -60,7 +57,7 @@ proc read_resistances {} {
 }
 set sheet [read_resistances]
 
-# Devices and their nets from the schematic
+# Read devices, sizes and nets from the schematic
 proc read_schematic {path} {
     set file [open $path r]
     set lines [split [read $file] \n]
@@ -116,7 +113,7 @@ dict for {name device} $devices {
     }
 }
 
-# Unit orientation: the net shared with the unit above goes on top
+# Orient units so that a net shared with the unit above lies on top
 proc shared_net {first second} {
     global devices
     foreach net [dict get $devices $first nets] {
@@ -143,8 +140,9 @@ foreach unit [placement::units] {
     set ends($name) [list $bottom $top]
 }
 
-# Terminals: channel k lies between rows k-1 and k; trims sit below channel 0 and above channel rows
-# Each terminal is {net x side owner}, side below for the top end of the unit under the channel
+# Collect unit ends by channel
+# Channel k lies between rows k - 1 and k. A terminal is {net x side owner}, and side is below
+# for the top end of the unit under the channel.
 set columnX {}
 for {set column 0} {$column < $columns} {incr column} {
     lappend columnX [expr {$column * $pitchX}]
@@ -162,7 +160,7 @@ foreach unit [placement::units] {
     lappend terminals([expr {$row + 1}]) [list $top $x below $name]
 }
 
-# Trim positions: P trims under the array, N trims at the point mirror above it
+# Place the P trims under the array and the N trims at their point mirror above it
 set index 0
 foreach name [lsort -dictionary $trims] {
     if {![string match xp_* $name]} continue
@@ -182,7 +180,7 @@ foreach name $trims {
     lassign $trimAt($name) channel x angle
     lassign [dict get $devices $name nets] left right
     set side [expr {$channel == 0 ? "below" : "above"}]
-    # rotated by 90 the first terminal sits on the right
+    # first terminal on the right after a turn by 90
     if {$angle == 90} {
         lappend terminals($channel) [list $left [expr {$x + $trimPadOffset}] $side $name]
         lappend terminals($channel) [list $right [expr {$x - $trimPadOffset}] $side $name]
@@ -192,7 +190,7 @@ foreach name $trims {
     }
 }
 
-# Channels of each net
+# Index terminals by net
 set pinNets [lsearch -all -inline -not -exact $ports vss]
 foreach channel [array names terminals] {
     foreach terminal $terminals($channel) {
@@ -201,7 +199,7 @@ foreach channel [array names terminals] {
     }
 }
 
-# A net met only by two ends in one column of one channel gets a straight link, others a track
+# Join two ends in one column by a straight link, give every other net a track
 set links {}
 dict for {net list} $netTerminals {
     set channels [lsort -unique [lmap terminal $list {lindex $terminal 0}]]
@@ -217,7 +215,7 @@ dict for {net list} $netTerminals {
     dict set netChannels $net $channels
 }
 
-# Track width and slot of every net
+# Return a net's track width
 proc track_width {net} {
     global sumWidth netWidth pinSlot
     if {[regexp {^sum[pn]$} $net]} { return $sumWidth }
@@ -225,7 +223,7 @@ proc track_width {net} {
     return $netWidth
 }
 
-# Pin side: left or right edge, from the column of the leg
+# Return the edge that a leg pin leaves by
 proc pin_side {net} {
     global netTerminals centreX
     set x [lindex [dict get $netTerminals $net] 0 1]
@@ -234,7 +232,8 @@ proc pin_side {net} {
     return [expr {[string match lp_* $net] ? "left" : "right"}]
 }
 
-# Order tracks in each channel: a net fed from below lies under one fed from above in the same column
+# Order the tracks of a channel
+# In every column a net fed from below must lie under one fed from above, or their stubs would meet.
 proc order_channel {channel} {
     global tracks terminals
     set nets [dict keys $tracks($channel)]
@@ -284,7 +283,7 @@ proc order_channel {channel} {
     return $order
 }
 
-# Pack pin tracks: a left pin and a right pin of the same group share a slot
+# Pack slots, a left pin and a right pin of one ladder sharing each
 proc slots_of {channel} {
     set order [order_channel $channel]
     set slots {}
@@ -316,7 +315,7 @@ proc slots_of {channel} {
     return $slots
 }
 
-# Channel heights, mirrored so that the P and N halves match
+# Size channels, mirrored so that the P and N halves match
 for {set channel 0} {$channel <= $rows} {incr channel} {
     if {![info exists tracks($channel)]} { set tracks($channel) {} }
     set slots($channel) [slots_of $channel]
@@ -331,7 +330,7 @@ for {set channel 0} {$channel <= $rows} {incr channel} {
     set content($channel) [expr {max($content($channel), $content($mirror))}]
 }
 
-# Row centres
+# Stack rows
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
@@ -340,7 +339,7 @@ for {set row 1} {$row < $rows} {incr row} {
     lappend rowY [snap [expr {[lindex $rowY end] + 2 * $ringHalf + 2 * $channelMargin + $content($row)}]]
 }
 
-# Track centres: channel 0 grows down from row 0, channel rows grows up from the top row
+# Return the lower edge of a channel's tracks
 proc channel_base {channel} {
     global rowY ringHalf channelMargin content rows
     if {$channel == 0} {
@@ -364,7 +363,7 @@ set topY [expr {[channel_base $rows] + $content($rows) + $channelMargin}]
 set trimY(0) [snap [expr {$bottomY - $trimRingHalf - 0.6}]]
 set trimY($rows) [snap [expr {$topY + $trimRingHalf + 0.6}]]
 
-# Pad height of a terminal: unit ends lie at padOffset from the row centre, trim pads on the trim row
+# Return the height of a terminal's pad
 proc pad_y {channel side owner} {
     global rowY padOffset trimY rows
     if {[string match *_rsil $owner]} {
@@ -376,7 +375,7 @@ proc pad_y {channel side owner} {
     return [expr {[lindex $rowY $channel] - $padOffset}]
 }
 
-# Riser lanes, two over every column; the summing nodes take two lanes each
+# Assign riser lanes, two over every column and two for each summing node
 set lanes {}
 for {set column 0} {$column < $columns} {incr column} {
     lappend lanes [expr {[lindex $columnX $column] - $laneOffset}] [expr {[lindex $columnX $column] + $laneOffset}]
@@ -429,11 +428,12 @@ dict for {net channels} $netChannels {
     dict set risers $net [list [lindex $lanes $best] $riserWidth $low $high]
 }
 
-# Edges of the array
+# Set the pin edges
 set leftX [expr {[lindex $columnX 0] - 6.0}]
 set rightX [expr {[lindex $columnX end] + 6.0}]
 
-# Root of each net: the pin end of a pin track, the riser foot in the middle channel for the sums
+# Return the point that a net's wiring is measured to
+# A leg pin is measured to its edge, a summing node to its riser in the middle channel.
 proc root_of {net} {
     global risers trackAt leftX rightX netChannels rows
     if {[regexp {^l[pn]_} $net]} {
@@ -447,7 +447,7 @@ proc root_of {net} {
     return [list $channel ""]
 }
 
-# Track spans from terminals, riser and pin end
+# Span tracks over terminals, riser and pin end
 dict for {net channels} $netChannels {
     foreach channel $channels {
         set xs {}
@@ -460,7 +460,7 @@ dict for {net channels} $netChannels {
     }
 }
 
-# Resistance helpers
+# Return via and wire resistances
 proc cuts {width} {
     global viaBorder viaSize viaSpace
     return [expr {max(1, int(floor(($width - 2 * $viaBorder + $viaSpace) / ($viaSize + $viaSpace))))}]
@@ -474,7 +474,7 @@ proc wire_r {layer length width} {
     return [expr {[dict get $sheet $layer] * abs($length) / $width}]
 }
 
-# Resistance from one terminal to its net's root, with a pin track at width pinWidth
+# Return the resistance from a terminal to its net's root
 proc path_r {net channel x side owner {pinWidth ""}} {
     global trackAt risers stubWidth trimStubWidth sheet wideRiserWidth
     if {![dict exists $trackAt $net]} { return 0.0 }
@@ -514,7 +514,7 @@ proc link_r {net} {
     return [wire_r metal2 $length $linkWidth]
 }
 
-# Leg wiring: pin track, pin stub, middle link, summing stub and summing path
+# Sum each leg's wiring except the horizontal run of its pin track
 set legs {}
 foreach side {p n} {
     foreach role {t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 term} {
@@ -536,7 +536,7 @@ foreach side {p n} {
     }
 }
 
-# Pin track widths: every leg is brought to the wiring of the worst one
+# Narrow pin tracks until every leg matches the worst one
 set target 0.0
 dict for {pin leg} $legs {
     lassign $leg length fixed
@@ -569,7 +569,7 @@ if {$worst >= 10.0 || $spread >= 2.0} {
     error "rdac_array: segment leg wiring must stay under 10 ohm and within 2 ohm"
 }
 
-# Drawing helpers
+# Draw rectangles and labels in um
 proc um {value} { return "[format %.3f [snap $value]]um" }
 proc rect {layer x1 y1 x2 y2} {
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
@@ -587,7 +587,7 @@ proc tag {name layer x y} {
 set vias {}
 set tags {}
 
-# Cells, once each
+# Generate each distinct cell once
 set unitSizes [lsort -unique [lmap name [dict keys $devices] {
     expr {[dict get $devices $name model] eq "rppd" ? [list [dict get $devices $name w] [dict get $devices $name l]] : [continue]}}]]
 foreach size $unitSizes {
@@ -604,7 +604,7 @@ foreach name $trims {
 cellname create rdac_array
 load rdac_array
 
-# Units at their table sites
+# Place units at their table sites
 puts "rdac_array: placing [llength [placement::units]] units and [llength $trims] trims"
 foreach unit [placement::units] {
     lassign $unit name ladder role row column
@@ -621,7 +621,7 @@ foreach name $trims {
     identify $name
 }
 
-# Ground: ring bars of every row and trim row, edge straps, dummy ends on their own ring
+# Tie guard rings and dummy ends to vss
 set strapLeft [expr {[lindex $columnX 0] - 4.0}]
 set strapRight [expr {[lindex $columnX end] + 4.0}]
 foreach y $rowY {
@@ -649,7 +649,7 @@ foreach unit [placement::units] {
     }
 }
 
-# Middle links between the two units of a leg
+# Join the two units of each leg
 dict for {net link} $links {
     lassign $link channel x
     set low [expr {[lindex $rowY [expr {$channel - 1}]] + $padOffset - 0.185}]
@@ -658,7 +658,7 @@ dict for {net link} $links {
     lappend tags [list $net metal2 $x [expr {($low + $high) / 2.0}]]
 }
 
-# Tracks, stubs and risers
+# Draw tracks, stubs and risers
 dict for {net byChannel} $trackAt {
     dict for {channel track} $byChannel {
         lassign $track y width
@@ -685,7 +685,6 @@ dict for {net byChannel} $trackAt {
         if {[regexp {^l[pn]_} $net]} {
             lappend tags [list $net metal3 [expr {[lindex [root_of $net] 1] + ([pin_side $net] eq "left" ? 0.5 : -0.5)}] $y]
         } elseif {![info exists tagged($net)] && $channel == [lindex [root_of $net] 0]} {
-            # label beside the vias so that the label stays on metal
             if {[dict exists $risers $net]} {
                 lassign [dict get $risers $net] riserX riserWidth low high
                 lappend tags [list $net metal4 $riserX [expr {($low + $high) / 2.0}]]
@@ -698,7 +697,7 @@ dict for {net byChannel} $trackAt {
 }
 dict for {net riser} $risers {
     lassign $riser x width low high
-    # run past the end tracks so that the end vias get their endcap enclosure
+    # Run past the end tracks, or the end vias lack their endcap enclosure (M4.c1, V4.c1).
     set low [expr {$low - 0.5}]
     set high [expr {$high + 0.5}]
     rect metal4 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
@@ -711,7 +710,7 @@ foreach via $vias {
     centred $layer $x $y $width $height
 }
 
-# Labels last, on finished metal
+# Label last, on finished metal
 foreach entry $tags {
     tag {*}$entry
 }
