@@ -149,6 +149,20 @@ codes. The planted fault `unit_short` draws one unit 1 um short and must fail
 LVS. In `signoff/possum_ladder.toml` the array has its layout key, so every
 row of the DAC simulates the extracted array.
 
+The table gives the figures of the drawn array from single `signoff sim` runs
+on the built GDS (not yet from a CI run). DRC and LVS pass, and the planted
+fault fails LVS. signoff refuses the `array_inl` row itself, as
+`signoff/pending` explains, so `signoff run signoff/rdac_array.toml` ends in
+SIGNOFF OPEN.
+
+| Figure | Run | Result |
+|---|---|---|
+| Array INL, 10 fixed-seed mismatch samples | `array`, tt | 0.193 LSB |
+| | `array`, slow_cold | 0.202 LSB |
+| | `array`, slow_hot and fast_hot | 0.176 LSB |
+| DAC INL, DNL and gain error, no mismatch | `linearity`, tt | 0.100 LSB, 0.047 LSB, -0.295 % |
+| DAC INL, 1 % gradient at the drawn positions | `gradient`, tt | 0.101 LSB (0.867 LSB in instance order) |
+
 ## Layout of the repository
 
 | Folder | Contents |
