@@ -686,8 +686,7 @@ dict for {net byChannel} $trackAt {
             lappend tags [list $net metal3 [expr {[lindex [root_of $net] 1] + ([pin_side $net] eq "left" ? 0.5 : -0.5)}] $y]
         } elseif {![info exists tagged($net)] && $channel == [lindex [root_of $net] 0]} {
             if {[dict exists $risers $net]} {
-                lassign [dict get $risers $net] riserX riserWidth low high
-                lappend tags [list $net metal4 $riserX [expr {($low + $high) / 2.0}]]
+                lappend tags [list $net metal4 [lindex [dict get $risers $net] 0] [expr {$y + $width / 2.0 + 0.3}]]
             } else {
                 lappend tags [list $net metal3 [expr {($x1 + $x2) / 2.0 + $stubWidth / 2.0 + 0.3}] $y]
             }
