@@ -122,7 +122,7 @@ close $file
 set units [array_units $netlist]
 puts "gradient: [llength $units] rppd units in rdac_array"
 
-# Unit positions from the drawn array, checked against the placement table
+# Read unit positions from the drawn array and check them against the table
 placement::check
 set ladders {}
 foreach row [placement::units] {
@@ -148,7 +148,8 @@ foreach instance [dict keys $drawn] {
     }
 }
 
-# Map each netlist device to its unit by its two nets; the dummies all sit on vss
+# Map each netlist device to its unit by its two nets
+# The dummies all sit on vss alone, so they are only counted.
 set byNets {}
 dict for {instance nets} [schematic_units [file join $root cells rdac_array.sp]] {
     if {[dict get $ladders $instance] eq "dummy"} continue
@@ -185,7 +186,7 @@ if {[dict size $named] != [dict size $ladders]} {
 }
 puts "gradient: every unit mapped by its nets"
 
-# Drawn sites, and the sites that a device generator would give: ladder units in schematic order, row by row
+# Take the drawn sites, and the sites that a device generator would give (schematic order, row by row)
 set placed {}
 set core {}
 dict for {instance site} $drawn {
