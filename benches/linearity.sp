@@ -24,9 +24,9 @@ cloadn outn 0 2p
 vcode code 0 0
 
 * decode the code into the register outputs
-* The sweep runs in half codes. A point half a code below code k already decodes as k, and
-* there each rail is held to its reference input through {rail_hold} siemens while the switches
-* change. The point at k itself is solved without the hold and starts from the held solution.
+* The sweep runs in half codes from -0.5. A point half a code below code k already decodes as k,
+* and there the holds below pull the shifters and rails to their targets while the switches
+* flip. The point at k is solved with every hold exactly zero and starts from the held point.
 * Compare against j - 0.5 because ngspice's B-source ">= 15" read false at exactly 15.
 bt1  t1_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 0.5)
 bt2  t2_src  0 v = {vdd_logic} * (floor((v(code) + 0.75) / 64) > 1.5)
@@ -76,13 +76,18 @@ rb5  b5_src  b5  1k
 xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
-* Hold each rail at its reference through 10 S at the half-code points only.
-* The hold is a continuation aid: without it every code change falls back to
-* gmin stepping (about 2 s a code). At every whole code it is exactly zero, in
-* current and in its Jacobian, so each written point is the DAC's own solution.
-.param rail_hold=10
-bholdh xdut.vrefh refh_src i = {rail_hold} * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefh) - v(refh_src))
-bholdl xdut.vrefl refl_src i = {rail_hold} * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefl) - v(refl_src))
+* continuation holds, switched off by vholds for the check after the sweep
+vholds holds 0 1
+.param rail_hold=10 latch_hold=10
+
+* Hold each rail at its reference and each shifter node at its logic level, at the half-code
+* points only. Without the holds every code change falls back to gmin stepping, because
+* Newton cannot flip the shifter latches or settle the rails within itl2 iterations. At every
+* whole code each hold is exactly zero, in current and in its Jacobian, so each written point
+* is the DAC's own solution. The check after the sweep proves it.
+bholdh xdut.vrefh refh_src i = {rail_hold} * v(holds) * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefh) - v(refh_src))
+bholdl xdut.vrefl refl_src i = {rail_hold} * v(holds) * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefl) - v(refl_src))
+.include benches/latch_holds.inc
 
 * Shunt every node with 10 GOhm. Nodes inside the MOS models are nearly floating at DC, and
 * without the shunt each code takes about 31 Newton iterations instead of 19. The shunt moves
@@ -90,8 +95,7 @@ bholdl xdut.vrefl refl_src i = {rail_hold} * (abs(v(code) - floor(v(code) + 0.5)
 .option rshunt=1e10
 
 * Start the rails near their values (the operating point fails at slow_cold
-* without it) and use KLU, which halves the time of the gmin-stepping
-* fallbacks that every code change needs with the real low buffer.
+* without it) and use KLU.
 .nodeset v(xdut.vrefh)=2.1 v(xdut.vrefl)=0.6
 .option klu
 
@@ -100,21 +104,22 @@ set num_threads=1
 save code outp outn xdut.vrefh xdut.vrefl
 
 * sweep every code in half codes, each point starting from the last
-dc vcode 0 1023 0.5
+dc vcode -0.5 1023 0.5
+set sweep = $curplot
 
 * keep the points at whole codes
 let swept_diff = v(outp) - v(outn)
 let swept_vrefh = v(xdut.vrefh)
 let swept_vrefl = v(xdut.vrefl)
-let count = (length(swept_diff) + 1) / 2
+let count = (length(swept_diff) - 1) / 2
 let diff = vector(count)
 let vrefh = vector(count)
 let vrefl = vector(count)
 let k = 0
 repeat $&count
-  let diff[k] = swept_diff[2 * k]
-  let vrefh[k] = swept_vrefh[2 * k]
-  let vrefl[k] = swept_vrefl[2 * k]
+  let diff[k] = swept_diff[2 * k + 1]
+  let vrefh[k] = swept_vrefh[2 * k + 1]
+  let vrefl[k] = swept_vrefl[2 * k + 1]
   let k = k + 1
 end
 let code = vector(count)
@@ -124,5 +129,23 @@ setscale code
 set wr_singlescale
 set wr_precision=10
 wrdata linearity.dat diff vrefh vrefl
+
+* Re-solve eight codes by operating point with every hold off. Each starts cold and goes
+* straight to gmin stepping, which saves the 100 direct Newton iterations that fail first.
+alter vholds dc=0
+option noopiter
+let checked = vector(8)
+let resolved = vector(8)
+let k = 0
+foreach value 0 63 64 511 512 959 960 1023
+  alter vcode dc=$value
+  op
+  let {$sweep}.resolved[{$sweep}.k] = v(outp) - v(outn)
+  let {$sweep}.checked[{$sweep}.k] = $value
+  setplot $sweep
+  let k = k + 1
+end
+setscale checked
+wrdata holds.dat resolved
 .endc
 .end
