@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Static linearity from the code sweep
 #
-# Usage: tclsh scripts/linearity.tcl ?sweep?   (default $SIGNOFF_DIR/linearity.dat)
+# Usage: tclsh scripts/linearity.tcl ?sweep? ?holds?   (default $SIGNOFF_DIR/linearity.dat)
+#
+# Relative files are looked up in $SIGNOFF_DIR when they are not in the current folder.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -10,7 +12,7 @@ set refHigh 2.1
 set refLow 0.6
 
 if {$argc > 0} {
-    set path [lindex $argv 0]
+    set path [measure::run_file [lindex $argv 0]]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
     set path [file join $env(SIGNOFF_DIR) linearity.dat]
 } else {
@@ -23,6 +25,21 @@ puts "linearity: reading $path"
 if {[catch {measure::read_sweep $path 1024} sweep]} {
     puts stderr "linearity: $sweep"
     exit 1
+}
+
+# Check the sweep against the codes re-solved with every hold off
+if {$argc > 1} {
+    set holdPath [measure::run_file [lindex $argv 1]]
+    puts "linearity: reading $holdPath"
+    if {[catch {measure::hold_error $holdPath [dict get $sweep diff]} holdError]} {
+        puts stderr "linearity: $holdError"
+        exit 1
+    }
+    puts [format "hold_error_lsb = %.6f" $holdError]
+    if {$holdError > 0.001} {
+        puts stderr [format "linearity: the sweep differs from the re-solved codes by %.6f LSB, over 0.001 LSB" $holdError]
+        exit 1
+    }
 }
 
 # Compute the figures

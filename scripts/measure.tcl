@@ -1,7 +1,15 @@
 # DAC static measurements
 
 namespace eval measure {
-    namespace export read_sweep linearity
+    namespace export read_sweep linearity read_holds hold_error run_file
+}
+
+# Find a relative data file in the run folder that signoff names
+proc measure::run_file {path} {
+    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)] && ![file exists $path]} {
+        return [file join $::env(SIGNOFF_DIR) $path]
+    }
+    return $path
 }
 
 # Read a code sweep written by ngspice wrdata (single scale, with a header line).
@@ -108,4 +116,62 @@ proc measure::linearity {values idealSpan} {
 proc measure::ideal_span {high low {bits 10}} {
     set codes [expr {1 << $bits}]
     return [expr {2.0 * ($high - $low) * ($codes - 1) / $codes}]
+}
+
+# Read the codes that the linearity bench re-solves with every hold off (code, differential
+# output). Return a dict of code and output. Raise an error when the file is missing, holds a
+# line that is not two numbers, or does not list exactly the expected codes in order.
+proc measure::read_holds {path {codes {0 63 64 511 512 959 960 1023}}} {
+    if {![file readable $path]} {
+        error "hold file $path is missing or unreadable"
+    }
+    set file [open $path r]
+    set lines [split [read $file] \n]
+    close $file
+
+    set result [dict create]
+    set number 0
+    set index 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[catch {llength $line} words] || $words != 2} {
+            error "$path line $number: expected 2 columns (code, diff), found \"$line\""
+        }
+        foreach value $line {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path line $number: \"$value\" is not a number"
+            }
+        }
+        lassign $line code diff
+        set expected [lindex $codes $index]
+        if {$expected eq "" || abs($code - $expected) > 1e-6} {
+            error "$path line $number: expected code [expr {$expected eq "" ? "none" : $expected}], found [format %g $code]"
+        }
+        dict set result $expected $diff
+        incr index
+    }
+    if {$index != [llength $codes]} {
+        error "$path holds $index codes, expected [llength $codes] ($codes)"
+    }
+    return $result
+}
+
+# Return the worst difference in LSB (endpoint LSB of values) between a sweep and the codes
+# of a hold file
+proc measure::hold_error {path values} {
+    set holds [read_holds $path]
+    set lsb [expr {([lindex $values end] - [lindex $values 0]) / ([llength $values] - 1.0)}]
+    if {$lsb == 0} {
+        error "output does not move from the first code to the last"
+    }
+    set worst 0.0
+    dict for {code diff} $holds {
+        set error [expr {abs([lindex $values $code] - $diff) / abs($lsb)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
 }

@@ -123,6 +123,85 @@ test flat-output {an output that never moves fails} -body {
     list [catch {measure::linearity {0.5 0.5 0.5 0.5} 3.0} message] $message
 } -result {1 {output does not move from the first code to the last}}
 
+# Hold files: the eight re-solved codes against the step sweep, whose LSB is 3/1024 V
+set holdCodes {0 63 64 511 512 959 960 1023}
+set stepDiff [dict get [measure::read_sweep [file join $cases linearity_step.dat]] diff]
+
+# Write a hold file of the step sweep's codes, the code in offset moved by lsbs LSB
+proc hold_file {name {codes {}} {offset -1} {lsbs 0.0}} {
+    global holdCodes stepDiff
+    if {$codes eq ""} {
+        set codes $holdCodes
+    }
+    set lines {}
+    foreach code $codes {
+        set diff [lindex $stepDiff $code]
+        if {$code == $offset} {
+            set diff [expr {$diff + $lsbs * 3.0 / 1024}]
+        }
+        lappend lines [format " %.10e %.10e " $code $diff]
+    }
+    return [makeFile [join $lines \n] holds_$name.dat]
+}
+
+# Run the post script on the step sweep and a hold file; return {exit-code figures output}
+proc run_holds {holdPath} {
+    global cases script
+    set status 0
+    if {[catch {exec tclsh $script [file join $cases linearity_step.dat] $holdPath 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+test holds-agree {re-solved codes equal to the sweep pass} -body {
+    lassign [run_holds [hold_file agree]] status figures
+    list $status [near $figures {hold_error_lsb 0.0 1e-6 inl_lsb 0.62524 0.0005}]
+} -result {0 1}
+
+test holds-small {0.0005 LSB at code 512 passes and is reported} -body {
+    lassign [run_holds [hold_file small {} 512 0.0005]] status figures
+    list $status [near $figures {hold_error_lsb 0.0005 1e-6}]
+} -result {0 1}
+
+test holds-off {0.002 LSB at code 959 fails} -body {
+    lassign [run_holds [hold_file off {} 959 -0.002]] status figures output
+    list $status [near $figures {hold_error_lsb 0.002 1e-6}] [dict exists $figures inl_lsb] \
+        [string match "*over 0.001 LSB*" $output]
+} -result {1 1 0 1}
+
+test holds-missing {a missing hold file fails} -body {
+    lassign [run_holds [file join [temporaryDirectory] holds_absent.dat]] status figures output
+    list $status [dict exists $figures hold_error_lsb] [string match "*missing or unreadable*" $output]
+} -result {1 0 1}
+
+test holds-short {a hold file of seven codes fails} -body {
+    lassign [run_holds [hold_file short [lrange $holdCodes 0 end-1]]] status figures output
+    list $status [dict exists $figures hold_error_lsb] [string match "*holds 7 codes, expected 8*" $output]
+} -result {1 0 1}
+
+test holds-wrong-code {a hold file with another code in place of 511 fails} -body {
+    lassign [run_holds [hold_file wrong {0 63 64 510 512 959 960 1023}]] status figures output
+    list $status [string match "*expected code 511, found 510*" $output]
+} -result {1 1}
+
+test holds-garbled {a garbled hold line fails and names its line} -body {
+    set path [makeFile " 0 -1.4985e+00\n 63 -1.3x1e+00\n" holds_garbled.dat]
+    lassign [run_holds $path] status figures output
+    list $status [string match {*line 2: "-1.3x1e+00" is not a number*} $output]
+} -result {1 1}
+
+test holds-optional {the sweep alone still gives its figures without a hold figure} -body {
+    lassign [run_case step] status figures
+    list $status [dict exists $figures hold_error_lsb] [dict exists $figures inl_lsb]
+} -result {0 0 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
