@@ -128,9 +128,11 @@ set file [open [file join $root benches linearity.sp] r]
 set bench [split [read $file] \n]
 close $file
 set body [join [lrange $bench 1 end] \n]
-if {![regexp {wrdata linearity\.dat} $body]} {
-    puts stderr "gradient: benches/linearity.sp no longer writes linearity.dat"
-    exit 1
+foreach name {linearity holds} {
+    if {![regexp "wrdata $name\\.dat" $body]} {
+        puts stderr "gradient: benches/linearity.sp no longer writes $name.dat"
+        exit 1
+    }
 }
 
 # Write one netlist and deck per case
@@ -150,7 +152,8 @@ foreach case $cases {
     puts $file "* rdac_array gradient, $case"
     puts $file ".include \"$env(SIGNOFF_HEADER)\""
     puts $file ".include \"$cells\""
-    puts $file [string map [list "wrdata linearity.dat" "wrdata $data"] $body]
+    set holds [file join $folder $case.holds.dat]
+    puts $file [string map [list "wrdata linearity.dat" "wrdata $data" "wrdata holds.dat" "wrdata $holds"] $body]
     close $file
 }
 
@@ -161,7 +164,7 @@ proc run_decks {names} {
     foreach case $names {
         set deck [file join $folder $case.sp]
         set log [file join $folder $case.log]
-        file delete -force [file join $folder $case.dat]
+        file delete -force [file join $folder $case.dat] [file join $folder $case.holds.dat]
         puts "gradient: simulating $case"
         lappend jobs $case [open |[list ngspice -b $deck >& $log] w]
     }
@@ -210,6 +213,17 @@ foreach case $cases {
     }
     set result [measure::linearity [dict get $sweep diff] $span]
     dict set inl $case [dict get $result inl_lsb]
+
+    # check the sweep against its codes re-solved with every hold off
+    if {[catch {measure::hold_error [file join $folder $case.holds.dat] [dict get $sweep diff]} holdError]} {
+        puts stderr "gradient: $holdError"
+        exit 1
+    }
+    dict set holdErrors $case $holdError
+    if {$holdError > 0.001} {
+        puts stderr [format "gradient: %s differs from its re-solved codes by %.6f LSB, over 0.001 LSB" $case $holdError]
+        exit 1
+    }
     puts [format "gradient: %-13s INL %+.3f LSB at code %d, DNL %+.3f LSB at code %d" $case \
         [dict get $result inl_signed] [dict get $result inl_code] \
         [dict get $result dnl_signed] [dict get $result dnl_code]]
@@ -219,3 +233,4 @@ foreach case $cases {
 puts [format "inl_lsb = %.4f" [expr {max([dict get $inl placed_x], [dict get $inl placed_y])}]]
 puts [format "inl_sequential_lsb = %.4f" \
     [expr {max([dict get $inl sequential_x], [dict get $inl sequential_y])}]]
+puts [format "hold_error_lsb = %.6f" [tcl::mathfunc::max {*}[dict values $holdErrors]]]
