@@ -103,7 +103,7 @@ bholdl xdut.vrefl refl_src i = {rail_hold} * v(holds) * (abs(v(code) - floor(v(c
 set num_threads=1
 save code outp outn xdut.vrefh xdut.vrefl
 
-* sweep every code in half codes, each point starting from the last
+* sweep every code in half codes, each point starting from the last (2048 points)
 dc vcode -0.5 1023 0.5
 set sweep = $curplot
 
@@ -111,7 +111,7 @@ set sweep = $curplot
 let swept_diff = v(outp) - v(outn)
 let swept_vrefh = v(xdut.vrefh)
 let swept_vrefl = v(xdut.vrefl)
-let count = (length(swept_diff) - 1) / 2
+let count = length(swept_diff) / 2
 let diff = vector(count)
 let vrefh = vector(count)
 let vrefl = vector(count)
