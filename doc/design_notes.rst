@@ -163,6 +163,146 @@ takes about 94 s with no fallback. ``slow_cold`` still falls back at about
 half the codes (32 of 64 on codes 0 to 63), so a run there takes about
 17 minutes, and the 30 s target of a linearity run is not met at any corner.
 
+Shifter holds in the linearity sweep
+------------------------------------
+
+With the rail holds alone, Newton still could not flip the level-shifter
+latches within itl2 (50) iterations at most code changes at ``slow_cold``,
+and each such code fell back to gmin stepping. The sweep now also holds each
+shifter's latch nodes (x, xb) and outputs (g, gb) at the level that the
+decode asks for, through 10 S, at the half-code points only. Each hold is a
+B-source multiplied by ``abs(v(code) - floor(v(code) + 0.5)) > 0.25``, whose
+value and derivative are exactly zero at every whole code, and by the node
+``holds``, which the bench sets to zero after the sweep. The 84 shifter holds
+are in ``benches/latch_holds.inc``, which ``scripts/latch_holds.tcl`` writes
+from the level shifter, the top level and the decode of the bench. Run it
+again when any of those changes. The sweep starts at -0.5, so that its
+operating point is a held one and code 0 is reached like every other code.
+
+After the sweep, every hold is switched off and codes 0, 63, 64, 511, 512,
+959, 960 and 1023 are solved again by cold operating points into
+``holds.dat``. The post script prints ``hold_error_lsb``, the worst
+difference from the sweep, and fails the run above 0.001 LSB or when the file
+is missing, short or garbled. The written points of the new bench at ``tt``
+(no mismatch) agree with those of the rail-hold-only bench of commit 63b18f2
+within 0.0001 LSB.
+
+The following was tried on codes -0.5 to 63 (128 points) at ``tt``, counting
+Newton iterations with ``rusage``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Holds and options
+     - Iterations
+   * - Rails, all 9 shifter nodes, targets from the code pins, factor from a
+       shared half-code node
+     - 1232
+   * - As above, factor and targets written out from ``v(code)`` in each hold
+     - 1128
+   * - As above, shifter holds 10 S instead of 1 S
+     - 1080
+   * - x, xb, g and gb only (the bench now)
+     - 1094
+   * - x and xb only
+     - 1517
+   * - x, xb and the second inverter stage
+     - 1391
+   * - Targets and factor from shared nodes, decode from a copy of the code
+     - 1221
+   * - Rail holds 1 S, 1000 S (shifter holds as the bench)
+     - 1109, 1089
+   * - Rail holds 0.1 S
+     - 1941
+   * - No rail holds
+     - falls back to gmin stepping
+   * - Only b0 flipping at every code
+     - 1112
+   * - No bit flipping, holds toggling
+     - 671
+   * - No bit flipping, no holds
+     - 418
+
+A B-source that reads a node set by another B-source sees that node one
+Newton iteration late, so a shared half-code node or targets read from the
+code pins cost about one iteration a point. Holding the leg nodes as well, or
+changing rshunt (1e8), abstol (1e-9), reltol (1e-3) or vntol (1e-4), changed
+the count by less than 1 %, and KLU took 18.7 s against 22.6 s for Sparse on
+257 points. A point where bits flip takes about 11 iterations whatever their
+number, and a whole-code point about 4. The 84 holds cost about 10 % of each
+iteration's load time, against 20 % for 189. The eight cold operating points
+start straight with gmin stepping (``option noopiter``), which saves the 100
+direct iterations that fail first at each (1765 against 1361 iterations on
+four codes).
+
+A linearity run on one core now takes 118 s to 168 s, against 2 to 30
+minutes before, and the 90 s and 30 s targets are not met. On this machine a
+Newton iteration of the whole DAC costs 4.9 ms to 7.4 ms, depending on the
+load from other runs, and a sweep takes 8.5 (``tt``) to 10.6 (``slow_cold``)
+iterations a point over 2048 points. At ``slow_cold`` the sweep took
+121.9 s (21661 iterations) and the eight operating points 19.0 s (3566
+iterations). The runs below were made with ``signoff sim`` and
+``--samples 0`` on commit dbac4b8, with up to six other simulations on the
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wall time
+     - hold_error_lsb
+     - INL, no mismatch
+   * - tt
+     - 119 s
+     - 0.000102
+     - 0.125 LSB
+   * - slow_cold
+     - 168 s
+     - 0.000061
+     - 0.118 LSB
+   * - slow_hot
+     - 162 s
+     - 0.000056
+     - 0.234 LSB
+   * - fast_hot
+     - 118 s
+     - 0.000064
+     - 0.183 LSB
+
+Sweep length after the start at -0.5
+------------------------------------
+
+The first run that started at -0.5 stopped with "bad repeat argument
+1023.5", because the count of whole codes had been taken as (points - 1) / 2
+from the old sweep, which began at code 0. From -0.5 to 1023 in half codes the
+sweep has 2048 points, code k sits at point 2k + 1, and the count is
+points / 2.
+
+Rail and ground lines along the switch row
+------------------------------------------
+
+Each rail and the ground are drawn in ``possum_ladder.sp`` as a line of four
+pieces of TopMetal1, 20 um wide, along an estimated 528 um row (44 switches at
+12 um). The order along the row, from the left end, is segments 15, 13, 11,
+9, 7, 5, 3, 1, the fine bits 5 to 0 and the termination, then segments 2 to
+14, with the P and N leg of each bit side by side. Each switch connects to
+the tap at the middle of its group of 11, and each tap carries one rail
+capacitor and a quarter of the wiring capacitance. The buffers drive the row
+middle, where the sense wires leave. The sheet resistance is the kit's
+high-end 21 mohm/sq, raised by an assumed 3.5e-3/K, because the kit's files
+give no temperature coefficient. The pieces are 0.139 ohm (132 um) and
+0.069 ohm (66 um) at 27 C.
+
+At ``slow_hot`` without mismatch the worst INL is 0.198 LSB without the
+lines and 0.234 LSB with them, and the INL moves by at most 0.040 LSB (code
+298), under the 0.1 LSB budget. ``reference_loop`` at code 0 gives a phase
+margin of 70.8 deg (high buffer) and 78.8 deg (low buffer) at ``tt``, and
+73.7 deg and 77.5 deg at ``slow_hot``. With the lines and the
+3.5 um x 67.27 um units, ``settling`` at ``slow_hot`` gives 52.7 ns to
+1 LSB, a rail dip of 184.6 mV at the row middle and a rail error of 0.108 mV
+100 ns after the step. The runs with the lines are on commit dbac4b8, and
+the run without them used the top level of commit 63b18f2.
+
 A planted fault that left the start-up row unmeasured
 -----------------------------------------------------
 

@@ -85,8 +85,11 @@ to 40.5 MHz, their closed-loop output resistance at code 512 is 0.19 ohm to
 0.30 ohm, and the planted fault `bias_hi_open` (bias tree output to the VREFH
 buffer left open) makes the start-up row fail at all four corners, where the
 DAC is still not ready when reset is released at 10.5 us. A linearity
-sweep takes about 2 to 5 minutes at tt and up to 30 minutes at slow_cold, far
-over its 30 s target, and the whole CI job took 44 minutes on 8 cores.
+sweep took about 2 to 5 minutes at tt and up to 30 minutes at slow_cold in that
+run, far over its 30 s target, and the whole CI job took 44 minutes on 8 cores.
+The sweep now holds the level shifters at half codes as well, and a run takes
+118 s to 168 s on one core (`doc/design_notes.rst`, "Shifter holds in the
+linearity sweep").
 Everything that is not met or not built yet is listed in `signoff/pending`.
 
 ## Tools
