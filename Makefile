@@ -5,7 +5,7 @@ RTL     := rtl/dac_logic_cosim.sv rtl/dac_logic.sv
 VVP     := build/rtl/dac_logic.vvp
 CORNER  ?= tt
 
-.PHONY: all rtl whole test tests signoff pending startup-together datasheet clean
+.PHONY: all rtl whole test tests signoff pending startup-together datasheet holds clean
 
 all: whole
 
@@ -26,6 +26,10 @@ startup-together: $(VVP)
 
 tests:
 	tclsh tests/all.tcl
+
+# level-shifter holds of the linearity sweep, from the cells and the bench's decode
+holds:
+	tclsh scripts/latch_holds.tcl
 
 signoff: $(VVP)
 	@mkdir -p build
