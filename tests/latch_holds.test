@@ -19,9 +19,11 @@ proc slurp {path} {
 # Generate the include into the temporary folder; return its text
 proc generate {name {scope outputs}} {
     global generator
-    set path [file join [temporaryDirectory] $name.inc]
+    set path [file join [temporaryDirectory] holds_$name.inc]
     exec tclsh $generator $path $scope
-    return [slurp $path]
+    set text [slurp $path]
+    file delete $path
+    return $text
 }
 
 test committed-current {the committed include is what the generator writes now} -body {
@@ -55,7 +57,7 @@ test scope-all {all nine driven nodes of each shifter with scope all} -body {
 } -result 189
 
 test scope-unknown {an unknown scope fails} -body {
-    catch {exec tclsh $generator [file join [temporaryDirectory] bad.inc] some} message
+    catch {exec tclsh $generator [file join [temporaryDirectory] holds_bad.inc] some} message
 } -result 1
 
 set failed $::tcltest::numTests(Failed)
