@@ -269,6 +269,14 @@ machine.
      - 0.000064
      - 0.183 LSB
 
+With ``--samples 2`` at ``slow_cold`` the two runs side by side took 220 s
+(INL 0.136 LSB and 0.179 LSB, ``hold_error_lsb`` at most 0.000083). The
+``gradient`` bench, which runs the same body four times, two at a time, took
+262 s at ``tt`` (``inl_lsb`` 0.1255, ``hold_error_lsb`` 0.000102 in every
+case). Holding the rails only at segment carries made the fine codes fall
+back to gmin stepping again (7909 iterations on codes -0.5 to 63), so every
+half code keeps its rail holds.
+
 Sweep length after the start at -0.5
 ------------------------------------
 
