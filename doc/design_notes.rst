@@ -227,10 +227,12 @@ A B-source that reads a node set by another B-source sees that node one
 Newton iteration late, so a shared half-code node or targets read from the
 code pins cost about one iteration a point. Holding the leg nodes as well, or
 changing rshunt (1e8), abstol (1e-9), reltol (1e-3) or vntol (1e-4), changed
-the count by less than 1 %, and KLU took 18.7 s against 22.6 s for Sparse on
-257 points. A point where bits flip takes about 11 iterations whatever their
-number, and a whole-code point about 4. The 84 holds cost about 10 % of each
-iteration's load time, against 20 % for 189. The eight cold operating points
+the count by about 1 % or less, and KLU took 18.7 s against 22.6 s for Sparse
+on 257 points. A half-code point where bits flip takes about 13 iterations
+whatever their number, and a whole-code point about 4. The load time of one
+iteration was 4.9 ms with 84 holds, 5.7 ms with 168 and 7.2 ms with 189 in
+runs a few minutes apart, so fewer holds are cheaper, although the machine's
+load moves the figure by as much. The eight cold operating points
 start straight with gmin stepping (``option noopiter``), which saves the 100
 direct iterations that fail first at each (1765 against 1361 iterations on
 four codes).
@@ -238,8 +240,8 @@ four codes).
 A linearity run on one core now takes 118 s to 168 s, against 2 to 30
 minutes before, and the 90 s and 30 s targets are not met. On this machine a
 Newton iteration of the whole DAC costs 4.9 ms to 7.4 ms, depending on the
-load from other runs, and a sweep takes 8.5 (``tt``) to 10.6 (``slow_cold``)
-iterations a point over 2048 points. At ``slow_cold`` the sweep took
+load from other runs, and a sweep takes about 8.5 (``tt``) to 10.6
+(``slow_cold``) iterations a point over 2048 points. At ``slow_cold`` the sweep took
 121.9 s (21661 iterations) and the eight operating points 19.0 s (3566
 iterations). The runs below were made with ``signoff sim`` and
 ``--samples 0`` on commit dbac4b8, with up to six other simulations on the
