@@ -310,8 +310,13 @@ margin of 70.8 deg (high buffer) and 78.8 deg (low buffer) at ``tt``, and
 73.7 deg and 77.5 deg at ``slow_hot``. With the lines and the
 3.5 um x 67.27 um units, ``settling`` at ``slow_hot`` gives 52.7 ns to
 1 LSB, a rail dip of 184.6 mV at the row middle and a rail error of 0.108 mV
-100 ns after the step. The runs with the lines are on commit dbac4b8, and
-the run without them used the top level of commit 63b18f2.
+100 ns after the step. ``whole`` at ``tt`` gives 0.102 LSB at the end of a
+period and a complement error of 0.019 LSB, against 0.0003 LSB with lumped
+rails, because the rail drop now differs between the P and N ladders (the
+legs of segments 4 and 5 sit on different taps). ``startup`` at ``slow_hot``
+is ready at 1.70 us. The runs with the lines are on commit dbac4b8 (``whole``
+and ``startup`` on cf72040, with the same netlist), and the run without them
+used the top level of commit 63b18f2.
 
 A planted fault that left the start-up row unmeasured
 -----------------------------------------------------
