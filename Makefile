@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout picture whole test tests signoff pending startup-together datasheet clean
+.PHONY: all rtl layout picture whole test tests signoff pending startup-together datasheet holds clean
 
 all: whole
 
@@ -42,6 +42,10 @@ startup-together: $(VVP)
 
 tests:
 	tclsh tests/all.tcl
+
+# level-shifter holds of the linearity sweep, from the cells and the bench's decode
+holds:
+	tclsh scripts/latch_holds.tcl
 
 signoff: $(VVP) $(GDS)
 	@mkdir -p build
