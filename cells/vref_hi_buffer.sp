@@ -14,7 +14,7 @@ xm2   dio  inn tail vss sg13_hv_nmos w=400u l=4u ng=20 ; matches xm1
 * xm4 is 0.2 % wider than xm3. This cancels most of the systematic offset left by the 0.1 V
 * between the drains of xm1 and xm2, and centres the rail between codes 0 and 512.
 xm3   dio  dio vdd vdd sg13_hv_pmos w=240u l=1.5u ng=16 ; Vsg close to that of xm6
-xm4   n1   dio vdd vdd sg13_hv_pmos w=240.5u l=1.5u ng=16 ; 0.2 % wider than xm3 to cancel the systematic offset
+xm4   n1   dio vdd vdd sg13_hv_pmos w=240.48u l=1.5u ng=16 ; 15.03 um fingers, 0.2 % wider than xm3 to cancel the systematic offset
 
 * output device, sources only
 xm6   out  n1  vdd vdd sg13_hv_pmos w=1200u l=0.5u ng=60 ; 2.4 mA at 0.6 V, 0.35 V above vdsat at ss 125 C

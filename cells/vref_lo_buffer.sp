@@ -14,7 +14,7 @@ xm2   dio  inn tail tail sg13_hv_pmos w=480u l=3u ng=24 ; matches xm1
 * The nMOS output conductance sets R_cl here, hence L = 3 um. xm4 is 0.3 % wider than
 * xm3 to cancel the systematic offset from the unequal drain voltages.
 xm3   dio  dio vss vss sg13_hv_nmos w=120u l=3u ng=12 ; long for output conductance, pole kept above 3x UGF
-xm4   n1   dio vss vss sg13_hv_nmos w=120.4u l=3u ng=12 ; 0.3 % wider than xm3
+xm4   n1   dio vss vss sg13_hv_nmos w=120.36u l=3u ng=12 ; 10.03 um fingers, 0.3 % wider than xm3
 
 * output device, sinks only
 xm6   out  n1  vss vss sg13_hv_nmos w=800u l=0.5u ng=40 ; 2.4 mA at 0.6 V, 0.39 V above vdsat at ss 125 C
