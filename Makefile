@@ -5,7 +5,7 @@ RTL     := rtl/dac_logic_cosim.sv rtl/dac_logic.sv
 VVP     := build/rtl/dac_logic.vvp
 CORNER  ?= tt
 
-.PHONY: all rtl whole test tests signoff pending startup-together datasheet clean
+.PHONY: all rtl whole test tests signoff pending startup-together crossings datasheet clean
 
 all: whole
 
@@ -23,6 +23,10 @@ whole: $(VVP)
 # start-up with both supplies ramped together (outside CI)
 startup-together: $(VVP)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
+
+# block benches at the five crossing corners (outside CI)
+crossings:
+	tclsh scripts/crossings.tcl
 
 tests:
 	tclsh tests/all.tcl

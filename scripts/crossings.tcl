@@ -1,0 +1,178 @@
+#!/usr/bin/env tclsh
+# Block benches at the crossing corners
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set folder build/crossings
+set config $folder/crossings.toml
+set slots 2
+
+# corner name, process, VDD, temperature, resistors, capacitors, VDDL
+set corners {
+    ff_2v7_125c       ff 2.7 125 {}  {}  1.32
+    ff_3v6_m40c       ff 3.6 -40 {}  {}  1.32
+    ss_3v6_m40c_1v08  ss 3.6 -40 {}  {}  1.08
+    ss_rc_bcs         ss 3.3 27  bcs bcs 1.2
+    ff_rc_wcs         ff 3.3 27  wcs wcs 1.32
+}
+
+# bench name, deck, parameter settings (one run each)
+set benches {
+    level_shifter  benches/level_shifter.sp  {{}}
+    leg_switch     benches/leg_switch.sp     {{}}
+    buffer_step    benches/buffer_step.sp    {{}}
+    reference_loop benches/reference_loop.sp {code=0 code=512}
+}
+if {[file exists benches/array.sp]} {
+    lappend benches array benches/array.sp {{}}
+}
+
+# Write the configuration
+file mkdir $folder
+set channel [open $config w]
+puts $channel "# crossing corners, written by scripts/crossings.tcl"
+puts $channel "kind = \"models\""
+puts $channel "kit = \"ihp-sg13g2\""
+puts $channel ""
+puts $channel "\[models\]"
+puts $channel "no_liberty = \"block benches at the crossing corners, run once outside CI\""
+puts $channel ""
+puts $channel "\[library\]"
+puts $channel "cells = \[\"level_shifter\", \"leg_switch\", \"rdac_array\", \"vref_hi_buffer\", \"vref_lo_buffer\", \"bias_tree\"\]"
+puts $channel "schematic = \"cells/{cell}.sp\""
+puts $channel ""
+puts $channel "\[spice\]"
+puts $channel "options = \"reltol=1e-4\""
+foreach {name process vdd temp res cap vddl} $corners {
+    puts $channel ""
+    puts $channel "\[\[corner\]\]"
+    puts $channel "name = \"$name\""
+    puts $channel "process = \"$process\""
+    puts $channel "vdd = $vdd"
+    puts $channel "temp = $temp"
+    if {$res ne ""} { puts $channel "res = \"$res\"" }
+    if {$cap ne ""} { puts $channel "cap = \"$cap\"" }
+    puts $channel "params = { vdd_logic = $vddl }"
+}
+foreach {bench deck settings} $benches {
+    puts $channel ""
+    puts $channel "\[\[bench\]\]"
+    puts $channel "name = \"$bench\""
+    puts $channel "deck = \"$deck\""
+}
+close $channel
+puts "crossings: wrote $config"
+if {[catch {exec signoff validate $config 2>@1} message]} {
+    puts stderr "crossings: $message"
+    exit 1
+}
+
+# List the runs, or only those of the bench and corner given
+lassign $argv only_bench only_corner
+set queue {}
+foreach {bench deck settings} $benches {
+    if {$only_bench ne "" && $bench ne $only_bench} continue
+    foreach setting $settings {
+        foreach {corner process vdd temp res cap vddl} $corners {
+            if {$only_corner ne "" && $corner ne $only_corner} continue
+            set label $bench
+            if {$setting ne ""} { append label _[string map {= ""} $setting] }
+            lappend queue [list $bench $setting $corner ${label}_$corner]
+        }
+    }
+}
+set total [llength $queue]
+set done 0
+set running 0
+set failed {}
+set figures {}
+
+# Start the next run in a free slot
+proc start_next {} {
+    global queue running config folder
+    while {$running < $::slots && [llength $queue] > 0} {
+        set queue [lassign $queue run]
+        lassign $run bench setting corner label
+        set command [list signoff sim $config $bench --corner $corner -j 1 --out $folder/runs/$label]
+        if {$setting ne ""} { lappend command --at $setting }
+        set pipe [open "|$command 2>@1" r]
+        fconfigure $pipe -blocking 0
+        set ::output($pipe) ""
+        fileevent $pipe readable [list collect $pipe $run]
+        incr running
+        puts "crossings: started $label"
+    }
+}
+
+# Gather a run's output, then save its figures
+proc collect {pipe run} {
+    global running done total failed figures folder
+    append ::output($pipe) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    set text $::output($pipe)
+    unset ::output($pipe)
+    lassign $run bench setting corner label
+
+    file mkdir $folder/logs
+    set log [open $folder/logs/$label.log w]
+    puts -nonewline $log $text
+    close $log
+
+    # figures from the summary line, rails from the deck's own print
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp "^$bench $corner\[^:\]*: (.*)$" $line -> list]} {
+            foreach pair [split $list ,] {
+                if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+                    lappend figures [list $bench $setting $corner $name $value]
+                    incr found
+                }
+            }
+        }
+    }
+    foreach path [glob -nocomplain $folder/runs/$label/spec/$bench/*/run.log] {
+        set channel [open $path r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^v\((\w+)\) = (\S+)$} $line -> node value]} {
+                lappend figures [list $bench $setting $corner v_$node $value]
+            }
+        }
+        close $channel
+    }
+
+    incr running -1
+    incr done
+    if {$status || $found == 0} {
+        lappend failed $label
+        puts "crossings: $label failed ($done of $total), see $folder/logs/$label.log"
+    } else {
+        puts "crossings: $label done, $found figures ($done of $total)"
+    }
+    start_next
+    if {$running == 0} { set ::finished 1 }
+}
+
+# Run everything, at most two at once
+start_next
+vwait finished
+
+# Save the figures
+set channel [open $folder/figures.csv w]
+puts $channel "bench,setting,corner,figure,value"
+foreach row $figures {
+    puts $channel [join $row ,]
+}
+close $channel
+set channel [open $folder/run.txt w]
+puts $channel "commit [exec git rev-parse --short HEAD]"
+puts $channel "date [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+puts $channel "dirty [expr {[exec git status --porcelain --untracked-files=no] ne {}}]"
+close $channel
+puts "crossings: wrote $folder/figures.csv"
+
+if {[llength $failed] > 0} {
+    puts stderr "crossings: failed runs: [join $failed {, }]"
+    exit 1
+}
