@@ -3,6 +3,8 @@
 
 namespace eval settle {
     variable lsb [expr {3.0 / 1024}]
+    # gain that the 630 ohm ladder output leaves under the 200 kohm loads
+    variable load_gain [expr {200e3 / (200e3 + 630)}]
 }
 
 # Read an ngspice wrdata file as columns; every line must carry the same
@@ -161,9 +163,10 @@ proc settle::measure {data args} {
             set stop $end
         }
         set stop [expr {$stop - [dict get $options -guard]}]
+        set start [value_at $time $vdiff $edge]
         set final [value_at $time $vdiff $stop]
         set settle [last_exit $time $vdiff $edge $stop $final $band]
-        set record [dict create edge $edge from $from to $to final $final settle $settle]
+        set record [dict create edge $edge from $from to $to start $start final $final settle $settle]
         foreach rail {vrefh vrefl} {
             if {[dict exists $data $rail]} {
                 set values [dict get $data $rail]
@@ -178,6 +181,74 @@ proc settle::measure {data args} {
         lappend results $record
     }
     return $results
+}
+
+# Ideal differential level of a code
+proc settle::ideal_level {code} {
+    return [expr {1.5 * (2 * $code - 1023) / 1024.0}]
+}
+
+# Judge every step's final value against the level that its code asks for,
+# scaled by the gain that the same run measures between codes 0 and 1023.
+# Return the gain and a list of failures.
+proc settle::judge {records} {
+    variable lsb
+    variable load_gain
+
+    # measure the gain of this run
+    foreach code {0 1023} {
+        set finals($code) {}
+    }
+    foreach record $records {
+        set to [dict get $record to]
+        if {$to == 0 || $to == 1023} {
+            lappend finals($to) [dict get $record final]
+        }
+    }
+    foreach code {0 1023} {
+        if {[llength $finals($code)] == 0} {
+            error "settle: no step ends at code $code, so the gain cannot be measured"
+        }
+        set level($code) [expr {[tcl::mathop::+ {*}$finals($code)] / [llength $finals($code)]}]
+    }
+    set span [expr {[ideal_level 1023] - [ideal_level 0]}]
+    set gain [expr {($level(1023) - $level(0)) / $span}]
+    set failures {}
+    if {abs($gain / $load_gain - 1.0) > 0.02} {
+        lappend failures [format "gain %.5f between codes 0 and 1023 (%.4f V to %.4f V) is %+.2f %% from the load gain %.5f, beyond 2 %%" \
+            $gain $level(0) $level(1023) [expr {100.0 * ($gain / $load_gain - 1.0)}] $load_gain]
+    }
+
+    # judge each step from the level it left
+    set before {}
+    foreach record $records {
+        set from [dict get $record from]
+        set to [dict get $record to]
+        set final [dict get $record final]
+        if {$before eq {}} { set before [dict get $record start] }
+
+        # A one-code step is judged by its size, because 2 % of one LSB is far
+        # below the DNL that mismatch allows. Half an LSB tells a step of one
+        # code from one that did not move or moved by two.
+        if {abs($to - $from) == 1} {
+            set step [expr {$final - $before}]
+            set expected [expr {$gain * $lsb * ($to - $from)}]
+            set band [expr {0.5 * $gain * $lsb}]
+            if {!(abs($step - $expected) <= $band)} {
+                lappend failures [format "step %d to %d moves %.3f mV, expected %.3f mV within %.3f mV" \
+                    $from $to [expr {1e3 * $step}] [expr {1e3 * $expected}] [expr {1e3 * $band}]]
+            }
+        } else {
+            set expected [expr {$gain * [ideal_level $to]}]
+            set band [expr {0.02 * $gain * abs([ideal_level $to] - [ideal_level $from])}]
+            if {!(abs($final - $expected) <= $band)} {
+                lappend failures [format "step %d to %d ends at %.4f V, expected %.4f V within %.4f V" \
+                    $from $to $final $expected $band]
+            }
+        }
+        set before $final
+    }
+    return [dict create gain $gain failures $failures]
 }
 
 # Find a relative data file in the run folder that signoff names.
@@ -196,6 +267,7 @@ proc settle::main {argv} {
     puts "settle: reading $path"
     set data [read_wrdata $path {vdiff clk code vrefh vrefl}]
     set results [measure $data]
+    set verdict [judge $results]
 
     set worst_settle 0.0
     set worst_dip 0.0
@@ -206,6 +278,7 @@ proc settle::main {argv} {
         set to [dict get $record to]
         set ns [expr {1e9 * [dict get $record settle]}]
         puts [format "settle_%d_%d_ns = %.3f" $from $to $ns]
+        puts [format "final_%d_%d_v = %.6f" $from $to [dict get $record final]]
         set worst_settle [expr {max($worst_settle, $ns)}]
         foreach rail {vrefh vrefl} {
             set worst_dip [expr {max($worst_dip, [dict get $record ${rail}_dip])}]
@@ -217,6 +290,11 @@ proc settle::main {argv} {
     }
     if {$rail_count == 0} {
         error "settle: no step lasts long enough to read the rail error"
+    }
+    puts [format "gain = %.6f" [dict get $verdict gain]]
+    set failures [dict get $verdict failures]
+    if {[llength $failures] > 0} {
+        error "settle: [join $failures "\nsettle: "]"
     }
     puts [format "steps = %d" [llength $results]]
     puts [format "settle_ns = %.3f" $worst_settle]

@@ -2,6 +2,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
+configure -verbose {start pass body error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -16,6 +17,10 @@ proc run_script {args} {
 proc figure {output name} {
     if {[regexp -line "^$name = (\\S+)\$" $output -> value]} { return $value }
     return {}
+}
+
+proc message {output} {
+    lindex [regexp -all -inline -line {^settle: (?!reading).*$} $output] 0
 }
 
 proc near {value expected tolerance} {
@@ -57,6 +62,59 @@ test settle-worst {the worst step is reported wherever it sits} -body {
     set records [settle::measure $data]
     list [llength $records] [dict get [lindex $records 0] from] [dict get [lindex $records 1] to]
 } -result {2 512 1023}
+
+test settle-sequence {bench sequence at the load gain passes, one-code steps of 1.3 LSB included} -body {
+    lassign [run_script [file join $cases settle_sequence.dat]] status output
+    puts "  sequence: gain [figure $output gain], [figure $output steps] steps"
+    list $status [near [figure $output gain] [expr {200e3 / (200e3 + 630)}] 1e-5] [figure $output steps]
+} -result {0 1 6}
+
+test settle-flat {an output that never moves fails on its gain} -body {
+    lassign [run_script [file join $cases settle_flat.dat]] status output
+    puts "  flat: [message $output]"
+    list $status [string match "*gain 0.00000 between codes 0 and 1023*" $output] \
+        [figure $output settle_ns]
+} -result {1 1 {}}
+
+test settle-low-gain {a gain 4 % below the load gain fails} -body {
+    lassign [run_script [file join $cases settle_low_gain.dat]] status output
+    puts "  low gain: [message $output]"
+    list $status [string match "*-4.00 % from the load gain*" $output] [figure $output settle_ns]
+} -result {1 1 {}}
+
+test settle-wrong-level {a full-scale step to the wrong level fails} -body {
+    lassign [run_script [file join $cases settle_wrong_level.dat]] status output
+    puts "  wrong level: [message $output]"
+    list $status [string match "*step 1023 to 0 ends at -1.4000 V*" $output] \
+        [string match "*step 512 to 0*" $output] [figure $output settle_ns]
+} -result {1 1 0 {}}
+
+test settle-stuck-lsb {one-code steps that do not move fail} -body {
+    lassign [run_script [file join $cases settle_stuck_lsb.dat]] status output
+    puts "  stuck: [message $output]"
+    list $status [string match "*step 511 to 512 moves 0.000 mV*" $output] \
+        [string match "*step 512 to 511 moves 0.000 mV*" $output] [figure $output settle_ns]
+} -result {1 1 1 {}}
+
+test settle-double-lsb {one-code steps of 2 LSB fail} -body {
+    lassign [run_script [file join $cases settle_double_lsb.dat]] status output
+    puts "  double: [message $output]"
+    list $status [string match "*step 511 to 512 moves 5.841 mV*" $output] [figure $output settle_ns]
+} -result {1 1 {}}
+
+test settle-no-full-scale {a record without a step to code 1023 fails} -setup {
+    set path [makeFile "" settle_half.dat]
+    set channel [open $path w]
+    foreach {t clock code vdiff} {0 0 0 0.0  99e-9 0 0 0.0  100e-9 1.2 0 0.0  150e-9 1.2 0 -1.49  300e-9 0 0 -1.49} {
+        puts $channel "$t $vdiff $t $clock $t $code $t 2.1 $t 0.6"
+    }
+    close $channel
+} -body {
+    lassign [run_script $path] status output
+    list $status [string match "*no step ends at code 1023*" $output]
+} -cleanup {
+    removeFile settle_half.dat
+} -result {1 1}
 
 test settle-missing {a missing file fails with a message} -body {
     lassign [run_script [file join $cases no_such_file.dat]] status output

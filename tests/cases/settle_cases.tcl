@@ -69,17 +69,17 @@ write_case settle_falling.dat $rows
 
 # ringing back out of the band: in at 20 ns, out again to 4 LSB at 60 ns,
 # back in for good at 75 ns after the edge
-set points [list 0 0.0 20e-9 1.0 40e-9 1.0 60e-9 [expr {1.0 + 4 * $lsb}] 80e-9 1.0 500e-9 1.0]
+set top 1.5
+set points [list 0 -1.5 20e-9 $top 40e-9 $top 60e-9 [expr {$top + 4 * $lsb}] 80e-9 $top 500e-9 $top]
 set rows {}
 for {set i 0} {$i <= 1200} {incr i} {
     set t [expr {$i * 0.5e-9}]
     set code [expr {$t < 60e-9 ? 0 : 1023}]
     if {$t < 100e-9} {
-        set vdiff 0.0
+        set vdiff -1.5
     } else {
         set local [expr {$t - 100e-9}]
-        set vdiff 1.0
-        foreach {ta va tb vb} [lrange $points 0 end-2] {break}
+        set vdiff $top
         for {set k 0} {$k + 3 < [llength $points]} {incr k 2} {
             lassign [lrange $points $k [expr {$k + 3}]] ta va tb vb
             if {$local >= $ta && $local <= $tb} {
@@ -91,3 +91,80 @@ for {set i 0} {$i <= 1200} {incr i} {
     lappend rows [list $t $vdiff [clock_two $t] $code 2.1 0.6]
 }
 write_case settle_ringing.dat $rows
+
+# Code sequence of the settling bench, one code a 200 ns period: rising
+# clock edges at 100 ns + k 200 ns, codes changing at the falling edges.
+# levels maps the index of a step in the sequence to its final value; the
+# output moves there with a 10 ns time constant after its edge.
+set sequence {512 0 1023 0 511 512 511}
+set load_gain [expr {200e3 / (200e3 + 630)}]
+
+proc ideal_level {code} {
+    return [expr {1.5 * (2 * $code - 1023) / 1024.0}]
+}
+
+proc sequence_levels {gain {changes {}}} {
+    global sequence
+    set levels {}
+    set index 0
+    foreach code $sequence {
+        set level [expr {$gain * [ideal_level $code]}]
+        if {[dict exists $changes $index]} { set level [dict get $changes $index] }
+        lappend levels $level
+        incr index
+    }
+    return $levels
+}
+
+proc sequence_rows {levels} {
+    global sequence
+    set count [llength $sequence]
+    set rows {}
+    for {set i 0} {$i <= 400 * ($count + 1)} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        set clock 0.0
+        set phase [expr {$t - 100e-9 - 200e-9 * floor(($t - 100e-9) / 200e-9)}]
+        if {$t >= 100e-9 && $phase < 100e-9} { set clock 1.2 }
+        set slot [expr {min(int(floor($t / 200e-9)), $count - 1)}]
+        set code [lindex $sequence $slot]
+
+        # the output follows the code taken at the last rising edge
+        set taken [expr {int(floor(($t - 100e-9) / 200e-9))}]
+        set vdiff [lindex $levels 0]
+        if {$taken >= 1} {
+            set index [expr {min($taken, $count - 1)}]
+            set previous [lindex $levels [expr {$index - 1}]]
+            set target [lindex $levels $index]
+            set local [expr {$t - 100e-9 - 200e-9 * $index}]
+            if {$local >= 0} {
+                set vdiff [expr {$target + ($previous - $target) * exp(-$local / 10e-9)}]
+            } else {
+                set vdiff $previous
+            }
+        }
+        lappend rows [list $t $vdiff $clock $code 2.1 0.6]
+    }
+    return $rows
+}
+
+# bench sequence with the load gain; code 512 sits 0.3 LSB high, so the
+# one-code steps are 1.3 LSB
+set high_512 [expr {$load_gain * ([ideal_level 512] + 0.3 * $lsb)}]
+write_case settle_sequence.dat [sequence_rows [sequence_levels $load_gain [list 0 $high_512 5 $high_512]]]
+
+# output that never moves
+write_case settle_flat.dat [sequence_rows [sequence_levels 0.0]]
+
+# every level 4 % below the load gain
+write_case settle_low_gain.dat [sequence_rows [sequence_levels [expr {0.96 * $load_gain}]]]
+
+# the step from 1023 back to 0 stops at -1.40 V
+write_case settle_wrong_level.dat [sequence_rows [sequence_levels $load_gain {3 -1.40}]]
+
+# code 512 reads as 511, so the one-code steps do not move
+set level_511 [expr {$load_gain * [ideal_level 511]}]
+write_case settle_stuck_lsb.dat [sequence_rows [sequence_levels $load_gain [list 0 $level_511 5 $level_511]]]
+
+# code 512 reads as 513, so the one-code steps move by 2 LSB
+set level_513 [expr {$load_gain * [ideal_level 513]}]
+write_case settle_double_lsb.dat [sequence_rows [sequence_levels $load_gain [list 0 $level_513 5 $level_513]]]
