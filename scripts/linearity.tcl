@@ -36,6 +36,9 @@ puts [format "inl_lsb = %.4f" [dict get $result inl_lsb]]
 puts [format "dnl_lsb = %.4f" [dict get $result dnl_lsb]]
 puts [format "missing_codes = %d" [dict get $result missing_codes]]
 puts [format "gain_error_pct = %.4f" [expr {round([dict get $result gain_error_pct] * 1e4) / 1e4}]]
+set complement [measure::complement [dict get $sweep diff]]
+puts [format "complement_error_lsb = %.4f" [dict get $complement complement_lsb]]
+puts [format "complement_code = %d" [dict get $complement complement_code]]
 foreach code {0 512} {
     foreach rail {vrefh vrefl} {
         puts [format "%s_code%d_v = %.6f" $rail $code [lindex [dict get $sweep $rail] $code]]

@@ -1,7 +1,7 @@
 # DAC static measurements
 
 namespace eval measure {
-    namespace export read_sweep linearity
+    namespace export read_sweep linearity complement
 }
 
 # Read a code sweep written by ngspice wrdata (single scale, with a header line).
@@ -102,6 +102,33 @@ proc measure::linearity {values idealSpan} {
         dnl_lsb [expr {abs($dnl)}] dnl_signed $dnl dnl_code $dnlCode \
         missing_codes $missing \
         gain_error_pct [expr {($span / $idealSpan - 1.0) * 100.0}]]
+}
+
+# Worst sum of the outputs of a code and its complement over all pairs, in
+# the endpoint LSB. Return a dict: complement_lsb, complement_signed and
+# complement_code, the lower code of the worst pair.
+proc measure::complement {values} {
+    set count [llength $values]
+    if {$count < 2 || $count % 2} {
+        error "complement needs an even number of codes, got $count"
+    }
+    set span [expr {[lindex $values end] - [lindex $values 0]}]
+    if {$span == 0} {
+        error "output does not move from the first code to the last"
+    }
+    set lsb [expr {$span / ($count - 1.0)}]
+
+    set worst 0.0
+    set worstCode 0
+    for {set code 0} {$code < $count / 2} {incr code} {
+        set sum [expr {([lindex $values $code] + [lindex $values end-$code]) / $lsb}]
+        if {abs($sum) > abs($worst)} {
+            set worst $sum
+            set worstCode $code
+        }
+    }
+    return [dict create complement_lsb [expr {abs($worst)}] complement_signed $worst \
+        complement_code $worstCode]
 }
 
 # Return the differential span of a 10-bit DAC between references low and high

@@ -96,6 +96,36 @@ test unequal-last-position {worst INL -0.8 at 705, worst DNL +0.8 at 706} -body 
         [dict get $result dnl_code] [format %.3f [dict get $result dnl_signed]]
 } -result {705 -0.800 706 0.800}
 
+# Complement error: the sum of a code's output and its complement's, in endpoint LSB
+test complement-known {pairs 300/723 at +0.4 LSB and 100/923 at -0.15 LSB} -body {
+    lassign [run_case complement] status figures
+    set result [measure::complement [dict get [measure::read_sweep [file join $cases linearity_complement.dat]] diff]]
+    list $status [near $figures {complement_error_lsb 0.4 0.0005 complement_code 300 0}] \
+        [format %.3f [dict get $result complement_signed]]
+} -result {0 1 0.400}
+
+# Below code 640 each step is 1021/1022 LSB, so every pair that straddles 640 sums to
+# 1023/1022 LSB and every pair from 384 to 511 misses it by -1023/1022 LSB
+test complement-step {2 LSB step at 640 gives 1023/1022 LSB on the pairs 384 to 511} -body {
+    lassign [run_case step] status figures
+    set code [dict get $figures complement_code]
+    list $status [near $figures {complement_error_lsb 1.000978 0.0005}] [expr {$code >= 384 && $code <= 511}]
+} -result {0 1 1}
+
+test complement-first {worst pair early (+0.8 at 205/818), smaller pair late (-0.5 at 323/700)} -body {
+    lassign [run_case unequal_first] status figures
+    list $status [near $figures {complement_error_lsb 0.8 0.0005 complement_code 205 0}]
+} -result {0 1}
+
+test complement-last {smaller pair early (+0.5 at 200/823), worst pair late (-0.8 at 318/705)} -body {
+    lassign [run_case unequal_last] status figures
+    list $status [near $figures {complement_error_lsb 0.8 0.0005 complement_code 318 0}]
+} -result {0 1}
+
+test complement-flat {an output that never moves fails} -body {
+    list [catch {measure::complement {0.5 0.5 0.5 0.5}} message] $message
+} -result {1 {output does not move from the first code to the last}}
+
 # Steps of -1.3 and -1.5 LSB are missing codes; -0.95 and the upward +1.5 are not
 test missing-codes {two downward steps past one LSB count, others do not} -body {
     lassign [run_case missing] status figures

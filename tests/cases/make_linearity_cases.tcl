@@ -52,6 +52,10 @@ write_case unequal_last $errors 1.005
 set errors {101 0.26 102 0.52 103 0.78 104 1.04 105 1.3 600 -1.5 900 -0.95}
 write_case missing $errors
 
+# Complement pairs: 300 and 723 both high (+0.4 LSB together), 100 and 923 both low (-0.15 LSB)
+set errors {100 -0.1 300 0.25 723 0.15 923 -0.05}
+write_case complement $errors
+
 # Failures: a sweep that stops at code 1000 and one with a corrupted number at code 517
 write_case truncated {} 1.0 1000
 write_case garbled {} 1.0 1024 {517 "517 -0.001a6484 2.0989660 0.6005170"}
