@@ -3,7 +3,11 @@
 
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
 
-namespace eval whole {}
+namespace eval whole {
+    # ideal full-scale span times the gain that the 630 ohm ladder output
+    # leaves under the 200 kohm loads
+    variable expected_span [expr {3.0 * 1023 / 1024 * 200e3 / (200e3 + 630)}]
+}
 
 # Read the output at the end of every clock period, just ahead of the next
 # rising edge, with the code that the edge clocked in.
@@ -38,8 +42,11 @@ proc whole::samples {data args} {
 }
 
 # Error of each sample against the line through codes 0 and 1023, and of
-# each complement pair against exact negation, both in endpoint LSB.
+# each complement pair against exact negation, both in endpoint LSB. A span
+# more than 1 % from the expected one is an error itself, and the samples are
+# then judged against the expected line, centred at zero.
 proc whole::errors {samples} {
+    variable expected_span
     set low {}
     set high {}
     foreach sample $samples {
@@ -52,10 +59,15 @@ proc whole::errors {samples} {
     }
     set v0 [expr {[tcl::mathop::+ {*}$low] / [llength $low]}]
     set v1023 [expr {[tcl::mathop::+ {*}$high] / [llength $high]}]
-    set lsb [expr {($v1023 - $v0) / 1023.0}]
-    if {$lsb <= 0} {
-        error "whole: code 1023 does not lie above code 0"
+    set span_error [expr {100.0 * (($v1023 - $v0) / $expected_span - 1.0)}]
+    set reason {}
+    if {!(abs($span_error) <= 1.0)} {
+        set reason [format "full-scale span %.4f V is %+.2f %% from the expected %.4f V, beyond 1 %%, so the errors are taken against the expected line" \
+            [expr {$v1023 - $v0}] $span_error $expected_span]
+        set v0 [expr {-$expected_span / 2}]
+        set v1023 [expr {$expected_span / 2}]
     }
+    set lsb [expr {($v1023 - $v0) / 1023.0}]
 
     set worst 0.0
     set worst_code {}
@@ -85,7 +97,7 @@ proc whole::errors {samples} {
         error "whole: the sequence holds no complement pair"
     }
     return [dict create max_error $worst worst_code $worst_code complement $complement \
-        pairs $pairs lsb $lsb samples [llength $samples]]
+        pairs $pairs lsb $lsb samples [llength $samples] span_error $span_error reason $reason]
 }
 
 proc whole::main {argv} {
@@ -98,6 +110,10 @@ proc whole::main {argv} {
     puts "whole: reading $path"
     set data [settle::read_wrdata $path {vdiff clk code}]
     set result [errors [samples $data -skip_before $skip]]
+    if {[dict get $result reason] ne ""} {
+        puts "whole: [dict get $result reason]"
+    }
+    puts [format "span_error_pct = %.4f" [dict get $result span_error]]
     puts [format "periods = %d" [dict get $result samples]]
     puts [format "complement_pairs = %d" [dict get $result pairs]]
     puts [format "lsb_mv = %.5f" [expr {1e3 * [dict get $result lsb]}]]

@@ -2,6 +2,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
+configure -verbose {start pass body error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts whole.tcl]
@@ -73,6 +74,30 @@ test whole-order {the worst error is found at the other end too} -setup {
 } -cleanup {
     removeFile whole_order.dat
 } -result {0 1 960 1}
+
+test whole-half-level {a record at half the level fails against the expected line} -setup {
+    set path [makeFile "" whole_half.dat]
+    write_sequence $path $sequence {} 0.00146
+} -body {
+    lassign [run_script $path] status output
+    puts "  half level: max [figure $output max_error_lsb] at [figure $output worst_code], span [figure $output span_error_pct] %"
+    list $status [expr {[figure $output max_error_lsb] > 1.5}] [near [figure $output span_error_pct] -50.0 0.1] \
+        [string match "*beyond 1 %*expected line*" $output]
+} -cleanup {
+    removeFile whole_half.dat
+} -result {0 1 1 1}
+
+test whole-span-inside {a span 0.8 % short keeps the record's own line} -setup {
+    set path [makeFile "" whole_short_span.dat]
+    write_sequence $path $sequence {63 0.5} [expr {0.00292 * 0.992}]
+} -body {
+    lassign [run_script $path] status output
+    puts "  span 0.8 % short: max [figure $output max_error_lsb], span [figure $output span_error_pct] %"
+    list $status [near [figure $output max_error_lsb] 0.5 0.01] [near [figure $output span_error_pct] -0.817 0.01] \
+        [string match "*expected line*" $output]
+} -cleanup {
+    removeFile whole_short_span.dat
+} -result {0 1 1 0}
 
 test whole-no-full-scale {a sequence without code 1023 fails} -setup {
     set path [makeFile "" whole_short.dat]
