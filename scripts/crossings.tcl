@@ -154,6 +154,13 @@ proc collect {pipe run} {
     if {$running == 0} { set ::finished 1 }
 }
 
+# Record the commit and start time of the run
+set channel [open $folder/run.txt w]
+puts $channel "commit [exec git rev-parse --short HEAD]"
+puts $channel "modified [expr {[exec git status --porcelain --untracked-files=no] ne {}}]"
+puts $channel "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+close $channel
+
 # Run everything, at most two at once
 start_next
 vwait finished
@@ -164,11 +171,6 @@ puts $channel "bench,setting,corner,figure,value"
 foreach row $figures {
     puts $channel [join $row ,]
 }
-close $channel
-set channel [open $folder/run.txt w]
-puts $channel "commit [exec git rev-parse --short HEAD]"
-puts $channel "date [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
-puts $channel "dirty [expr {[exec git status --porcelain --untracked-files=no] ne {}}]"
 close $channel
 puts "crossings: wrote $folder/figures.csv"
 
