@@ -17,8 +17,9 @@ accumulating (W. Khalil et al., "A Highly Integrated Analog Front-End for
 3G", IEEE JSSC vol. 38 no. 5, 2003, Section III-A).
 
 ```
-make          # the whole circuit with its logic at tt, printing its figures
-make test     # the Tcl tests, then signoff run on signoff/possum_ladder.toml
+make            # the whole circuit with its logic at tt, printing its figures
+make test       # the Tcl tests, then signoff run on signoff/possum_ladder.toml
+make crossings  # the block benches at five crossing corners, outside CI
 ```
 
 ## Block diagram
@@ -112,7 +113,7 @@ patch), checks that the other tools are on the machine, and calls `make test`.
 | `layout/` | `placement.tcl`, the placement table of the resistor array |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits, and `pending` |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the design notes, the results and the crossing runs |
 
 ## Running one bench
 
