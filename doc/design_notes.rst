@@ -173,3 +173,19 @@ so the fault was not caught. A DAC that is not ready at the release (10.5 us)
 now reads the release time as its ready time, which is a lower bound that
 lies above the 10 us limit, and the log says so. The same holds when codes
 1023 and 0 do not land after the release.
+
+Start-up run stopped after the mirror widths moved to the grid
+---------------------------------------------------------------
+
+The offset-cancelling mirror devices (xm4) now have their fingers on the
+5 nm grid: 240.48 um over 16 fingers (15.03 um) in the high buffer and
+120.36 um over 12 fingers (10.03 um) in the low buffer, still 0.2 % and
+0.3 % wider than xm3. With the new high-buffer width the ``startup`` run at
+tt stopped at 1.57 us, with VDDL half way up, on "Timestep too small" at
+node vdd, while the same deck with the old widths ran through. The deck
+now limits the time step to 2 ns instead of 5 ns. The run then completes
+at all four corners with ready times of 1.47 us (``fast_hot``) to 1.79 us
+(``slow_cold``), and it takes about 3.2 to 3.5 minutes instead of 2.3
+minutes at tt. At tt and code 0, ``reference_loop`` gives 70.8 degrees of
+phase margin for the VREFH buffer and 78.8 degrees for the VREFL buffer,
+with the rails at 2.10015 V and 0.59977 V.
