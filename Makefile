@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout picture whole test tests signoff pending startup-together datasheet holds clean
+.PHONY: all rtl layout picture whole test tests signoff pending startup-together crossings datasheet holds clean
 
 all: whole
 
@@ -39,6 +39,10 @@ whole: $(VVP)
 # start-up with both supplies ramped together (outside CI)
 startup-together: $(VVP)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
+
+# block benches at the five crossing corners (outside CI)
+crossings:
+	tclsh scripts/crossings.tcl
 
 tests:
 	tclsh tests/all.tcl
