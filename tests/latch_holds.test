@@ -17,7 +17,7 @@ proc slurp {path} {
 }
 
 # Generate the include into the temporary folder; return its text
-proc generate {name {scope outputs}} {
+proc generate {name {scope all}} {
     global generator
     set path [file join [temporaryDirectory] holds_$name.inc]
     exec tclsh $generator $path $scope
@@ -30,9 +30,19 @@ test committed-current {the committed include is what the generator writes now} 
     expr {[generate current] eq [slurp $::committed]}
 } -result 1
 
-test hold-count {four holds for each of the 21 shifters} -body {
+test hold-count {nine holds for each of the 21 shifters and one for each of the 42 switched legs} -body {
     llength [regexp -all -inline -line {^bh_\S+} [generate count]]
-} -result 84
+} -result 231
+
+test scope-outputs {the latch nodes and outputs of each shifter, and the legs, with scope outputs} -body {
+    llength [regexp -all -inline -line {^bh_\S+} [generate outputs outputs]]
+} -result 126
+
+test leg-polarity {a set bit holds the P leg at VREFH and the N leg at VREFL} -body {
+    set text [generate legs]
+    list [regexp -line {^bh_xcore_sp_t4 xdut\.xcore\.sp_t4 0 .* - v\(refl_src\) \* \(1 - \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 3\.5\)\) - v\(refh_src\) \* \(1 - \(1 - \(floor} $text] \
+        [regexp -line {^bh_xcore_sn_t4 xdut\.xcore\.sn_t4 0 .* - v\(refl_src\) \* \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 3\.5\) - v\(refh_src\) \* \(1 - \(floor} $text]
+} -result {1 1}
 
 test polarity {x is held low and g high for a set bit} -body {
     set text [generate polarity]
@@ -52,9 +62,9 @@ test zero-at-whole-codes {every hold carries the half-code factor and the holds 
     set missing
 } -result 0
 
-test scope-all {all nine driven nodes of each shifter with scope all} -body {
-    llength [regexp -all -inline -line {^bh_\S+} [generate all all]]
-} -result 189
+test scope-latch {the two latch nodes of each shifter, and the legs, with scope latch} -body {
+    llength [regexp -all -inline -line {^bh_\S+} [generate latch latch]]
+} -result 84
 
 test scope-unknown {an unknown scope fails} -body {
     catch {exec tclsh $generator [file join [temporaryDirectory] holds_bad.inc] some} message
