@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout picture whole test tests signoff pending startup-together crossings datasheet holds clean
+.PHONY: all rtl layout picture whole test tests signoff pending startup-together crossings gradient-order datasheet holds clean
 
 all: whole
 
@@ -43,6 +43,10 @@ startup-together: $(VVP)
 # block benches at the five crossing corners (outside CI)
 crossings:
 	tclsh scripts/crossings.tcl
+
+# gradient with the units also in instance order, to show what the random walk saves (outside CI)
+gradient-order: $(GDS)
+	GRADIENT_SEQUENTIAL=1 signoff sim $(CONFIG) gradient --corner tt
 
 tests:
 	tclsh tests/all.tcl

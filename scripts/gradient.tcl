@@ -219,8 +219,12 @@ foreach name {linearity holds} {
     }
 }
 
-# Write one netlist and deck per case
-set cases {placed_x placed_y sequential_x sequential_y}
+# Write one netlist and deck per case. The instance-order cases only show what the random
+# walk saves, so they run when GRADIENT_SEQUENTIAL=1 (make gradient-order) and not in CI.
+set cases {placed_x placed_y}
+if {[info exists env(GRADIENT_SEQUENTIAL)] && $env(GRADIENT_SEQUENTIAL) eq "1"} {
+    lappend cases sequential_x sequential_y
+}
 foreach case $cases {
     lassign [split $case _] order direction
     set factors [gradient_factors [set $order] $direction]
@@ -315,6 +319,8 @@ foreach case $cases {
 
 # Print the worse direction of each placement
 puts [format "inl_lsb = %.4f" [expr {max([dict get $inl placed_x], [dict get $inl placed_y])}]]
-puts [format "inl_sequential_lsb = %.4f" \
-    [expr {max([dict get $inl sequential_x], [dict get $inl sequential_y])}]]
+if {[dict exists $inl sequential_x]} {
+    puts [format "inl_sequential_lsb = %.4f" \
+        [expr {max([dict get $inl sequential_x], [dict get $inl sequential_y])}]]
+}
 puts [format "hold_error_lsb = %.6f" [tcl::mathfunc::max {*}[dict values $holdErrors]]]
