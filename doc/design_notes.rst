@@ -279,6 +279,51 @@ case). Holding the rails only at segment carries made the fine codes fall
 back to gmin stepping again (7909 iterations on codes -0.5 to 63), so every
 half code keeps its rail holds.
 
+Holds on every shifter node and on the legs, with stiff rails
+-------------------------------------------------------------
+
+Each hold above was tried one at a time, and none gained more than a few
+per cent. Together they do. A single code change still cost about 16 Newton
+iterations with every shifter node, the switch gates and the rails held,
+and a change of only the load's common mode (10 mV steps, nothing
+switching) cost about 7 iterations a point, against 2 with the rails held
+at 100 kS, so the reference loops converge slowly whenever their load moves.
+On codes -0.5 to 127 at ``slow_cold`` (256 points, ``rusage totiter``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Holds at the half codes
+     - Iterations
+   * - Rails 10 S; x, xb, g and gb (the bench before)
+     - 2747
+   * - As above with the rails at 100 kS
+     - 2606
+   * - Rails 100 kS; x, xb, g, gb and the leg nodes
+     - 2230
+   * - Rails 10 S; all nine shifter nodes and the leg nodes
+     - 1996
+   * - Rails 100 kS; all nine shifter nodes and the leg nodes
+     - 1214
+   * - As above with the rails at 100 S
+     - 1281
+   * - As above without the leg nodes
+     - 2636
+   * - As above without the input inverter node (inb)
+     - 1976
+   * - As above with the switch gate nodes held as well
+     - 1214
+
+The bench now holds all nine driven nodes of every shifter, each switched leg
+node at the rail that its switch selects, and both rails through 1 kS, again
+only at the half codes and switched off by ``holds`` for the check. The
+generator writes the 231 holds from the cells and the decode. At
+``slow_cold`` without mismatch (commit 6c2a4e8, ``signoff sim`` alone on
+the machine) the sweep took 66 s and the eight cold operating points 27 s,
+against 131 s and 19 s before. INL (0.1154 LSB) and DNL (0.0198 LSB) are
+those of the bench before to 0.0001 LSB, and ``hold_error_lsb`` is 0.00026.
+A run is still over the 90 s target at ``slow_cold``.
+
 Sweep length after the start at -0.5
 ------------------------------------
 
