@@ -66,7 +66,10 @@ will cover it once it is built.
      - blocks a row
      - A second configuration of kind analog once the array is drawn, leg
        wiring under 10 ohm and matched within 2 ohm
-     - the drawn array, not built yet (listed in ``signoff/pending``)
+     - ``signoff/rdac_array.toml`` (DRC, LVS, extraction, planted fault
+       ``unit_short``); every row of ``signoff/possum_ladder.toml`` runs on
+       the extracted array; ``layout/rdac_array.tcl`` prints each leg's
+       wiring (6.43 ohm to 6.48 ohm) and stops above 10 ohm or 2 ohm apart
    * - 7
      - The level shifter's worst case (ss, -40 C, VDD 3.6 V, VDDL 1.08 V)
        was reached by no transient bench, because a DC operating point flips
@@ -115,8 +118,8 @@ will cover it once it is built.
      - costs margin
      - Once the array is drawn, the gradient bench reads positions from the
        layout
-     - the drawn array, not built yet; until then ``gradient`` reads
-       ``layout/placement.tcl``
+     - ``gradient`` reads each unit's position from the built GDS and fails
+       when a unit of the table is missing from it or an extra one is drawn
    * - 14
      - The heaviest load is near codes 480 and 544, not at 512.
      - cosmetic
