@@ -55,17 +55,21 @@ Running the crossings
 ``make crossings`` runs ``scripts/crossings.tcl``. It writes
 ``build/crossings/crossings.toml``, which holds the five corners and the
 block benches (``level_shifter``, ``leg_switch``, ``buffer_step`` and
-``reference_loop`` at codes 0 and 512), and calls ``signoff sim`` on it for
+``reference_loop`` at codes 0 and 512, and ``array``, the resistor array's
+own bench), and calls ``signoff sim`` on it for
 each bench and crossing, two at a time. Every printed figure goes to
 ``build/crossings/figures.csv``, each run's output to
 ``build/crossings/logs/``, and the commit and start time to
 ``build/crossings/run.txt``. The configuration is kept out of ``signoff/``
-because CI runs every configuration there. The resistor array has no bench
-of its own yet, so it is not part of the run.
+because CI runs every configuration there. ``tclsh scripts/crossings.tcl
+BENCH`` runs one bench at every crossing.
 
 The figures below come from one run of ``make crossings`` on commit
 ``c5aabed``, started on 2026-12-21 at 00:26 UTC, on the schematic netlists
-with estimated wire loads. The 25 runs took about 5 minutes.
+with estimated wire loads. The 25 runs took about 5 minutes. The array was
+added later and run alone (``tclsh scripts/crossings.tcl array`` on commit
+``2810716`` with the script change uncommitted, started on 2026-12-21 at
+02:34 UTC).
 
 Level shifter
 -------------
@@ -353,6 +357,41 @@ Reference buffer loops at code 512
      - 0.60012
      - 0.60021
      - 0.59997
+
+Resistor array
+--------------
+
+The ``array`` bench drives the 44 leg pins of the schematic array through
+85 ohm each, the switch resistance at ``slow_hot``, and sweeps all 1024
+codes without mismatch. The crossing configuration gives the array no
+layout, so these runs are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_2v7_125c``
+     - ``ff_3v6_m40c``
+     - ``ss_3v6_m40c_1v08``
+     - ``ss_rc_bcs``
+     - ``ff_rc_wcs``
+   * - INL (LSB)
+     - 0.0129
+     - 0.1351
+     - 0.1351
+     - 0.126
+     - 0.052
+   * - DNL (LSB)
+     - 0.0138
+     - 0.1442
+     - 0.1442
+     - 0.1344
+     - 0.0554
+
+The cold and the low-sheet crossings read about ten times the hot one
+because the rsil r/2 trims in the rungs follow the switch resistance over
+temperature, while this bench keeps 85 ohm at every crossing. Every figure
+is far inside the 1.5 LSB of ``array_inl``.
 
 Misses against the plan
 -----------------------

@@ -16,15 +16,13 @@ set corners {
     ff_rc_wcs         ff 3.3 27  wcs wcs 1.32
 }
 
-# bench name, deck, parameter settings (one run each)
+# bench name, deck, parameter settings (one run each), post script
 set benches {
-    level_shifter  benches/level_shifter.sp  {{}}
-    leg_switch     benches/leg_switch.sp     {{}}
-    buffer_step    benches/buffer_step.sp    {{}}
-    reference_loop benches/reference_loop.sp {code=0 code=512}
-}
-if {[file exists benches/array.sp]} {
-    lappend benches array benches/array.sp {{}}
+    level_shifter  benches/level_shifter.sp  {{}}              {}
+    leg_switch     benches/leg_switch.sp     {{}}              {}
+    buffer_step    benches/buffer_step.sp    {{}}              {}
+    reference_loop benches/reference_loop.sp {code=0 code=512} {}
+    array          benches/array.sp          {{}}              {tclsh scripts/linearity.tcl array.dat}
 }
 
 # Write the configuration
@@ -54,11 +52,12 @@ foreach {name process vdd temp res cap vddl} $corners {
     if {$cap ne ""} { puts $channel "cap = \"$cap\"" }
     puts $channel "params = { vdd_logic = $vddl }"
 }
-foreach {bench deck settings} $benches {
+foreach {bench deck settings post} $benches {
     puts $channel ""
     puts $channel "\[\[bench\]\]"
     puts $channel "name = \"$bench\""
     puts $channel "deck = \"$deck\""
+    if {$post ne ""} { puts $channel "post = \"$post\"" }
 }
 close $channel
 puts "crossings: wrote $config"
@@ -70,7 +69,7 @@ if {[catch {exec signoff validate $config 2>@1} message]} {
 # List the runs, or only those of the bench and corner given
 lassign $argv only_bench only_corner
 set queue {}
-foreach {bench deck settings} $benches {
+foreach {bench deck settings post} $benches {
     if {$only_bench ne "" && $bench ne $only_bench} continue
     foreach setting $settings {
         foreach {corner process vdd temp res cap vddl} $corners {
