@@ -77,10 +77,11 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
 * Continuation holds, switched off by vholds for the check after the sweep. 10 S is far
-* stiffer than any device at the held nodes. The rails take 1 kS, so that the buffer loops
-* hardly move while the switches flip; at 10 S a run needs about twice the iterations.
+* stiffer than any device at the held nodes. Keep the rail holds at 10 S: at 1 kS a buffer
+* with a millivolt of random offset is driven out of its range at the half codes, and
+* some mismatch samples then fall back to gmin stepping at hundreds of codes.
 vholds holds 0 1
-.param rail_hold=1k latch_hold=10
+.param rail_hold=10 latch_hold=10
 
 * Hold each rail at its reference, every node of each shifter at its level and each switched
 * leg at the rail its switch selects, at the half-code

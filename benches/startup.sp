@@ -25,8 +25,10 @@ rloadn outn mid 200k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* 5 MHz clock, reset released at 10.5 us
-vclk clk_source 0 pulse(0 {vdd_logic} 100n 0.5n 0.5n 99.5n 200n)
+* 5 MHz clock from 9.9 us, reset released at 10.5 us
+* The register sits in reset until the release, so the clock starts three
+* periods ahead of it; edges during the ramps would only cost time steps.
+vclk clk_source 0 pulse(0 {vdd_logic} 9.9u 0.5n 0.5n 99.5n 200n)
 rclk clk_source clk 50
 cclk clk 0 20f
 vrst rst_source 0 pwl(0 0 10.5u 0 10.5005u {vdd_logic})

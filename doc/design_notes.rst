@@ -314,15 +314,19 @@ On codes -0.5 to 127 at ``slow_cold`` (256 points, ``rusage totiter``):
    * - As above with the switch gate nodes held as well
      - 1214
 
-The bench now holds all nine driven nodes of every shifter, each switched leg
-node at the rail that its switch selects, and both rails through 1 kS, again
-only at the half codes and switched off by ``holds`` for the check. The
-generator writes the 231 holds from the cells and the decode. At
-``slow_cold`` without mismatch (commit 6c2a4e8, ``signoff sim`` alone on
-the machine) the sweep took 66 s and the eight cold operating points 27 s,
-against 131 s and 19 s before. INL (0.1154 LSB) and DNL (0.0198 LSB) are
-those of the bench before to 0.0001 LSB, and ``hold_error_lsb`` is 0.00026.
-A run is still over the 90 s target at ``slow_cold``.
+The bench now holds all nine driven nodes of every shifter and each switched
+leg node at the rail that its switch selects, again only at the half codes
+and switched off by ``holds`` for the check. The generator writes the 231
+holds from the cells and the decode. The rails stay at 10 S. With 1 kS the
+nominal sweep at ``slow_cold`` took 66 s and its INL and DNL matched the
+bench before to 0.0001 LSB, but in the CI run of commit 2810716 two mismatch
+samples (``tt`` sample 8 and ``slow_cold`` sample 1) fell back to gmin
+stepping at hundreds of codes and ran for over 40 minutes: a buffer with a
+millivolt of random offset, held 1 mV away from where it regulates by 1 kS,
+is driven far out of its range at every half code. With the rails at 10 S
+both samples swept all 1024 codes without a fallback, in 19379 and 18695
+Newton iterations with the eight cold operating points of the check, against
+about 25000 with the holds of the bench before.
 
 Sweep length after the start at -0.5
 ------------------------------------
