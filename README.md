@@ -18,8 +18,15 @@ accumulating (W. Khalil et al., "A Highly Integrated Analog Front-End for
 
 ```
 make            # the whole circuit with its logic at tt, printing its figures
-make test       # the Tcl tests, then signoff run on signoff/possum_ladder.toml
-make crossings  # the block benches at five crossing corners, outside CI
+make test       # the Tcl tests, then signoff run on both configurations in signoff/
+```
+
+Outside CI, `make layout` draws the array, `make crossings` runs the block
+benches at five crossing corners (`doc/crossings.rst`), `make
+gradient-order` adds the gradient with the units in instance order, and
+`make holds` rewrites the linearity sweep's continuation holds.
+
+```
 ```
 
 ## Block diagram
@@ -56,41 +63,49 @@ make crossings  # the block benches at five crossing corners, outside CI
 ## Results
 
 Every figure below comes from one run of `make test` (the CI job) on a clean
-clone of commit 48e0d2f on 2026-12-20, simulated on the schematic netlists
-with estimated wire loads. Nothing is extracted yet, and no figure comes from
-the model, which is not built yet. The worst value over all corners, mismatch
-samples, codes and temperatures is given, and `doc/results.rst` has every
-corner.
+clone of commit b74b8e0 on 2026-12-21. In every row the resistor array is
+simulated as extracted from its drawn layout (capacitance only), and the
+other blocks from their schematics with estimated wire loads. No figure
+comes from the model, which is not built yet. The worst value over all
+corners, mismatch samples, codes and temperatures is given, and
+`doc/results.rst` has every corner.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.225 LSB | slow_hot | schematic |
-| Missing codes | 0 | 0 | every run | schematic |
-| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.431 LSB | slow_hot | schematic |
-| INL, 1 % linear gradient, no mismatch | 1.0 LSB | 0.101 LSB (0.862 LSB in instance order) | tt | schematic |
-| Full-scale step settling to 1 LSB | 120 ns | 52.5 ns | slow_hot | schematic |
-| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 65.8 deg | fast_hot, code 0 | schematic |
-| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 71.6 deg | fast_hot, code 0 | schematic |
-| Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | schematic |
-| VDD current, mid-scale, 3.3 V | 5 mA | 3.75 mA | tt | schematic |
-| Whole circuit at 5 MS/s, error at the end of a period, typical | 1 LSB | 0.083 LSB | tt | schematic |
-| Whole circuit at 5 MS/s, error at the end of a period | 1.5 LSB | 0.166 LSB | slow_hot | schematic |
-| Complemented code against negated output | 0.5 LSB | 0.0003 LSB | slow_hot | schematic |
-| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.80 us | slow_cold | schematic |
+| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.194 LSB | fast_hot | extracted array |
+| Missing codes | 0 | 0 | every run | extracted array |
+| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.352 LSB | slow_hot | extracted array |
+| INL, 1 % linear gradient at the drawn unit positions, no mismatch | 1.0 LSB | 0.125 LSB | tt | extracted array |
+| Full-scale step settling to 1 LSB | 120 ns | 52.6 ns | slow_hot | extracted array |
+| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 65.3 deg | fast_hot, code 0 | buffers schematic, array extracted |
+| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 71.1 deg | fast_hot, code 0 | buffers schematic, array extracted |
+| Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | extracted array |
+| VDD current, mid-scale, 3.3 V | 5 mA | 3.75 mA | tt | extracted array |
+| Whole circuit at 5 MS/s, error at the end of a period, typical | 1 LSB | 0.099 LSB | tt | extracted array |
+| Whole circuit at 5 MS/s, error at the end of a period | 1.5 LSB | 0.191 LSB | slow_hot | extracted array |
+| Complemented code against negated output, whole circuit | 0.5 LSB | 0.028 LSB | slow_hot | extracted array |
+| Complemented code, all 512 pairs, 10 mismatch samples a corner (`complement_mismatch`) | 0.5 LSB | 0.303 LSB | slow_cold | extracted array |
+| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.79 us | slow_cold | extracted array |
+| Array INL alone (`rdac_array`, `array_inl`) | 1.5 LSB | 0.202 LSB, not from this run | slow_cold | extracted array |
 | Model against transistors, SFDR, logic bench and flow | | not built yet | | |
 
-Other figures of the same run: the gain error is -0.29 % to -0.35 %, the
-rail dip of a full-scale step is 180 mV to 278 mV with the rail back within
-0.11 mV 100 ns after the edge, the buffers' unity-gain frequency is 14.5 MHz
-to 40.5 MHz, their closed-loop output resistance at code 512 is 0.19 ohm to
-0.30 ohm, and the planted fault `bias_hi_open` (bias tree output to the VREFH
-buffer left open) makes the start-up row fail at all four corners, where the
-DAC is still not ready when reset is released at 10.5 us. A linearity
-sweep took about 2 to 5 minutes at tt and up to 30 minutes at slow_cold in that
-run, far over its 30 s target, and the whole CI job took 44 minutes on 8 cores.
-The sweep now holds the level shifters at half codes as well, and a run takes
-118 s to 168 s on one core (`doc/design_notes.rst`, "Shifter holds in the
-linearity sweep").
+signoff refuses the `array_inl` row (see `signoff/pending`), so its figure
+comes from `signoff sim signoff/rdac_array.toml array --samples 10` at each
+corner on commit ff30eb5. DRC, LVS (174 devices and 47 ports) and the
+planted fault `unit_short` pass in the same CI run.
+
+Other figures of the same run: the gain error is -0.39 % to -0.16 %, the
+rail dip of a full-scale step is 180 mV to 275 mV with the rail back within
+0.10 mV 100 ns after the edge, the gain that the settling run measures is
+0.9968 to 0.9975, the buffers' unity-gain frequency is 14.4 MHz to 39.7 MHz,
+their closed-loop output resistance at code 512 is 0.17 ohm to 0.30 ohm,
+and every linearity run re-solves eight codes with its holds off within
+0.00021 LSB of its sweep. The planted fault `bias_hi_open` (bias tree
+output to the VREFH buffer left open) makes the start-up row fail at all
+four corners. A linearity run took 137 s to 205 s with eight runs side by
+side (means 183 s at tt, 168 s at slow_cold, 164 s at slow_hot and 161 s at
+fast_hot), over the 90 s target, and the whole CI job took 28 minutes and
+195 CPU-minutes on 8 cores, over its 150 CPU-minute budget.
 Everything that is not met or not built yet is listed in `signoff/pending`.
 
 ## Tools
@@ -153,19 +168,19 @@ codes. The planted fault `unit_short` draws one unit 1 um short and must fail
 LVS. In `signoff/possum_ladder.toml` the array has its layout key, so every
 row of the DAC simulates the extracted array.
 
-The table gives the figures of the drawn array from single `signoff sim` runs
-on the built GDS (not yet from a CI run). DRC and LVS pass, and the planted
-fault fails LVS. signoff refuses the `array_inl` row itself, as
-`signoff/pending` explains, so `signoff run signoff/rdac_array.toml` ends in
-SIGNOFF OPEN.
+In the CI run of commit b74b8e0 DRC and LVS pass, and the planted fault
+fails LVS. signoff refuses the `array_inl` row itself, as `signoff/pending`
+explains, so `signoff run signoff/rdac_array.toml` ends in SIGNOFF OPEN. The
+drawn array is 170 um by 659 um (112,354 um2), and extraction finds 6.79 pF
+of wiring capacitance. Extraction is capacitance only, so the leg wiring's
+resistance (6.4 ohm a leg by the script's figure) is not in the simulations.
 
 | Figure | Run | Result |
 |---|---|---|
 | Array INL, 10 fixed-seed mismatch samples | `array`, tt | 0.193 LSB |
 | | `array`, slow_cold | 0.202 LSB |
 | | `array`, slow_hot and fast_hot | 0.176 LSB |
-| DAC INL, DNL and gain error, no mismatch | `linearity`, tt | 0.100 LSB, 0.047 LSB, -0.295 % |
-| DAC INL, 1 % gradient at the drawn positions | `gradient`, tt | 0.101 LSB (0.867 LSB in instance order) |
+| DAC INL, 1 % gradient at the drawn positions | `gradient`, tt, `make gradient-order` on commit 5189dd5 | 0.125 LSB (0.891 LSB in instance order) |
 
 ## Layout of the repository
 
