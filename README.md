@@ -26,9 +26,6 @@ benches at five crossing corners (`doc/crossings.rst`), `make
 gradient-order` adds the gradient with the units in instance order, and
 `make holds` rewrites the linearity sweep's continuation holds.
 
-```
-```
-
 ## Block diagram
 
 ```
