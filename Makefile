@@ -33,11 +33,11 @@ picture: $(GDS)
 	$(PYTHON_EXE) scripts/plot_array.py $(GDS) doc/rdac_array.png
 
 # whole circuit with the logic at one corner
-whole: $(VVP)
+whole: $(VVP) $(GDS)
 	signoff sim $(CONFIG) whole --corner $(CORNER)
 
 # start-up with both supplies ramped together (outside CI)
-startup-together: $(VVP)
+startup-together: $(VVP) $(GDS)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
 
 # block benches at the five crossing corners (outside CI)
