@@ -9,7 +9,7 @@ vcm cm 0 1.35
 vcode code 0 0
 
 * leg drive: a set bit puts the P leg on VREFH and the N leg on VREFL, through the switch resistance
-.param rswitch=85
+.param rswitch=85 ; leg_switch at ss, 2.7 V, 125 C: 86 ohm pMOS passing 2.1 V, 82 ohm nMOS passing 0.6 V
 
 bp_t1 sp_t1 0 v = v(refl) + (v(refh) - v(refl)) * (floor((v(code) + 0.5) / 64) > 0.5)
 rp_t1 sp_t1 lp_t1 {rswitch}

@@ -94,7 +94,7 @@ bholdl xdut.vrefl refl_src i = {rail_hold} * v(holds) * (abs(v(code) - floor(v(c
 .include benches/latch_holds.inc
 
 * Shunt every node with 10 GOhm. Nodes inside the MOS models are nearly floating at DC, and
-* without the shunt each code takes about 31 Newton iterations instead of 19. The shunt moves
+* without the shunt the sweep needs about nine times the Newton iterations. The shunt moves
 * the INL by less than 0.001 LSB.
 .option rshunt=1e10
 

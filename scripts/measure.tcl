@@ -12,6 +12,18 @@ proc measure::run_file {path} {
     return $path
 }
 
+# Raise an error naming the file and line unless the line holds one number for each column
+proc measure::check_numbers {path number line columns} {
+    if {[catch {llength $line} words] || $words != [llength $columns]} {
+        error "$path line $number: expected [llength $columns] columns ([join $columns {, }]), found \"$line\""
+    }
+    foreach value $line {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "$path line $number: \"$value\" is not a number"
+        }
+    }
+}
+
 # Read a code sweep written by ngspice wrdata (single scale, with a header line).
 # Return a dict of lists: code, diff, vrefh, vrefl. Raise an error naming the file and line
 # when the file is missing, holds a line that is not four numbers, skips a code or ends
@@ -36,14 +48,7 @@ proc measure::read_sweep {path {count 1024}} {
         # skip the header of vector names
         if {$number == 1 && [regexp {^v-sweep\s+diff\s+vrefh\s+vrefl$} $line]} continue
 
-        if {[catch {llength $line} words] || $words != 4} {
-            error "$path line $number: expected 4 columns (code, diff, vrefh, vrefl), found \"$line\""
-        }
-        foreach value $line {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "$path line $number: \"$value\" is not a number"
-            }
-        }
+        check_numbers $path $number $line {code diff vrefh vrefl}
         set code [lindex $line 0]
         if {abs($code - $next) > 1e-6} {
             error "$path line $number: expected code $next, found $code"
@@ -163,14 +168,7 @@ proc measure::read_holds {path {codes {0 63 64 511 512 959 960 1023}}} {
         incr number
         set line [string trim $line]
         if {$line eq ""} continue
-        if {[catch {llength $line} words] || $words != 2} {
-            error "$path line $number: expected 2 columns (code, diff), found \"$line\""
-        }
-        foreach value $line {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "$path line $number: \"$value\" is not a number"
-            }
-        }
+        check_numbers $path $number $line {code diff}
         lassign $line code diff
         set expected [lindex $codes $index]
         if {$expected eq "" || abs($code - $expected) > 1e-6} {
