@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout picture whole test tests signoff pending startup-together crossings gradient-order datasheet holds clean
+.PHONY: all rtl layout picture whole logic flow test tests signoff pending startup-together crossings gradient-order datasheet holds clean
 
 all: whole
 
@@ -35,6 +35,14 @@ picture: $(GDS)
 # whole circuit with the logic at one corner
 whole: $(VVP) $(GDS)
 	signoff sim $(CONFIG) whole --corner $(CORNER)
+
+# logic bench and reset test in Icarus
+logic:
+	tclsh scripts/logic.tcl
+
+# dac_logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh scripts/flow.tcl
 
 # start-up with both supplies ramped together (outside CI)
 startup-together: $(VVP) $(GDS)

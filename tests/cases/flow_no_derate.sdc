@@ -1,0 +1,2 @@
+create_clock -name update_clock -period 200.0000 [get_ports {clk}]
+set_clock_uncertainty 0.1000 update_clock
