@@ -393,3 +393,26 @@ at all four corners with ready times of 1.47 us (``fast_hot``) to 1.79 us
 minutes at tt. At tt and code 0, ``reference_loop`` gives 70.8 degrees of
 phase margin for the VREFH buffer and 78.8 degrees for the VREFL buffer,
 with the rails at 2.10015 V and 0.59977 V.
+
+Every output bit unknown in the first reset test
+------------------------------------------------
+
+The first reset test counted 15 unknown bits at each of its checks although
+therm printed as known 0s and 1s. With Icarus 13, ``$isunknown(therm[i])``
+returns 1 for every bit of a vector declared ``[15:1]`` when ``i`` is a
+variable, while the same call on a vector indexed from 0 is correct. The test
+now gathers all 42 output bits (both instances) into one vector indexed from
+0 and compares each bit with 0 and with 1. Without a reset branch in the RTL
+it then counts 42 unknown bits at the first check, and 36 when fine is reset
+to x.
+
+Power grid that did not fit the first core
+------------------------------------------
+
+The first floorplan of dac_logic had a core of 55.20 um x 52.92 um, and the
+flow stopped in its power grid step with PDN-0185 ("Insufficient width
+(52.92 um) to add straps on layer TopMetal2"). The stock grid places a
+TopMetal stripe pair 13.6 um from the core edge with the second stripe half
+its 75.6 um pitch further on, which needs 53.6 um of core. The core is now
+57.60 um x 56.70 um (15 rows), and the die grew to 102.72 um x 102.06 um to
+keep more than 22.5 um between core and die edge.

@@ -18,6 +18,8 @@ accumulating (W. Khalil et al., "A Highly Integrated Analog Front-End for
 
 ```
 make            # the whole circuit with its logic at tt, printing its figures
+make logic      # the logic bench and reset test in Icarus
+make flow       # dac_logic through the stock OpenROAD flow, in build/flow
 make test       # the Tcl tests, then signoff run on both configurations in signoff/
 ```
 
@@ -84,7 +86,7 @@ corners, mismatch samples, codes and temperatures is given, and
 | Complemented code, all 512 pairs, 10 mismatch samples a corner (`complement_mismatch`) | 0.5 LSB | 0.303 LSB | slow_cold | extracted array |
 | Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.79 us | slow_cold | extracted array |
 | Array INL alone (`rdac_array`, `array_inl`) | 1.5 LSB | 0.202 LSB, not from this run | slow_cold | extracted array |
-| Model against transistors, SFDR, logic bench and flow | | not built yet | | |
+| Model against transistors, SFDR | | not built yet | | |
 
 signoff refuses the `array_inl` row (see `signoff/pending`), so its figure
 comes from `signoff sim signoff/rdac_array.toml array --samples 10` at each
@@ -108,7 +110,8 @@ Everything that is not met or not built yet is listed in `signoff/pending`.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus
-Verilog 13, tclsh 8.6 with tcltest, the IHP SG13G2 kit under `$PDK_ROOT`,
+Verilog 13, tclsh 8.6 with tcltest and tcllib, the IHP SG13G2 kit under `$PDK_ROOT`,
+the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout,
 Magic 8.3, the klayout Python module of `$PYTHON_EXE`, and `signoff`, the
 sign-off command that judges every row of the specification.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
@@ -117,6 +120,97 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 
 `.ci/run` installs what is missing from Debian's packages (tcl, tcllib, make,
 patch), checks that the other tools are on the machine, and calls `make test`.
+
+## Code register and decoder
+
+`rtl/dac_logic.sv` takes CODE into one 21-bit register on the rising edge of
+CLK. The top four bits are decoded to the fifteen thermometer bits of the
+unit segments and the low six bits go straight to the fine ladder. RST_N low
+loads code 512 asynchronously (therm = 15'h00ff, fine = 0).
+
+| Output | Width | Value after an edge |
+|---|---|---|
+| therm[15:1] | 15 | therm[j] is 1 when CODE[9:6] is j or more |
+| fine[5:0] | 6 | CODE[5:0] |
+
+In the transient benches the same RTL runs in Icarus through d_cosim, and
+`rtl/dac_logic_cosim.sv` packs the ports into one input vector
+{RST_N, CLK, CODE} and one output vector {fine, therm}.
+
+### Logic bench and reset test
+
+`benches/logic/dac_logic_tb.sv` checks both dac_logic and its d_cosim
+wrapper against a reference model written from the meaning of the code (the
+lowest CODE/64 segments on, fine = CODE mod 64). It applies every code
+upward and then downward, asserts reset in the middle of sequences (held over
+a rising edge and released between edges), and runs 4000 fixed-seed random
+codes with a reset in about one cycle of 64. The outputs are compared just
+before each rising edge, half a period after the code changed, and just after
+it, so that a register that passes its input through fails as well.
+
+`benches/logic/dac_logic_reset_tb.sv` starts with every input unknown,
+asserts reset while the clock and the code are still unknown, runs the clock
+under reset, releases reset between edges and clocks in two codes. Each of
+its five checks counts the output bits that are x or z and compares the
+values with the reset code or the code loaded.
+
+`make logic` (the `logic` bench of `signoff/possum_ladder.toml`) runs
+`scripts/logic.tcl`, which compiles and runs both with `iverilog -g2012` and
+prints `failures` (mismatches of the bench plus wrong values of the reset
+test) and `unknown_outputs`. It stops with an error and no figure on any
+compiler message, a failed run, or a log line that it does not expect.
+
+### Physical flow
+
+`make flow` (the `flow` bench) runs `scripts/flow.tcl`, which takes dac_logic
+through the kit's stock OpenROAD flow with `layout/flow/config.mk` as
+`make -f $FLOW_HOME/Makefile`, on two cores, in the run folder (or
+`build/flow`). The flow's own `make lvs` is not used. The settings are these.
+
+| Setting | Value |
+|---|---|
+| Die | 102.72 um x 102.06 um |
+| Core | 57.60 um x 56.70 um, 22.56 um and 22.68 um from the die edges |
+| Clock | CLK, 200 ns (5 MHz), 0.1 ns uncertainty |
+| Inputs | CODE and RST_N at most 100 ns and at least 0 ns after the edge, driven by sg13g2_buf_1 |
+| Outputs | valid 5 ns after the edge (output delay 195 ns), 30 fF each |
+| Derate | 0.95 early, 1.05 late, on every delay |
+| Timing corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the flow's platform, hold margin 0.1 ns |
+| Clock tree | clusters of 8 sinks, buffers every 100 um |
+| Routing | tracks of 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, layer adjustment 0.3 |
+| Fillers | sg13g2_fill_1 and sg13g2_fill_2 (no decaps) |
+
+The output budget is tight on purpose because the settling time of the DAC
+is counted from the clock edge. The final stage writes the worst setup and
+hold slack at each corner (`layout/flow/corner_slack.tcl`). The script reads
+them, the router's violations left after its last iteration, and the derate
+in the final constraints, and prints `route_violations` and the worse corner's
+`setup_slack_ns` and `hold_slack_ns`.
+
+The figures below come from `signoff sim signoff/possum_ladder.toml logic`
+and `signoff sim signoff/possum_ladder.toml flow` on commit 4bf180d. Nothing
+else of `signoff run` was run for them.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Logic bench failures (12,371 checks) | 0 | 0 |
+| Unknown output bits after reset (5 checks of 42 bits) | 0 | 0 |
+| Router violations | 0 | 0 |
+| Setup slack, slow / fast | 0 ns or more | 3.912 ns / 4.498 ns |
+| Hold slack, slow / fast | 0 ns or more | 0.418 ns / 0.119 ns |
+
+The worst setup path is a register output against its 5 ns budget. The
+final netlist has 21 registers, 18 logic gates and 10 inverters, 57 buffers
+that the flow added on the ports and for fanout and hold (21 of them for
+hold), and a clock tree of 5 buffers and 3 inverters, 1918 um2 of cells or
+59 % of the core. The flow took 97 s wall and 113 s CPU, of which the
+OpenROAD and Yosys steps are about 40 s. Most of the rest is the flow's
+makefile, which sets itself up again for each step (about 1 s each time).
+
+The planted fault `segment_late` (`tests/faults/segment_late.patch`) writes
+the decoder out one segment a line and compares segment 8 with > instead of
+>=, so codes 512 to 575 lose one segment. Applied to a copy of the same
+commit, the logic bench gives 753 failures against 0 without it.
 
 ## Resistor array layout
 
@@ -185,9 +279,9 @@ resistance (6.4 ohm a leg by the script's figure) is not in the simulations.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `possum_ladder.sp`, the top level with the rail capacitors and estimated wire loads |
 | `rtl/` | `dac_logic.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, the logic front end for d_cosim, and the code sequences |
-| `scripts/` | Tcl measurements (linearity, settling, whole-circuit error, start-up), the array generator, and the Python helpers that add EXTBlock, read the unit positions and draw the array's picture |
-| `layout/` | `placement.tcl`, the placement table of the resistor array, and `rdac_array.tcl`, the Magic script that draws it |
+| `benches/` | ngspice decks, the logic front end for d_cosim, the code sequences, and the Icarus testbenches in `benches/logic/` |
+| `scripts/` | Tcl measurements (linearity, settling, whole-circuit error, start-up), the logic and flow benches, the array generator, and the Python helpers that add EXTBlock, read the unit positions and draw the array's picture |
+| `layout/` | `placement.tcl`, the placement table of the resistor array, `rdac_array.tcl`, the Magic script that draws it, and `flow/`, the OpenROAD flow configuration of dac_logic |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits, and `pending` |
 | `doc/` | the design review, the design notes, the results and the crossing runs |
