@@ -127,6 +127,15 @@ let ugf_lo_mhz = ugf_lo/1e6
 let lg_lo = tdb[0]
 let rcl_lo = mag(v(vrefl)[0])
 
+* write both loops for the datasheet plot, the high one from plot ac2
+let gain_hi_db = {ac2}.tdb
+let phase_hi_deg = {ac2}.tph
+let gain_lo_db = tdb
+let phase_lo_deg = tph
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat gain_hi_db phase_hi_deg gain_lo_db phase_lo_deg
+
 echo "pm_hi_deg = $hi_figures[1]"
 echo "ugf_hi_mhz = $hi_figures[2]"
 echo "loop_gain_hi_db = $hi_figures[3]"
