@@ -2,6 +2,8 @@ possum-ladder output noise at a static code
 .include cells/possum_ladder.sp
 .include benches/stimulus.inc
 
+* ngspice has no periodic noise analysis and its devices make no noise in a
+* transient, so this is an estimate at a static code, without the clock.
 .param code=512
 
 * supplies
