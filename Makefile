@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout picture whole test tests signoff pending startup-together crossings gradient-order datasheet holds clean
+.PHONY: all rtl layout picture whole test tests signoff pending startup-together crossings gradient-order datasheet plots holds clean
 
 all: whole
 
@@ -65,6 +65,11 @@ signoff: $(VVP) $(GDS)
 # results table from the last signoff run; RUN names that run
 datasheet:
 	tclsh scripts/datasheet.tcl build/signoff/possum_ladder/spec/values.csv "$(RUN)" > doc/results.rst
+
+# datasheet plots from the run folders of the last signoff run (outside CI, needs gnuplot)
+# SETTLING_CORNER picks the step's corner, the slowest one by default
+plots:
+	tclsh scripts/plots.tcl $(if $(SETTLING_CORNER),-corner $(SETTLING_CORNER))
 
 pending:
 	@echo "signoff/pending:"

@@ -393,3 +393,28 @@ at all four corners with ready times of 1.47 us (``fast_hot``) to 1.79 us
 minutes at tt. At tt and code 0, ``reference_loop`` gives 70.8 degrees of
 phase margin for the VREFH buffer and 78.8 degrees for the VREFL buffer,
 with the rails at 2.10015 V and 0.59977 V.
+
+Indexed vectors in an echo line
+-------------------------------
+
+The first ``noise`` run printed empty densities. In ngspice 45,
+``$&density[0]`` in an ``echo`` line expands to nothing, and a vector name
+built from a loop variable (``let density_{$name}_nv``) made no vector. The
+bench now fills one vector inside a ``repeat`` loop and copies it into a list
+with ``set densities = ( $&density )``, whose elements ``echo`` prints.
+
+Scratch files of a tcltest file
+-------------------------------
+
+tcltest's temporary directory defaults to the folder that the test runs in,
+so the first spectrum test wrote its 8192-sample record and a spectrum file
+into the project root. ``tests/spectrum.test`` now sets ``-tmpdir`` to a
+folder of its own under ``$TMPDIR`` (or ``/tmp``) and removes it at the end.
+
+gnuplot text and impulses in the datasheet plots
+------------------------------------------------
+
+A corner name such as ``slow_hot`` in a title came out with a subscript,
+because pngcairo reads text as enhanced text, and a spectrum drawn with
+``impulses`` filled the plot from 0 dBFS down. ``scripts/plots.tcl`` escapes
+underscores in run names and draws the spectrum with lines.
