@@ -23,8 +23,10 @@ make test       # the Tcl tests, then signoff run on both configurations in sign
 
 Outside CI, `make layout` draws the array, `make crossings` runs the block
 benches at five crossing corners (`doc/crossings.rst`), `make
-gradient-order` adds the gradient with the units in instance order, and
-`make holds` rewrites the linearity sweep's continuation holds.
+gradient-order` adds the gradient with the units in instance order,
+`make holds` rewrites the linearity sweep's continuation holds, and `make
+plots` draws the datasheet's plots into `doc/` with gnuplot from the run
+folders of the last `signoff run`.
 
 ## Block diagram
 
@@ -104,6 +106,33 @@ side (means 183 s at tt, 168 s at slow_cold, 164 s at slow_hot and 161 s at
 fast_hot), over the 90 s target, and the whole CI job took 28 minutes and
 195 CPU-minutes on 8 cores, over its 150 CPU-minute budget.
 Everything that is not met or not built yet is listed in `signoff/pending`.
+
+### Output noise
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient, so the output noise is an estimate from `.noise` at a static
+code. The `noise` bench (`benches/noise.sp`, no row) holds code 512 at tt
+with both buffers, the extracted array and the board's loads. The register's
+clock and the switching of the ladders are not in it.
+
+| Figure | Value |
+|---|---|
+| Differential density at 100 Hz, 1 kHz, 10 kHz | 15.8, 6.62, 4.82 nV/rtHz |
+| Differential density at 100 kHz, 1 MHz, 10 MHz | 4.60, 4.58, 4.55 nV/rtHz |
+| Differential noise, 1 kHz to 2.5 MHz (Nyquist band at 5 MS/s) | 6.86 uV rms, 0.0023 LSB |
+| OUTP alone, 1 kHz to 2.5 MHz | 9.53 uV rms |
+| Differential noise, 10 Hz to 1 GHz | 53.6 uV rms |
+
+The flat part is the thermal noise of the two ladders' 630 ohm output
+resistance (4.57 nV/rtHz differential by hand), so the rppd units do make
+noise in `.noise`. Their flicker noise passes their thermal noise below
+about 1 kHz. The same netlist run with ngspice's device summary (outside
+the bench) gives, at 10 kHz, 4.78 nV/rtHz from the array, 0.48 nV/rtHz from
+the leg switches and under 0.03 nV/rtHz from each buffer. At mid-scale the
+rails' noise reaches both outputs almost equally and cancels in the
+difference, which is why OUTP alone is noisier. The figures come from
+`signoff sim signoff/possum_ladder.toml noise --corner tt` on commit
+07033af (about one minute on one core).
 
 ## Tools
 
