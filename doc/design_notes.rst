@@ -416,3 +416,28 @@ TopMetal stripe pair 13.6 um from the core edge with the second stripe half
 its 75.6 um pitch further on, which needs 53.6 um of core. The core is now
 57.60 um x 56.70 um (15 rows), and the die grew to 102.72 um x 102.06 um to
 keep more than 22.5 um between core and die edge.
+
+Indexed vectors in an echo line
+-------------------------------
+
+The first ``noise`` run printed empty densities. In ngspice 45,
+``$&density[0]`` in an ``echo`` line expands to nothing, and a vector name
+built from a loop variable (``let density_{$name}_nv``) made no vector. The
+bench now fills one vector inside a ``repeat`` loop and copies it into a list
+with ``set densities = ( $&density )``, whose elements ``echo`` prints.
+
+Scratch files of a tcltest file
+-------------------------------
+
+tcltest's temporary directory defaults to the folder that the test runs in,
+so the first spectrum test wrote its 8192-sample record and a spectrum file
+into the project root. ``tests/spectrum.test`` now sets ``-tmpdir`` to a
+folder of its own under ``$TMPDIR`` (or ``/tmp``) and removes it at the end.
+
+gnuplot text and impulses in the datasheet plots
+------------------------------------------------
+
+A corner name such as ``slow_hot`` in a title came out with a subscript,
+because pngcairo reads text as enhanced text, and a spectrum drawn with
+``impulses`` filled the plot from 0 dBFS down. ``scripts/plots.tcl`` escapes
+underscores in run names and draws the spectrum with lines.
