@@ -4,11 +4,12 @@ CONFIG  := signoff/possum_ladder.toml
 RTL     := rtl/dac_logic_cosim.sv rtl/dac_logic.sv
 VVP     := build/rtl/dac_logic.vvp
 GDS     := build/layout/rdac_array.gds
+OSDI    := build/possum_ladder.osdi
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout picture whole test tests signoff pending startup-together crossings gradient-order datasheet holds clean
+.PHONY: all rtl model layout picture whole test tests signoff pending startup-together crossings gradient-order datasheet holds clean
 
 all: whole
 
@@ -18,6 +19,13 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# Verilog-A model of both ladders and their rails
+model: $(OSDI)
+
+$(OSDI): model/possum_ladder.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # resistor array, drawn by Magic, then EXTBlock added over the rppd bodies
 layout: $(GDS)
@@ -55,7 +63,7 @@ tests:
 holds:
 	tclsh scripts/latch_holds.tcl
 
-signoff: $(VVP) $(GDS)
+signoff: $(VVP) $(GDS) $(OSDI)
 	@mkdir -p build
 	signoff run signoff/rdac_array.toml 2>&1 | tee build/signoff_array.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
