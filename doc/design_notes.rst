@@ -393,3 +393,55 @@ at all four corners with ready times of 1.47 us (``fast_hot``) to 1.79 us
 minutes at tt. At tt and code 0, ``reference_loop`` gives 70.8 degrees of
 phase margin for the VREFH buffer and 78.8 degrees for the VREFL buffer,
 with the rails at 2.10015 V and 0.59977 V.
+
+Fine ladder folded into rail-referred weights
+---------------------------------------------
+
+The first model treated each fine ladder as one branch with six bit weights
+and a termination weight referred to the rails, with the fine switches
+folded in, and fitted the weights to the summing-node voltage at the 22
+extraction codes. The fit is exact at those codes by construction, but it
+predicted the summing node at the other codes of the same ``tt`` sweep only
+to 0.12 mV (0.08 LSB), and the N ladder's conductances came out 5 % low. The
+fine legs draw from the rails through switches whose resistance differs on
+the two sides (about 61 ohm for the pMOS and 42 ohm for the nMOS at
+``tt``), and that cannot be folded into fixed weights. The model now holds
+each fine ladder as its own R-2R network, with a switch in every leg. The
+extraction probes the six fine nodes of each ladder (``fp0`` to ``fp5``,
+``fn0`` to ``fn5``, labelled in the drawn array) and fits every conductance
+of the array to Kirchhoff's current law at those nodes and at the summing
+node. On the ``tt`` sweep without mismatch the fit holds every node current
+to 4.3 nA, and the model meets the transistors within 0.013 LSB at the
+extraction codes and 0.025 LSB of INL over all codes.
+
+N legs in the extraction
+------------------------
+
+The first extraction took the state of each N leg from the thermometer code
+of 1023 - CODE, and several N switch resistances came out negative. The N
+switch of segment k takes the complement of the P switch's own bit, so it is
+on VREFH exactly when CODE is below 64 k, which is segment 16 - k of the
+complemented code. ``ladder::on_high`` now takes the complement of the P
+leg's state, as the model does.
+
+Termination read against the summing node
+-----------------------------------------
+
+The first extraction tested a leg name's first letter to tell segments from
+the rest, so the termination (``term``) was read as a segment, against the
+summing node, and its switch came out at 0.73 ohm. The segments are now
+looked up by name, and the termination is read against ``fp0`` (41.8 ohm at
+``tt``).
+
+Switch resistance from the taps or from the rail middle
+-------------------------------------------------------
+
+The model has one node for each rail, while each leg switch sits on one of
+four taps of the rail line. Measured from its own tap, each switch is the
+bare device (61.2 ohm for the pMOS and 41.6 ohm for the nMOS of the P fine
+legs at ``tt``), and the model then misses the line drop: 0.026 LSB at the
+extraction codes and 0.032 LSB of INL on the ``tt`` sweep. Measured from the
+rail middle, where the buffer senses, each figure carries the line drop of
+its extraction code, and the errors fall to 0.013 LSB and 0.025 LSB. The
+extraction measures from the middle. The runs were made on commit a9b6d0e's
+scripts, outside signoff, on one ``tt`` sweep without mismatch.

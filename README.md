@@ -108,7 +108,7 @@ Everything that is not met or not built yet is listed in `signoff/pending`.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus
-Verilog 13, tclsh 8.6 with tcltest, the IHP SG13G2 kit under `$PDK_ROOT`,
+Verilog 13, OpenVAF for the Verilog-A model, tclsh 8.6 with tcltest, the IHP SG13G2 kit under `$PDK_ROOT`,
 Magic 8.3, the klayout Python module of `$PYTHON_EXE`, and `signoff`, the
 sign-off command that judges every row of the specification.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
@@ -185,6 +185,7 @@ resistance (6.4 ohm a leg by the script's figure) is not in the simulations.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `possum_ladder.sp`, the top level with the rail capacitors and estimated wire loads |
 | `rtl/` | `dac_logic.sv` and its d_cosim wrapper |
+| `model/` | `possum_ladder.va`, the Verilog-A model of both ladders and rails (`doc/model.rst`) |
 | `benches/` | ngspice decks, the logic front end for d_cosim, and the code sequences |
 | `scripts/` | Tcl measurements (linearity, settling, whole-circuit error, start-up), the array generator, and the Python helpers that add EXTBlock, read the unit positions and draw the array's picture |
 | `layout/` | `placement.tcl`, the placement table of the resistor array, and `rdac_array.tcl`, the Magic script that draws it |
