@@ -41,19 +41,19 @@ picture: $(GDS)
 	$(PYTHON_EXE) scripts/plot_array.py $(GDS) doc/rdac_array.png
 
 # whole circuit with the logic at one corner
-whole: $(VVP) $(GDS)
+whole: $(VVP) $(GDS) $(OSDI)
 	signoff sim $(CONFIG) whole --corner $(CORNER)
 
 # start-up with both supplies ramped together (outside CI)
-startup-together: $(VVP) $(GDS)
+startup-together: $(VVP) $(GDS) $(OSDI)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
 
 # block benches at the five crossing corners (outside CI)
-crossings:
+crossings: $(OSDI)
 	tclsh scripts/crossings.tcl
 
 # gradient with the units also in instance order, to show what the random walk saves (outside CI)
-gradient-order: $(GDS)
+gradient-order: $(GDS) $(OSDI)
 	GRADIENT_SEQUENTIAL=1 signoff sim $(CONFIG) gradient --corner tt
 
 tests:
