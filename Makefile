@@ -4,11 +4,12 @@ CONFIG  := signoff/possum_ladder.toml
 RTL     := rtl/dac_logic_cosim.sv rtl/dac_logic.sv
 VVP     := build/rtl/dac_logic.vvp
 GDS     := build/layout/rdac_array.gds
+OSDI    := build/possum_ladder.osdi
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout picture whole logic flow test tests signoff pending startup-together crossings gradient-order datasheet plots holds clean
+.PHONY: all rtl model layout picture whole logic flow test tests signoff pending startup-together crossings gradient-order datasheet plots holds clean
 
 all: whole
 
@@ -18,6 +19,13 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# Verilog-A model of both ladders and their rails
+model: $(OSDI)
+
+$(OSDI): model/possum_ladder.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # resistor array, drawn by Magic, then EXTBlock added over the rppd bodies
 layout: $(GDS)
@@ -33,7 +41,7 @@ picture: $(GDS)
 	$(PYTHON_EXE) scripts/plot_array.py $(GDS) doc/rdac_array.png
 
 # whole circuit with the logic at one corner
-whole: $(VVP) $(GDS)
+whole: $(VVP) $(GDS) $(OSDI)
 	signoff sim $(CONFIG) whole --corner $(CORNER)
 
 # logic bench and reset test in Icarus
@@ -45,15 +53,15 @@ flow:
 	tclsh scripts/flow.tcl
 
 # start-up with both supplies ramped together (outside CI)
-startup-together: $(VVP) $(GDS)
+startup-together: $(VVP) $(GDS) $(OSDI)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
 
 # block benches at the five crossing corners (outside CI)
-crossings:
+crossings: $(OSDI)
 	tclsh scripts/crossings.tcl
 
 # gradient with the units also in instance order, to show what the random walk saves (outside CI)
-gradient-order: $(GDS)
+gradient-order: $(GDS) $(OSDI)
 	GRADIENT_SEQUENTIAL=1 signoff sim $(CONFIG) gradient --corner tt
 
 tests:
@@ -63,7 +71,7 @@ tests:
 holds:
 	tclsh scripts/latch_holds.tcl
 
-signoff: $(VVP) $(GDS)
+signoff: $(VVP) $(GDS) $(OSDI)
 	@mkdir -p build
 	signoff run signoff/rdac_array.toml 2>&1 | tee build/signoff_array.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log

@@ -139,7 +139,7 @@ difference, which is why OUTP alone is noisier. The figures come from
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus
-Verilog 13, tclsh 8.6 with tcltest and tcllib, the IHP SG13G2 kit under `$PDK_ROOT`,
+Verilog 13, OpenVAF for the Verilog-A model, tclsh 8.6 with tcltest and tcllib, the IHP SG13G2 kit under `$PDK_ROOT`,
 the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout,
 Magic 8.3, the klayout Python module of `$PYTHON_EXE`, and `signoff`, the
 sign-off command that judges every row of the specification.
@@ -308,8 +308,9 @@ resistance (6.4 ohm a leg by the script's figure) is not in the simulations.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `possum_ladder.sp`, the top level with the rail capacitors and estimated wire loads |
 | `rtl/` | `dac_logic.sv` and its d_cosim wrapper |
+| `model/` | `possum_ladder.va`, the Verilog-A model of both ladders and rails (`doc/model.rst`) |
 | `benches/` | ngspice decks, the logic front end for d_cosim, the code sequences, and the Icarus testbenches in `benches/logic/` |
-| `scripts/` | Tcl measurements (linearity, settling, whole-circuit error, start-up), the logic and flow benches, the array generator, and the Python helpers that add EXTBlock, read the unit positions and draw the array's picture |
+| `scripts/` | Tcl measurements (linearity, settling, whole-circuit error, start-up, spectrum), the model's extraction and benches, the logic and flow benches, the array generator, the datasheet plots, and the Python helpers that add EXTBlock, read the unit positions and draw the array's picture |
 | `layout/` | `placement.tcl`, the placement table of the resistor array, `rdac_array.tcl`, the Magic script that draws it, and `flow/`, the OpenROAD flow configuration of dac_logic |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits, and `pending` |
