@@ -493,3 +493,33 @@ rail middle, where the buffer senses, each figure carries the line drop of
 its extraction code, and the errors fall to 0.013 LSB and 0.025 LSB. The
 extraction measures from the middle. The runs were made on commit a9b6d0e's
 scripts, outside signoff, on one ``tt`` sweep without mismatch.
+
+Where a Newton iteration of the linearity sweep goes
+----------------------------------------------------
+
+ngspice's ``rusage all`` after a sweep of codes -0.5 to 127 at tt (256
+points, a copy of commit 9b06142 run with ``signoff sim`` and no mismatch)
+gave 2041 Newton iterations, 8.0 a point, in 17.9 s of analysis. Of that,
+14.9 s was the matrix load (7.3 ms an iteration), 2.0 s the factorisation
+and 0.4 s the solution, for 4764 equations. The same sweep of codes -0.5 to
+15 without the 231 shifter and leg holds took 6.4 ms of load an iteration,
+so the holds cost about 0.9 ms an iteration and the kit's PSP devices the
+rest. A whole sweep of 2048 points at 8 iterations a point then needs about
+120 s of load alone, and the 90 s target would need fewer than about 6
+iterations a point with the check included. No option tried so far brought
+the count that low (see the tables above).
+
+Planted narrow unit and the model
+---------------------------------
+
+The planted fault ``unit_narrow`` enters one unit of P segment leg t9 2 um
+wide instead of 3.5 um. The layout script takes its sizes from the
+netlist, so the drawn array follows, and DRC and LVS of the patched array
+pass (``signoff run signoff/rdac_array.toml --only drc,lvs`` on a patched
+copy of commit 4bd42d5). ``whole`` at tt on the patched copy reads 4.44 LSB
+against 1 LSB (``function_typical``) and a complement error of 8.82 LSB.
+The model's extraction in the ``spectrum`` bench at tt (a patched copy of
+commit bb4c72c) moves the leg's array resistance ``rleg_p_t9`` from
+9990 ohm to 13714 ohm (+37.3 %), while every other parameter moves by under
+1 %, and the model's INL grows from 0.109 LSB to 4.92 LSB and its SFDR falls
+from 77.1 dB to 49.0 dB.

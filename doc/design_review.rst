@@ -99,12 +99,14 @@ will cover it once it is built.
      - blocks a row
      - The model bench measures its weights in the same ngspice run and
        netlist as the transistor sweep
-     - the model bench, not built yet (listed in ``signoff/pending``)
+     - the ``model`` bench, one transistor sweep and its extraction per
+       mismatch sample, three samples at tt (``model_agreement``)
    * - 11
      - CI did not fit 30 minutes with a cold operating point per code.
      - costs margin
-     - Linearity is one warm-started .dc sweep, and the planted fault aims
-       at the ``startup`` row, which runs once per corner
+     - Linearity is one warm-started .dc sweep, and the planted circuit
+       faults aim at the ``startup`` row, which runs once per corner, and at
+       ``function_typical``, which runs once
      - ``linearity`` run time and the CI wall time, recorded for each run
    * - 12
      - The load figures were low: 0.1 mA at the light end, 1.3 mA at the
