@@ -68,8 +68,9 @@ proc measure::read_sweep {path {count 1024}} {
 # Compute static linearity of a monotonic-by-design transfer against the endpoint line.
 # values is the output for codes 0..N-1; idealSpan is the ideal output change from the first
 # to the last code. Return a dict: lsb, inl_lsb, inl_code, dnl_lsb, dnl_code, missing_codes,
-# gain_error_pct. inl_lsb and dnl_lsb are the largest magnitudes; inl_code and dnl_code say
-# where they sit (a DNL belongs to the upper code of its step).
+# gain_error_pct, offset_pct. inl_lsb and dnl_lsb are the largest magnitudes; inl_code and dnl_code say
+# where they sit (a DNL belongs to the upper code of its step). offset_pct is the midpoint of the
+# first and last outputs, which is zero for a differential output, in % of the ideal span.
 proc measure::linearity {values idealSpan} {
     set count [llength $values]
     if {$count < 3} {
@@ -114,7 +115,8 @@ proc measure::linearity {values idealSpan} {
         inl_lsb [expr {abs($inl)}] inl_signed $inl inl_code $inlCode \
         dnl_lsb [expr {abs($dnl)}] dnl_signed $dnl dnl_code $dnlCode \
         missing_codes $missing \
-        gain_error_pct [expr {($span / $idealSpan - 1.0) * 100.0}]]
+        gain_error_pct [expr {($span / $idealSpan - 1.0) * 100.0}] \
+        offset_pct [expr {($first + $last) / 2.0 / $idealSpan * 100.0}]]
 }
 
 # Worst sum of the outputs of a code and its complement over all pairs, in

@@ -127,6 +127,25 @@ test complement-flat {an output that never moves fails} -body {
 } -result {1 {output does not move from the first code to the last}}
 
 # Steps of -1.3 and -1.5 LSB are missing codes; -0.95 and the upward +1.5 are not
+# Ideal differential line of 1024 codes with a span of 2.997 V, shifted by offset volts
+proc shifted_line {offset} {
+    set span [measure::ideal_span 2.1 0.6]
+    return [lmap code [lsearch -all [lrepeat 1024 x] x] {
+        expr {$span * ($code / 1023.0 - 0.5) + $offset}
+    }]
+}
+
+test offset-positive {a line 3 mV high reads +0.1001 % of the span} -body {
+    set result [measure::linearity [shifted_line 0.003] [measure::ideal_span 2.1 0.6]]
+    format %.4f [dict get $result offset_pct]
+} -result 0.1001
+
+test offset-negative {a line 1.5 mV low reads -0.0500 %, gain and INL untouched} -body {
+    set result [measure::linearity [shifted_line -0.0015] [measure::ideal_span 2.1 0.6]]
+    list [format %.4f [dict get $result offset_pct]] [format %.4f [dict get $result gain_error_pct]] \
+        [format %.4f [dict get $result inl_lsb]]
+} -result {-0.0500 0.0000 0.0000}
+
 test missing-codes {two downward steps past one LSB count, others do not} -body {
     lassign [run_case missing] status figures
     list $status [near $figures {missing_codes 2 0 dnl_lsb 1.5 0.0005 inl_lsb 1.5 0.0005}]
