@@ -71,10 +71,12 @@ tests:
 holds:
 	tclsh scripts/latch_holds.tcl
 
+# the array's configuration runs beside the long one, and its log is printed after it
 signoff: $(VVP) $(GDS) $(OSDI)
 	@mkdir -p build
-	signoff run signoff/rdac_array.toml 2>&1 | tee build/signoff_array.log
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	signoff run signoff/rdac_array.toml > build/signoff_array.log 2>&1 & \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	wait; cat build/signoff_array.log
 	@tail -n 1 build/signoff_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

@@ -40,7 +40,7 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(xdut.vrefh) v(xdut.vrefl)
-tran 2n 4.7u 0 5n
+tran 2n 3.1u 0 5n
 let vdiff = v(outp) - v(outn)
 * read the code pins at 0.45 V, below the lowest VDDL/2
 let codev = (v(c0) gt 0.45) + 2*(v(c1) gt 0.45) + 4*(v(c2) gt 0.45) + 8*(v(c3) gt 0.45) + 16*(v(c4) gt 0.45)

@@ -43,16 +43,16 @@ xdut_high vdd_high 0 vddl ibias_high vrefh_high vrefl_high outp_high outn_high
 .control
 set num_threads=1
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high)
-tran 2n 3.1u 0 5n
-* read each full-scale output 900 ns after its edge
-meas tran zp_low find v(outp_low) at=2.0u
-meas tran zn_low find v(outn_low) at=2.0u
-meas tran zp_high find v(outp_high) at=2.0u
-meas tran zn_high find v(outn_high) at=2.0u
-meas tran fp_low find v(outp_low) at=3.0u
-meas tran fn_low find v(outn_low) at=3.0u
-meas tran fp_high find v(outp_high) at=3.0u
-meas tran fn_high find v(outn_high) at=3.0u
+tran 2n 2.15u 0 5n
+* read each full-scale output 600 ns after its edge
+meas tran zp_low find v(outp_low) at=1.3u
+meas tran zn_low find v(outn_low) at=1.3u
+meas tran zp_high find v(outp_high) at=1.3u
+meas tran zn_high find v(outn_high) at=1.3u
+meas tran fp_low find v(outp_low) at=2.1u
+meas tran fn_low find v(outn_low) at=2.1u
+meas tran fp_high find v(outp_high) at=2.1u
+meas tran fn_high find v(outn_high) at=2.1u
 let zero_low = zp_low - zn_low
 let zero_high = zp_high - zn_high
 let full_low = fp_low - fn_low

@@ -9,7 +9,7 @@ set here [file dirname [file normalize [info script]]]
 
 set sequences {
     settling {
-        0 512  1000 0  1600 1023  2200 0  2800 511  3400 512  4000 511
+        0 512  600 0  1000 1023  1400 0  1800 511  2200 512  2600 511
     }
     whole {
         0 512
@@ -19,7 +19,7 @@ set sequences {
         4600 959  4800 64
     }
     supply_span {
-        0 512  1000 0  2000 1023
+        0 512  600 0  1400 1023
     }
     power {
         0 512

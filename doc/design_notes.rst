@@ -517,9 +517,53 @@ wide instead of 3.5 um. The layout script takes its sizes from the
 netlist, so the drawn array follows, and DRC and LVS of the patched array
 pass (``signoff run signoff/rdac_array.toml --only drc,lvs`` on a patched
 copy of commit 4bd42d5). ``whole`` at tt on the patched copy reads 4.44 LSB
-against 1 LSB (``function_typical``) and a complement error of 8.82 LSB.
+against 1 LSB (``function_typical``) and a complement error of 8.82 LSB, and
+``gradient`` at tt reads 4.92 LSB against 1 LSB (``inl_gradient``) in
+166 s, against 6.5 minutes for ``whole``. The fault is aimed at
+``inl_gradient``, because the fault phase of CI waits for its longest run.
 The model's extraction in the ``spectrum`` bench at tt (a patched copy of
 commit bb4c72c) moves the leg's array resistance ``rleg_p_t9`` from
 9990 ohm to 13714 ohm (+37.3 %), while every other parameter moves by under
 1 %, and the model's INL grows from 0.109 LSB to 4.92 LSB and its SFDR falls
 from 77.1 dB to 49.0 dB.
+
+CI time with the model, spectrum, logic and flow benches
+--------------------------------------------------------
+
+The first clean-clone CI run with every part built (commit 3c7cb0c) passed,
+but took 36 min 36 s and 238 CPU-minutes on 8 cores. Its spec phase took
+1715 s with all eight cores busy, and the fault phase 401 s, which waited
+for one ``whole`` run of about 6.5 minutes. By run folder, linearity took
+7436 s over 40 runs (186 s a run on average with eight side by side),
+supply_span 1479 s, whole 1449 s, startup 780 s, settling 687 s, model
+580 s, reference_loop 315 s, spectrum 163 s and the flow about 100 s on two
+cores. The following was tried, each at tt with ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - ``trtol=25`` in the four transient decks
+     - no change: the same time points and figures, and the same CPU time
+       (settling 172 s, supply_span 365 s, whole 386 s)
+   * - ``itl4=40`` in the four transient decks
+     - no change (settling 170 s, supply_span 365 s), so the step is set by
+       the breakpoints and switching edges of each clock period, not by the
+       truncation error or the iteration count
+   * - Settling steps 400 ns apart instead of 600 ns, 3.1 us in all
+     - 143 s against 170 s, settle_ns 43.566 against 43.373 ns
+   * - supply_span read 600 ns after each edge instead of 900 ns, 2.15 us
+     - 297 s against 365 s, the same fs_shift_lsb (0.0355669)
+   * - ``gminfactor=100`` for the eight cold operating points of the
+       linearity check (slow_cold)
+     - 2805 against 3210 iterations, 18.8 s against 19.5 s
+   * - ``gminsteps=20`` for the same points
+     - stopped by hand after 90 s, far slower
+   * - planted fault ``unit_narrow`` aimed at ``inl_gradient`` instead of
+       ``function_typical``
+     - the fault's run takes 166 s (306 CPU-seconds) against 6.5 minutes
+
+The shorter settling and supply_span records, the fault aimed at
+``inl_gradient``, and running ``signoff/rdac_array.toml`` beside the main
+configuration in ``make signoff`` are kept.

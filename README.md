@@ -18,10 +18,13 @@ accumulating (W. Khalil et al., "A Highly Integrated Analog Front-End for
 
 ```
 make            # the whole circuit with its logic at tt, printing its figures
-make logic      # the logic bench and reset test in Icarus
-make flow       # dac_logic through the stock OpenROAD flow, in build/flow
 make test       # the Tcl tests, then signoff run on both configurations in signoff/
 ```
+
+`make logic` runs the logic bench and reset test in Icarus, and `make flow`
+takes dac_logic through the stock OpenROAD flow into `build/flow`.
+`doc/datasheet.rst` is the user's datasheet: pins, operating conditions,
+every figure with its source, gain, offset, currents, noise and plots.
 
 Outside CI, `make layout` draws the array, `make crossings` runs the block
 benches at five crossing corners (`doc/crossings.rst`), `make
@@ -64,50 +67,53 @@ folders of the last `signoff run`.
 ## Results
 
 Every figure below comes from one run of `make test` (the CI job) on a clean
-clone of commit b74b8e0 on 2026-12-21. In every row the resistor array is
-simulated as extracted from its drawn layout (capacitance only), and the
-other blocks from their schematics with estimated wire loads. No figure
-comes from the model, which is not built yet. The worst value over all
-corners, mismatch samples, codes and temperatures is given, and
-`doc/results.rst` has every corner.
+clone of commit 3c7cb0c on 2026-12-21, in which `signoff run
+signoff/possum_ladder.toml` ended in SIGNOFF PASS. Rows on transistors
+simulate the resistor array as extracted from its drawn layout (capacitance
+only) and the other blocks as schematics with estimated wire loads. The
+worst value over all corners, mismatch samples, codes and temperatures is
+given. `doc/datasheet.rst` has the conditions and plots, and
+`doc/results.rst` every corner.
 
-| Row | Limit | Worst | Where | Netlist |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.194 LSB | fast_hot | extracted array |
-| Missing codes | 0 | 0 | every run | extracted array |
-| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.352 LSB | slow_hot | extracted array |
-| INL, 1 % linear gradient at the drawn unit positions, no mismatch | 1.0 LSB | 0.125 LSB | tt | extracted array |
-| Full-scale step settling to 1 LSB | 120 ns | 52.6 ns | slow_hot | extracted array |
-| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 65.3 deg | fast_hot, code 0 | buffers schematic, array extracted |
-| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 71.1 deg | fast_hot, code 0 | buffers schematic, array extracted |
-| Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | extracted array |
-| VDD current, mid-scale, 3.3 V | 5 mA | 3.75 mA | tt | extracted array |
-| Whole circuit at 5 MS/s, error at the end of a period, typical | 1 LSB | 0.099 LSB | tt | extracted array |
-| Whole circuit at 5 MS/s, error at the end of a period | 1.5 LSB | 0.191 LSB | slow_hot | extracted array |
-| Complemented code against negated output, whole circuit | 0.5 LSB | 0.028 LSB | slow_hot | extracted array |
-| Complemented code, all 512 pairs, 10 mismatch samples a corner (`complement_mismatch`) | 0.5 LSB | 0.303 LSB | slow_cold | extracted array |
-| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.79 us | slow_cold | extracted array |
-| Array INL alone (`rdac_array`, `array_inl`) | 1.5 LSB | 0.202 LSB, not from this run | slow_cold | extracted array |
-| Model against transistors, SFDR | | not built yet | | |
+| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.194 LSB | fast_hot | transistors |
+| Missing codes | 0 | 0 | every run | transistors |
+| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.352 LSB | slow_hot | transistors |
+| INL, 1 % linear gradient at the drawn unit positions, no mismatch | 1.0 LSB | 0.125 LSB | tt | transistors |
+| Complement error, all 512 pairs, 10 samples a corner (`complement_mismatch`) | 0.5 LSB | 0.303 LSB | slow_cold | transistors |
+| Step settled to 1 LSB | 120 ns | 52.6 ns | slow_hot | transistors |
+| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 65.3 deg | fast_hot, code 0 | transistors |
+| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 71.1 deg | fast_hot, code 0 | transistors |
+| Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | transistors |
+| VDD current, mid-scale, 3.3 V | 5 mA | 3.75 mA | tt | transistors |
+| Whole circuit at 5 MS/s, error at the end of a period, typical | 1 LSB | 0.099 LSB | tt | transistors |
+| Whole circuit at 5 MS/s, error at the end of a period | 1.5 LSB | 0.191 LSB | slow_hot | transistors |
+| Complemented code against negated output, whole circuit | 0.5 LSB | 0.028 LSB | slow_hot | transistors |
+| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.79 us | slow_cold | transistors |
+| Model INL against transistor INL, code by code, 3 samples | 0.25 LSB | 0.025 LSB | tt | model and transistors |
+| SFDR, 300 kHz full-scale sine at 5 MS/s (stretch) | 60 dB | 73.0 dB | slow_hot | model |
+| Logic bench failures, unknown outputs after reset | 0 | 0 | | RTL in Icarus |
+| Router violations | 0 | 0 | | OpenROAD |
+| Setup and hold slack, slow and fast, 5 % derate | 0 ns | 3.912 ns, 0.119 ns | hold at fast | OpenROAD |
+| Array INL alone (`rdac_array`, `array_inl`) | 1.5 LSB | 0.202 LSB, not from this run | slow_cold | transistors |
+
+![INL and DNL at the worst of the 40 linearity runs](doc/inl_dnl.png)
 
 signoff refuses the `array_inl` row (see `signoff/pending`), so its figure
 comes from `signoff sim signoff/rdac_array.toml array --samples 10` at each
-corner on commit ff30eb5. DRC, LVS (174 devices and 47 ports) and the
-planted fault `unit_short` pass in the same CI run.
-
-Other figures of the same run: the gain error is -0.39 % to -0.16 %, the
-rail dip of a full-scale step is 180 mV to 275 mV with the rail back within
-0.10 mV 100 ns after the edge, the gain that the settling run measures is
-0.9968 to 0.9975, the buffers' unity-gain frequency is 14.4 MHz to 39.7 MHz,
-their closed-loop output resistance at code 512 is 0.17 ohm to 0.30 ohm,
-and every linearity run re-solves eight codes with its holds off within
-0.00021 LSB of its sweep. The planted fault `bias_hi_open` (bias tree
-output to the VREFH buffer left open) makes the start-up row fail at all
-four corners. A linearity run took 137 s to 205 s with eight runs side by
-side (means 183 s at tt, 168 s at slow_cold, 164 s at slow_hot and 161 s at
-fast_hot), over the 90 s target, and the whole CI job took 28 minutes and
-195 CPU-minutes on 8 cores, over its 150 CPU-minute budget.
-Everything that is not met or not built yet is listed in `signoff/pending`.
+corner on commit ff30eb5, and `signoff run signoff/rdac_array.toml` ends in
+SIGNOFF OPEN. DRC, LVS and the layout fault `unit_short` pass in the same CI
+run. Each planted fault is caught: `bias_hi_open` (bias tree output to the
+VREFH buffer left open) fails `startup` at all four corners, `unit_narrow`
+(one unit of P segment t9 entered 2 um wide) fails `inl_gradient` (and, in a
+`spectrum` run on a patched copy outside CI, moves the model's `rleg_p_t9`
+from 9990 ohm to 13714 ohm), and
+`segment_late` (segment 8 decoded one coarse code late) fails
+`logic_bench`. The CI job took 36 min 36 s and 238 CPU-minutes on 8 cores,
+over its 30-minute and 150 CPU-minute budgets, and a linearity run took
+about 186 s on average with eight side by side, over the 90 s target.
+Everything that is not met is listed in `signoff/pending`.
 
 ## Tools
 
