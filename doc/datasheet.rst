@@ -177,7 +177,7 @@ schematics with estimated wire loads.
    * - Step settled to 1 LSB (full scale both ways, and one LSB each way
        across mid-scale)
      - 120 ns
-     - 52.6 ns
+     - 52.7 ns
      - slow_hot
      - transistors
    * - Phase margin of the VREFH buffer at codes 0 and 512
@@ -374,7 +374,7 @@ Sources of the figures
 ----------------------
 
 Every figure of the performance tables comes from the CI job, ``make test``
-on a clean clone with an empty HOME, of commit 3c7cb0c on 2026-12-21.
+on a clean clone with an empty HOME, of commit 7501bd5 on 2026-12-21.
 signoff judged the configuration ``signoff/possum_ladder.toml`` as SIGNOFF
 PASS in that run. The model bench runs the transistor sweep and the model
 in the same job, and the spectrum bench takes the model's parameters from a

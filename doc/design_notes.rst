@@ -566,4 +566,13 @@ cores. The following was tried, each at tt with ``signoff sim``:
 
 The shorter settling and supply_span records, the fault aimed at
 ``inl_gradient``, and running ``signoff/rdac_array.toml`` beside the main
-configuration in ``make signoff`` are kept.
+configuration in ``make signoff`` are kept. The CI run of commit 7501bd5,
+with these changes, took 28 min 10 s and 185 CPU-minutes on the same
+machine, with a spec phase of 1332 s and a fault phase of 335 s. Every
+figure but settling was the same to the last printed digit as in the run of
+3c7cb0c, and settling moved by at most 0.2 ns. The changes saved about
+15 CPU-minutes (settling 244 s, supply_span 519 s, the fault's run about
+130 s), while the benches that did not change took about 36 CPU-minutes less
+than before (linearity alone 5904 s against 7436 s), so most of the
+difference between the two runs is the machine's own spread, and a CI run
+may still come near or over 30 minutes.

@@ -67,7 +67,7 @@ folders of the last `signoff run`.
 ## Results
 
 Every figure below comes from one run of `make test` (the CI job) on a clean
-clone of commit 3c7cb0c on 2026-12-21, in which `signoff run
+clone of commit 7501bd5 on 2026-12-21, in which `signoff run
 signoff/possum_ladder.toml` ended in SIGNOFF PASS. Rows on transistors
 simulate the resistor array as extracted from its drawn layout (capacitance
 only) and the other blocks as schematics with estimated wire loads. The
@@ -82,7 +82,7 @@ given. `doc/datasheet.rst` has the conditions and plots, and
 | INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.352 LSB | slow_hot | transistors |
 | INL, 1 % linear gradient at the drawn unit positions, no mismatch | 1.0 LSB | 0.125 LSB | tt | transistors |
 | Complement error, all 512 pairs, 10 samples a corner (`complement_mismatch`) | 0.5 LSB | 0.303 LSB | slow_cold | transistors |
-| Step settled to 1 LSB | 120 ns | 52.6 ns | slow_hot | transistors |
+| Step settled to 1 LSB | 120 ns | 52.7 ns | slow_hot | transistors |
 | Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 65.3 deg | fast_hot, code 0 | transistors |
 | Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 71.1 deg | fast_hot, code 0 | transistors |
 | Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | transistors |
@@ -110,18 +110,21 @@ VREFH buffer left open) fails `startup` at all four corners, `unit_narrow`
 `spectrum` run on a patched copy outside CI, moves the model's `rleg_p_t9`
 from 9990 ohm to 13714 ohm), and
 `segment_late` (segment 8 decoded one coarse code late) fails
-`logic_bench`. The CI job took 36 min 36 s and 238 CPU-minutes on 8 cores,
-over its 30-minute and 150 CPU-minute budgets, and a linearity run took
-about 186 s on average with eight side by side, over the 90 s target.
+`logic_bench`. The CI job took 28 min 10 s and 185 CPU-minutes on 8 cores,
+within its 30 minutes but over its 150 CPU-minute budget, and a linearity
+run took 115 s to 199 s with eight side by side (127 s to 180 s on average
+at a corner), over the 90 s target.
 Everything that is not met is listed in `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus
-Verilog 13, OpenVAF for the Verilog-A model, tclsh 8.6 with tcltest and tcllib, the IHP SG13G2 kit under `$PDK_ROOT`,
-the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout,
-Magic 8.3, the klayout Python module of `$PYTHON_EXE`, and `signoff`, the
-sign-off command that judges every row of the specification.
+The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng),
+Icarus Verilog 13, OpenVAF for the Verilog-A model, tclsh 8.6 with tcltest
+and tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, the OpenROAD flow scripts
+under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Magic 8.3, the klayout
+Python module of `$PYTHON_EXE`, and `signoff`, the sign-off command that
+judges every row of the specification. `make plots`, outside CI, also needs
+gnuplot (Debian's gnuplot-nox).
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which `make test` prints at the end.
