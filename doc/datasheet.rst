@@ -174,8 +174,8 @@ schematics with estimated wire loads.
      - 0.303 LSB
      - slow_cold
      - transistors
-   * - Step settled to 1 LSB (full scale both ways, and one LSB each way
-       across mid-scale)
+   * - Step settled to 1 LSB (six steps, among them full scale both ways
+       and one LSB each way across mid-scale)
      - 120 ns
      - 52.7 ns
      - slow_hot

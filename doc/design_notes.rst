@@ -509,6 +509,15 @@ rest. A whole sweep of 2048 points at 8 iterations a point then needs about
 iterations a point with the check included. No option tried so far brought
 the count that low (see the tables above).
 
+On the otherwise idle machine the same 256 points took 9.0 s of load
+(4.4 ms an iteration) and 10.8 s of analysis, so the cost of an iteration
+rises by about two thirds when other simulations share the machine.
+``.option bypass=1`` left the load time unchanged (8.9 s), because the
+kit's PSP devices do not bypass. Whole linearity runs alone on the idle
+machine (``signoff sim --samples 0`` on commit 52a86ae) took 119 s at tt,
+119 s at slow_cold and 111 s at slow_hot, from the run folder's creation to
+its post script's log.
+
 Planted narrow unit and the model
 ---------------------------------
 
