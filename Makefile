@@ -71,11 +71,15 @@ tests:
 holds:
 	tclsh scripts/latch_holds.tcl
 
-# the array's configuration runs beside the long one, and its log is printed after it
+# The array's configuration runs beside the long one, and its log is printed after it.
+# signoff splits its cores between the planted faults, so it gets half as many again as
+# the machine has: on 8 cores each fault's four start-up corners then run at once.
+JOBS ?= $(shell expr $$(nproc) \* 3 / 2)
+
 signoff: $(VVP) $(GDS) $(OSDI)
 	@mkdir -p build
 	signoff run signoff/rdac_array.toml > build/signoff_array.log 2>&1 & \
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	signoff run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log; \
 	wait; cat build/signoff_array.log
 	@tail -n 1 build/signoff_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

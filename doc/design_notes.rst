@@ -585,3 +585,15 @@ figure but settling was the same to the last printed digit as in the run of
 than before (linearity alone 5904 s against 7436 s), so most of the
 difference between the two runs is the machine's own spread, and a CI run
 may still come near or over 30 minutes.
+
+Planted faults two corners at a time
+------------------------------------
+
+The CI run of commit 5b84491, with the same decks as 7501bd5, took 33 min 2 s
+and 217 CPU-minutes (spec phase 1567 s, fault phase 396 s). In its fault
+phase the four start-up corners of ``bias_hi_open`` ran two at a time, tt
+and slow_cold first and the other two about 200 s later, because signoff
+divides its cores between the three faults (8 cores give 2 each). With
+``signoff run -j 12`` all four started at once, in a run of the faults alone
+on a clean build. ``make signoff`` now gives signoff half as many jobs again
+as the machine has cores.
