@@ -374,7 +374,9 @@ Sources of the figures
 ----------------------
 
 Every figure of the performance tables comes from the CI job, ``make test``
-on a clean clone with an empty HOME, of commit 7501bd5 on 2026-12-21.
+on a clean clone with an empty HOME, of commit 2e1d61c on 2026-12-21. The
+runs of commits 7501bd5 and 5b84491 gave the same figures to the last
+printed digit.
 signoff judged the configuration ``signoff/possum_ladder.toml`` as SIGNOFF
 PASS in that run. The model bench runs the transistor sweep and the model
 in the same job, and the spectrum bench takes the model's parameters from a

@@ -67,7 +67,7 @@ folders of the last `signoff run`.
 ## Results
 
 Every figure below comes from one run of `make test` (the CI job) on a clean
-clone of commit 7501bd5 on 2026-12-21, in which `signoff run
+clone of commit 2e1d61c on 2026-12-21, in which `signoff run
 signoff/possum_ladder.toml` ended in SIGNOFF PASS. Rows on transistors
 simulate the resistor array as extracted from its drawn layout (capacitance
 only) and the other blocks as schematics with estimated wire loads. The
@@ -110,10 +110,13 @@ VREFH buffer left open) fails `startup` at all four corners, `unit_narrow`
 `spectrum` run on a patched copy outside CI, moves the model's `rleg_p_t9`
 from 9990 ohm to 13714 ohm), and
 `segment_late` (segment 8 decoded one coarse code late) fails
-`logic_bench`. The CI job took 28 min 10 s and 185 CPU-minutes on 8 cores,
-within its 30 minutes but over its 150 CPU-minute budget, and a linearity
-run took 115 s to 199 s with eight side by side (127 s to 180 s on average
-at a corner), over the 90 s target.
+`logic_bench`. The CI job took 28 min 2 s and 204 CPU-minutes on 8 cores,
+within its 30 minutes but over its 150 CPU-minute budget. The same figures
+came from the runs of 7501bd5 (28 min 10 s) and 5b84491 (33 min 2 s, before
+signoff was given more jobs than cores for its faults), so the wall time
+moves by several minutes from run to run. A linearity run took 115 s to
+199 s with eight side by side in the run of 7501bd5, and 111 s to 119 s
+alone, over the 90 s target.
 Everything that is not met is listed in `signoff/pending`.
 
 ## Tools
