@@ -124,5 +124,8 @@ round(511.5 + 511.5 sin(2 pi 491 n / 8192)), applied through 1 kohm with
 before each period ends and written to ``spectrum.dat`` as ``time vdiff``.
 Each sample must lie within 0.02 LSB of the model's static output at its
 code (``settled_error_lsb``). The amplitude passed to ``scripts/spectrum.tcl``
-is half the model's own span from code 0 to code 1023, which includes the
-gain that the output resistance leaves under the loads.
+is the one that the codes ask for, half the ideal span of 2.9971 V, so a model
+whose level is more than 5 % off fails. At tt the fundamental comes out
+0.31 % low, the gain that the output resistance leaves under the loads
+(``signoff sim signoff/possum_ladder.toml spectrum --corner tt`` on a
+working copy of commit ff13b53 with this amplitude, SFDR 77.05 dB as in CI).

@@ -1,5 +1,7 @@
 # Ladder model extraction
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval ladder {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -123,18 +125,6 @@ proc ladder::index_body {codes} {
     return [join [lreplace [lrange $lines 0 $end-1] $source $source {*}$map] \n]
 }
 
-# Raise an error unless a line holds one number for each column
-proc ladder::check_numbers {path number values count} {
-    if {[llength $values] != $count} {
-        error "$path line $number: expected $count columns, found [llength $values]"
-    }
-    foreach value $values {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "$path line $number: \"$value\" is not a number"
-        }
-    }
-}
-
 # Read a wrdata file with a header of vector names. Return a dict of name -> list.
 proc ladder::read_table {path {minimum 1}} {
     if {![file readable $path]} {
@@ -152,7 +142,7 @@ proc ladder::read_table {path {minimum 1}} {
     foreach line [lrange $lines 1 end] {
         incr number
         set values [regexp -all -inline {\S+} $line]
-        check_numbers $path $number $values [llength $names]
+        measure::check_numbers $path $number $values $names
         set index 0
         foreach value $values {
             lset columns $index end+1 $value
@@ -535,7 +525,7 @@ proc ladder::read_model_sweep {path} {
     foreach line $lines {
         incr number
         set values [regexp -all -inline {\S+} $line]
-        check_numbers $path $number $values 2
+        measure::check_numbers $path $number $values {code diff}
         lassign $values code diff
         if {abs($code - [llength $result]) > 1e-6} {
             error "$path line $number: expected code [llength $result], found $code"
@@ -548,23 +538,6 @@ proc ladder::read_model_sweep {path} {
     return $result
 }
 
-# Return the endpoint INL of every code, as measure::linearity takes it
-proc ladder::inl {values} {
-    set count [llength $values]
-    set first [lindex $values 0]
-    set lsb [expr {([lindex $values end] - $first) / ($count - 1.0)}]
-    if {$lsb == 0} {
-        error "output does not move from the first code to the last"
-    }
-    set result {}
-    set code 0
-    foreach value $values {
-        lappend result [expr {($value - $first) / $lsb - $code}]
-        incr code
-    }
-    return $result
-}
-
 # Return the worst code-by-code difference of two INL curves and its code
 proc ladder::inl_match {transistor model} {
     if {[llength $transistor] != [llength $model]} {
@@ -573,7 +546,7 @@ proc ladder::inl_match {transistor model} {
     set worst 0.0
     set worstCode 0
     set code 0
-    foreach a [inl $transistor] b [inl $model] {
+    foreach a [measure::inl_curve $transistor] b [measure::inl_curve $model] {
         if {abs($b - $a) > abs($worst)} {
             set worst [expr {$b - $a}]
             set worstCode $code
@@ -630,7 +603,7 @@ proc ladder::read_samples {path count period guard} {
     foreach line $lines {
         incr number
         set values [regexp -all -inline {\S+} $line]
-        check_numbers $path $number $values 2
+        measure::check_numbers $path $number $values {time value}
         lassign $values time value
         set expected [expr {$number * $period - $guard}]
         if {abs($time - $expected) > 1e-12} {

@@ -79,20 +79,19 @@ proc measure::linearity {values idealSpan} {
     set first [lindex $values 0]
     set last [lindex $values end]
     set span [expr {$last - $first}]
-    if {$span == 0} {
-        error "output does not move from the first code to the last"
-    }
+    set curve [inl_curve $values]
     set lsb [expr {$span / ($count - 1.0)}]
 
-    # integral error against the endpoint line
+    # worst integral error against the endpoint line
     set inl 0.0
     set inlCode 0
-    for {set code 0} {$code < $count} {incr code} {
-        set error [expr {([lindex $values $code] - $first) / $lsb - $code}]
+    set code 0
+    foreach error $curve {
         if {abs($error) > abs($inl)} {
             set inl $error
             set inlCode $code
         }
+        incr code
     }
 
     # step errors; a step of one LSB or more downward is a missing code
@@ -117,6 +116,25 @@ proc measure::linearity {values idealSpan} {
         missing_codes $missing \
         gain_error_pct [expr {($span / $idealSpan - 1.0) * 100.0}] \
         offset_pct [expr {($first + $last) / 2.0 / $idealSpan * 100.0}]]
+}
+
+# Return the INL of every code against the line through the first and last codes, in the
+# LSB of that line. Raise an error when the output does not move.
+proc measure::inl_curve {values} {
+    set count [llength $values]
+    set first [lindex $values 0]
+    set span [expr {[lindex $values end] - $first}]
+    if {$count < 2 || $span == 0} {
+        error "output does not move from the first code to the last"
+    }
+    set lsb [expr {$span / ($count - 1.0)}]
+    set curve {}
+    set code 0
+    foreach value $values {
+        lappend curve [expr {($value - $first) / $lsb - $code}]
+        incr code
+    }
+    return $curve
 }
 
 # Worst sum of the outputs of a code and its complement over all pairs, in

@@ -128,9 +128,12 @@ if {abs([dict get $result gain_error_pct]) > 1.0} {
 puts [format "model_inl_lsb = %.4f" [dict get $result inl_lsb]]
 puts [format "model_dnl_lsb = %.4f" [dict get $result dnl_lsb]]
 
-# The amplitude that the codes ask for is half the model's own full-scale span.
-set amplitude [expr {([lindex $model end] - [lindex $model 0]) / 2.0}]
-puts [format "spectrum: amplitude %.6f V (half the model's span from code 0 to 1023)" $amplitude]
+# Take the amplitude that the codes ask for from the references: 511.5 LSB of the ideal
+# differential span. The output resistance under the loads leaves about 0.3 % less, well
+# inside the 5 % that the spectrum script allows.
+set amplitude [expr {[measure::ideal_span $ladder::refHigh $ladder::refLow] / 2.0}]
+puts [format "spectrum: ideal amplitude %.6f V, the model's own %.6f V" $amplitude \
+    [expr {([lindex $model end] - [lindex $model 0]) / 2.0}]]
 
 # Take the code of each period
 set pi [expr {acos(-1.0)}]
