@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl model layout picture whole logic flow test tests signoff pending startup-together crossings gradient-order datasheet plots holds clean
+.PHONY: all rtl model layout picture whole logic flow test tests signoff pending startup-together crossings gradient-order soa datasheet plots holds clean
 
 all: whole
 
@@ -60,9 +60,15 @@ startup-together: $(VVP) $(GDS) $(OSDI)
 crossings: $(OSDI)
 	tclsh scripts/crossings.tcl
 
-# gradient with the units also in instance order, to show what the random walk saves (outside CI)
+# gradient with the P segments also in instance order and N at their mirrors, to show
+# what the random walk does for each output alone (outside CI)
 gradient-order: $(GDS) $(OSDI)
 	GRADIENT_SEQUENTIAL=1 signoff sim $(CONFIG) gradient --corner tt
+
+# device voltages against the model cards' limits, settling sequence at fast_hot (outside CI)
+# The schematics keep the device names that the extracted netlists lose.
+soa: $(VVP) $(GDS) $(OSDI)
+	signoff sim $(CONFIG) soa --corner fast_hot --schematic
 
 tests:
 	tclsh tests/all.tcl

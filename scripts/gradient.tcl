@@ -186,26 +186,53 @@ if {[dict size $named] != [dict size $ladders]} {
 }
 puts "gradient: every unit mapped by its nets"
 
-# Take the drawn sites, and the sites that a device generator would give (schematic order, row by row)
-set placed {}
-set core {}
-dict for {instance site} $drawn {
-    dict set placed $instance $site
-    if {[dict get $ladders $instance] ne "dummy"} {
-        lappend core $site
+# Check that every N unit sits at the point mirror of its P unit in the drawing
+set centre {}
+dict for {instance ladder} $ladders {
+    if {$ladder ne "P"} continue
+    set mirror [string replace $instance 0 1 xn]
+    if {![dict exists $drawn $mirror]} {
+        puts stderr "gradient: $instance has no N unit $mirror"
+        exit 1
+    }
+    lassign [dict get $drawn $instance] px py
+    lassign [dict get $drawn $mirror] nx ny
+    set middle [list [expr {($px + $nx) / 2.0}] [expr {($py + $ny) / 2.0}]]
+    if {$centre eq ""} {
+        set centre $middle
+    } elseif {abs([lindex $middle 0] - [lindex $centre 0]) > 0.01
+            || abs([lindex $middle 1] - [lindex $centre 1]) > 0.01} {
+        puts stderr "gradient: $instance and $mirror are not mirrored about [join $centre {, }]"
+        exit 1
     }
 }
-set core [lsort -real -index 0 $core]
-set core [lsort -real -index 1 $core]
-set sequential {}
-foreach instance [dict keys [schematic_units [file join $root cells rdac_array.sp]]] {
-    if {[dict get $ladders $instance] eq "dummy"} {
-        dict set sequential $instance [dict get $placed $instance]
-    } else {
-        dict set sequential $instance [lindex $core 0]
-        set core [lrange $core 1 end]
-    }
+puts [format "gradient: every N unit at the mirror of its P unit about (%.2f, %.2f) um" {*}$centre]
+
+# Take the drawn sites, and the sites with the P segments in instance order
+# A device generator fills the sites row by row from the bottom left, so segment tk takes
+# the k-th P segment leg site in that order. Its N leg moves to the mirror of that site, so
+# the mirror still cancels a linear gradient in OUTP - OUTN and only each output alone sees
+# the order.
+set placed $drawn
+set legs {}
+for {set k 1} {$k <= 15} {incr k} {
+    lassign [dict get $drawn xp_t${k}a] x y
+    lappend legs [list $k $x $y]
 }
+set legs [lsort -real -index 1 $legs]
+set legs [lsort -real -index 2 $legs]
+set sequential $drawn
+set k 1
+foreach leg $legs {
+    set from [lindex $leg 0]
+    foreach ladder {xp xn} {
+        foreach unit {a b} {
+            dict set sequential ${ladder}_t$k$unit [dict get $drawn ${ladder}_t$from$unit]
+        }
+    }
+    incr k
+}
+puts "gradient: instance order takes the P segment legs of [join [lmap leg $legs {format t%d [lindex $leg 0]}] { }] in turn"
 
 # Take the linearity deck without its title and point its output into the run folder
 set file [open [file join $root benches linearity.sp] r]
@@ -219,15 +246,36 @@ foreach name {linearity holds} {
     }
 }
 
-# Write one netlist and deck per case. The instance-order cases only show what the random
-# walk saves, so they run when GRADIENT_SEQUENTIAL=1 (make gradient-order) and not in CI.
-set cases {placed_x placed_y}
+# Collect each output at the whole codes too, for the single-ended figures
+set singleBlock {
+* keep each output alone at the whole codes
+let swept_outp = v(outp)
+let swept_outn = v(outn)
+let outp_code = vector(count)
+let outn_code = vector(count)
+let k = 0
+repeat $&count
+  let outp_code[k] = swept_outp[2 * k + 1]
+  let outn_code[k] = swept_outn[2 * k + 1]
+  let k = k + 1
+end
+wrdata SINGLE outp_code outn_code
+}
+
+# Write one netlist and deck per case. The case with no gradient is the reference for the
+# single-ended figures. The instance-order cases only show what the random walk does, so
+# they run when GRADIENT_SEQUENTIAL=1 (make gradient-order) and not in CI.
+set cases {placed_x placed_y none}
 if {[info exists env(GRADIENT_SEQUENTIAL)] && $env(GRADIENT_SEQUENTIAL) eq "1"} {
     lappend cases sequential_x sequential_y
 }
 foreach case $cases {
-    lassign [split $case _] order direction
-    set factors [gradient_factors [set $order] $direction]
+    if {$case eq "none"} {
+        set factors [dict map {instance site} $drawn {expr {1.0}}]
+    } else {
+        lassign [split $case _] order direction
+        set factors [gradient_factors [set $order] $direction]
+    }
     set scaled [scale_units $netlist $mapped $factors]
     set cells [file join $folder $case.spice]
     set file [open $cells w]
@@ -241,18 +289,20 @@ foreach case $cases {
     puts $file ".include \"$env(SIGNOFF_HEADER)\""
     puts $file ".include \"$cells\""
     set holds [file join $folder $case.holds.dat]
-    puts $file [string map [list "wrdata linearity.dat" "wrdata $data" "wrdata holds.dat" "wrdata $holds"] $body]
+    set outputs [string map [list SINGLE [file join $folder $case.single.dat]] $singleBlock]
+    puts $file [string map [list "wrdata linearity.dat" "$outputs\nwrdata $data" "wrdata holds.dat" "wrdata $holds"] $body]
     close $file
 }
 
-# Run two decks at a time, one thread each
+# Run up to three decks at a time, one thread each
 proc run_decks {names} {
     global folder root
     set jobs {}
     foreach case $names {
         set deck [file join $folder $case.sp]
         set log [file join $folder $case.log]
-        file delete -force [file join $folder $case.dat] [file join $folder $case.holds.dat]
+        file delete -force [file join $folder $case.dat] [file join $folder $case.holds.dat] \
+            [file join $folder $case.single.dat]
         puts "gradient: simulating $case"
         lappend jobs $case [open |[list ngspice -b $deck >& $log] w]
     }
@@ -268,8 +318,8 @@ proc run_decks {names} {
 set start [clock seconds]
 cd $root
 set failed {}
-foreach {first second} $cases {
-    lappend failed {*}[run_decks [list $first $second]]
+for {set first 0} {$first < [llength $cases]} {incr first 3} {
+    lappend failed {*}[run_decks [lrange $cases $first [expr {$first + 2}]]]
 }
 puts "gradient: simulations took [expr {[clock seconds] - $start}] s"
 
@@ -295,10 +345,14 @@ if {[llength $failed]} {
 # Measure each case
 set span [measure::ideal_span $refHigh $refLow]
 foreach case $cases {
-    if {[catch {measure::read_sweep [file join $folder $case.dat] 1024} sweep]} {
-        puts stderr "gradient: $sweep"
+    if {[catch {
+        set sweep [measure::read_sweep [file join $folder $case.dat] 1024]
+        set outputs [measure::read_columns [file join $folder $case.single.dat] {outp_code outn_code} 1024]
+    } message]} {
+        puts stderr "gradient: $message"
         exit 1
     }
+    dict set singles $case $outputs
     set result [measure::linearity [dict get $sweep diff] $span]
     dict set inl $case [dict get $result inl_lsb]
 
@@ -317,10 +371,32 @@ foreach case $cases {
         [dict get $result dnl_signed] [dict get $result dnl_code]]
 }
 
+# Judge each output alone on the change that the gradient makes in it, in its own LSB
+# Each output has a bow of its own from the unequal pMOS and nMOS switch resistances, which
+# the reference sweep with no gradient takes out.
+set singleLsb [expr {($refHigh - $refLow) / 1024.0}]
+set plain [dict get $singles none]
+foreach case $cases {
+    if {$case eq "none"} continue
+    set worst 0.0
+    foreach output {outp outn} {
+        set change [measure::change_inl [dict get $singles $case ${output}_code] \
+            [dict get $plain ${output}_code] $singleLsb]
+        puts [format "gradient: %-13s %s alone, INL of the change %+.3f LSB at code %d" $case \
+            [string toupper $output] [dict get $change inl_signed] [dict get $change inl_code]]
+        set worst [expr {max($worst, [dict get $change inl_lsb])}]
+    }
+    dict set single $case $worst
+}
+
 # Print the worse direction of each placement
 puts [format "inl_lsb = %.4f" [expr {max([dict get $inl placed_x], [dict get $inl placed_y])}]]
+puts [format "inl_single_lsb = %.4f" [expr {max([dict get $single placed_x], [dict get $single placed_y])}]]
+puts [format "inl_plain_lsb = %.4f" [dict get $inl none]]
 if {[dict exists $inl sequential_x]} {
     puts [format "inl_sequential_lsb = %.4f" \
         [expr {max([dict get $inl sequential_x], [dict get $inl sequential_y])}]]
+    puts [format "inl_single_sequential_lsb = %.4f" \
+        [expr {max([dict get $single sequential_x], [dict get $single sequential_y])}]]
 }
 puts [format "hold_error_lsb = %.6f" [tcl::mathfunc::max {*}[dict values $holdErrors]]]

@@ -1,7 +1,7 @@
 # DAC static measurements
 
 namespace eval measure {
-    namespace export read_sweep linearity complement read_holds hold_error run_file
+    namespace export read_sweep read_columns change_inl linearity complement read_holds hold_error run_file
 }
 
 # Find a relative data file in the run folder that signoff names
@@ -29,6 +29,14 @@ proc measure::check_numbers {path number line columns} {
 # when the file is missing, holds a line that is not four numbers, skips a code or ends
 # before the expected count.
 proc measure::read_sweep {path {count 1024}} {
+    return [read_columns $path {diff vrefh vrefl} $count]
+}
+
+# Read a sweep of the given vectors against code 0, 1, 2 ... (wrdata, single scale, an
+# optional header line naming the vectors). Return a dict of lists, code first. Raise an
+# error naming the file and line when the file is missing, holds a line that is not one
+# number for the code and each vector, skips a code or ends before the expected count.
+proc measure::read_columns {path names {count 1024}} {
     if {![file readable $path]} {
         error "sweep file $path is missing or unreadable"
     }
@@ -36,8 +44,11 @@ proc measure::read_sweep {path {count 1024}} {
     set lines [split [read $file] \n]
     close $file
 
-    set columns {code diff vrefh vrefl}
-    set result [dict create code {} diff {} vrefh {} vrefl {}]
+    set columns [linsert $names 0 code]
+    set result [dict create]
+    foreach name $columns {
+        dict set result $name {}
+    }
     set number 0
     set next 0
     foreach line $lines {
@@ -46,9 +57,9 @@ proc measure::read_sweep {path {count 1024}} {
         if {$line eq ""} continue
 
         # skip the header of vector names
-        if {$number == 1 && [regexp {^v-sweep\s+diff\s+vrefh\s+vrefl$} $line]} continue
+        if {$number == 1 && [regexp {^v-sweep\s} $line] && [lrange $line 1 end] eq $names} continue
 
-        check_numbers $path $number $line {code diff vrefh vrefl}
+        check_numbers $path $number $line $columns
         set code [lindex $line 0]
         if {abs($code - $next) > 1e-6} {
             error "$path line $number: expected code $next, found $code"
@@ -63,6 +74,35 @@ proc measure::read_sweep {path {count 1024}} {
     }
     dict set result code [lmap code [dict get $result code] {expr {round($code)}}]
     return $result
+}
+
+# Return the INL of the change that a disturbance makes in one output: graded and plain are
+# the output at codes 0..N-1 with and without it. The change is taken against the line
+# through its own first and last codes, in the given LSB (not the change's own span, which
+# is a small fraction of the output's). Return a dict: inl_lsb, inl_signed, inl_code.
+proc measure::change_inl {graded plain lsb} {
+    set count [llength $graded]
+    if {$count < 3 || [llength $plain] != $count} {
+        error "change_inl needs two sweeps of the same length (at least 3 codes), got $count and [llength $plain]"
+    }
+    if {$lsb <= 0} {
+        error "change_inl needs a positive LSB, got $lsb"
+    }
+    set first [expr {[lindex $graded 0] - [lindex $plain 0]}]
+    set last [expr {[lindex $graded end] - [lindex $plain end]}]
+    set slope [expr {($last - $first) / ($count - 1.0)}]
+    set inl 0.0
+    set inlCode 0
+    set code 0
+    foreach with $graded without $plain {
+        set error [expr {($with - $without - $first - $slope * $code) / $lsb}]
+        if {abs($error) > abs($inl)} {
+            set inl $error
+            set inlCode $code
+        }
+        incr code
+    }
+    return [dict create inl_lsb [expr {abs($inl)}] inl_signed $inl inl_code $inlCode]
 }
 
 # Compute static linearity of a monotonic-by-design transfer against the endpoint line.
