@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here ladder.tcl]
+source [file join $here blocks.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD_LOGIC} {
     if {![info exists env($name)]} {
@@ -21,12 +22,49 @@ proc fail {message} {
 
 # Name the run's files
 set files [dict create]
-foreach name {transistor extraction linearity holds model model_sweep params} \
-        suffix {.sp .dat .dat .dat .sp .dat .txt} {
-    dict set files $name [file join $folder $name$suffix]
+foreach name {transistor extraction linearity holds leg_switch reference_loop} \
+        file {transistor.sp extraction.dat linearity.dat holds.dat leg_switch.sp reference_loop.sp} {
+    dict set files $name [file join $folder $file]
 }
-dict set files model_sweep [file join $folder model_sweep.dat]
-dict set files params [file join $folder model_params.txt]
+foreach name {fit prediction} {
+    dict set files ${name}_deck [file join $folder model_$name.sp]
+    dict set files ${name}_sweep [file join $folder model_${name}_sweep.dat]
+    dict set files ${name}_params [file join $folder model_params_$name.txt]
+}
+
+# Run the block benches at this corner, on the same header and netlist as the sweep
+if {[catch {list [blocks::switch_body] [blocks::rail_body $folder]} bodies]} {
+    fail $bodies
+}
+foreach name {leg_switch reference_loop} body $bodies {
+    set file [open [dict get $files $name] w]
+    puts $file [blocks::deck $name $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $body]
+    close $file
+    file delete -force [file join $folder $name.log]
+    puts "model: simulating the $name block run"
+    if {[catch {ladder::simulate [dict get $files $name] [file join $folder $name.log]} message]} {
+        fail $message
+    }
+}
+
+# Read the switch resistance, offsets and R_cl from the block runs
+if {[catch {
+    set switchFigures [blocks::read_figures [file join $folder leg_switch.log] $blocks::switchFigures]
+    set railFigures [blocks::read_figures [file join $folder reference_loop.log] $blocks::railFigures]
+    set blockParams [blocks::switch_params $switchFigures]
+    set rails [blocks::rail_params $railFigures [ladder::buffer_wire rwbufh] [ladder::buffer_wire rwbufl]]
+    set blockParams [dict merge $blockParams [dict get $rails params]]
+} message]} {
+    fail $message
+}
+puts [format "model: rails at code %d carry %.3f mA (high) and %.3f mA (low)" $blocks::railCode \
+    [expr {[dict get $rails current h] * 1e3}] [expr {[dict get $rails current l] * 1e3}]]
+puts [format "ron_p_ohm = %.4f" [dict get $switchFigures ron_p_ohm]]
+puts [format "ron_n_ohm = %.4f" [dict get $switchFigures ron_n_ohm]]
+foreach rail {h l} {
+    puts [format "offset_%s_mv = %.4f" $rail [expr {[dict get $blockParams offset_$rail] * 1e3}]]
+    puts [format "rcl_%s_ohm = %.4f" $rail [dict get $blockParams rcl_$rail]]
+}
 
 # Write the transistor deck: the linearity sweep, writing the extraction probes as well
 if {[catch {ladder::sweep_body $files} body]} {
@@ -71,61 +109,85 @@ if {[catch {
 } message]} {
     fail $message
 }
-set params [dict get $extraction params]
-ladder::write_params [dict get $files params] $params
+set params(fit) [dict get $extraction params]
 puts [format "model: array fit within %.3g A, rails within %.3g V of their lines" \
     [dict get $extraction residual] [dict get $extraction rail_residual]]
-puts "model: [dict size $params] parameters in [dict get $files params]"
 
-# Sweep the model over every code
-set file [open [dict get $files model] w]
-puts $file [ladder::model_sweep_deck $env(SIGNOFF_HEADER) $params $env(SIGNOFF_VDD_LOGIC) \
-    [dict get $files model_sweep]]
-close $file
-file delete -force [dict get $files model_sweep]
-puts "model: simulating the model"
-set start [clock milliseconds]
-if {[catch {ladder::simulate [dict get $files model] [file join $folder model.log]} message]} {
-    fail $message
+# Predict from the sweep's array and the block runs' switches and rails
+if {[catch {blocks::predict $params(fit) $blockParams} params(prediction)]} {
+    fail $params(prediction)
 }
-if {[catch {ladder::read_model_sweep [dict get $files model_sweep]} model]} {
-    fail $model
+foreach name {fit prediction} {
+    ladder::write_params [dict get $files ${name}_params] $params($name)
+    puts "model: [dict size $params($name)] parameters of the $name in [dict get $files ${name}_params]"
 }
-puts [format "model: model sweep took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 
-# Check both transfers against the span that the references ask for
+# Show the sweep's own switches and rails beside the block runs'
+foreach prefix {rhigh rlow} figure {ron_p_ohm ron_n_ohm} {
+    set values [dict values [dict filter $params(fit) key ${prefix}_*]]
+    puts [format "model: the sweep's %s switches span %.2f to %.2f ohm, the block run gives %.2f ohm" \
+        $prefix [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] \
+        [dict get $switchFigures $figure]]
+}
+foreach rail {h l} {
+    puts [format "model: the sweep's rail %s has offset %.4f mV and R_cl %.4f ohm" $rail \
+        [expr {[dict get $params(fit) offset_$rail] * 1e3}] [dict get $params(fit) rcl_$rail]]
+}
+
+# Sweep both models over every code
+foreach name {fit prediction} {
+    set file [open [dict get $files ${name}_deck] w]
+    puts $file [ladder::model_sweep_deck $env(SIGNOFF_HEADER) $params($name) $env(SIGNOFF_VDD_LOGIC) \
+        [dict get $files ${name}_sweep]]
+    close $file
+    file delete -force [dict get $files ${name}_sweep]
+    puts "model: simulating the $name"
+    if {[catch {
+        ladder::simulate [dict get $files ${name}_deck] [file join $folder model_$name.log]
+        ladder::read_model_sweep [dict get $files ${name}_sweep]
+    } model($name)]} {
+        fail $model($name)
+    }
+}
+
+# Check every transfer against the span that the references ask for
 set span [measure::ideal_span $ladder::refHigh $ladder::refLow]
-foreach name {transistor model} {
-    set result($name) [measure::linearity [set $name] $span]
+set result(transistor) [measure::linearity $transistor $span]
+foreach name {fit prediction} {
+    set result($name) [measure::linearity $model($name) $span]
+}
+foreach name {transistor fit prediction} {
     set gain [dict get $result($name) gain_error_pct]
     if {abs($gain) > 1.0} {
         fail [format "the %s span is %.2f %% off the ideal span" $name $gain]
     }
 }
 
-# Check the model at the extraction codes themselves
+# Check the fit at the extraction codes themselves
 set lsb [dict get $result(transistor) lsb]
 set worst 0.0
 foreach code $ladder::codes {
-    set error [expr {abs([lindex $model $code] - [lindex $transistor $code]) / $lsb}]
+    set error [expr {abs([lindex $model(fit) $code] - [lindex $transistor $code]) / $lsb}]
     if {$error > $worst} {
         set worst $error
         set worstCode $code
     }
 }
-puts [format "model: worst error at the extraction codes %.4f LSB at code %d" $worst $worstCode]
+puts [format "model: worst error of the fit at the extraction codes %.4f LSB at code %d" $worst $worstCode]
 puts [format "extraction_error_lsb = %.4f" $worst]
 if {$worst > 0.05} {
-    fail [format "the model misses the transistor output at code %d by %.4f LSB, over 0.05 LSB" $worstCode $worst]
+    fail [format "the fit misses the transistor output at code %d by %.4f LSB, over 0.05 LSB" $worstCode $worst]
 }
 
-# Compare the INL code by code
-lassign [ladder::inl_match $transistor $model] match matchCode matchSigned
-puts [format "model: transistor INL %+.3f LSB at code %d, model INL %+.3f LSB at code %d" \
-    [dict get $result(transistor) inl_signed] [dict get $result(transistor) inl_code] \
-    [dict get $result(model) inl_signed] [dict get $result(model) inl_code]]
-puts [format "model: worst INL difference %+.4f LSB at code %d" $matchSigned $matchCode]
-puts [format "inl_match_lsb = %.4f" $match]
-puts [format "inl_lsb = %.4f" [dict get $result(model) inl_lsb]]
-puts [format "dnl_lsb = %.4f" [dict get $result(model) dnl_lsb]]
+# Compare the INL code by code, the prediction under the row's name
+puts [format "model: transistor INL %+.3f LSB at code %d" \
+    [dict get $result(transistor) inl_signed] [dict get $result(transistor) inl_code]]
+foreach name {prediction fit} prefix {"" sweep_} {
+    lassign [ladder::inl_match $transistor $model($name)] match matchCode matchSigned
+    puts [format "model: %s INL %+.3f LSB at code %d, worst difference %+.4f LSB at code %d" $name \
+        [dict get $result($name) inl_signed] [dict get $result($name) inl_code] $matchSigned $matchCode]
+    puts [format "%sinl_match_lsb = %.4f" $prefix $match]
+    puts [format "%sinl_lsb = %.4f" $prefix [dict get $result($name) inl_lsb]]
+    puts [format "%sdnl_lsb = %.4f" $prefix [dict get $result($name) dnl_lsb]]
+}
 puts [format "transistor_inl_lsb = %.4f" [dict get $result(transistor) inl_lsb]]

@@ -7,6 +7,7 @@ configure -verbose {start pass body error} {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts ladder.tcl]
+source [file join $root scripts blocks.tcl]
 set scratch [file join [::tcltest::temporaryDirectory] model_test_[pid]]
 file mkdir $scratch
 
@@ -239,6 +240,172 @@ test extract-swapped {a ladder whose legs are wired backwards gives a negative c
     }]
     ladder::extract $swapped
 } -returnCodes error -match glob -result {*comes out at*}
+
+
+# Block runs
+
+# Return the tail of a reference loop log with the rails, inputs and buffer outputs of a
+# known buffer pair: high rail 0.1 mV over its input at no load, 0.2 ohm, 1 mA out; low rail
+# 0.3 mV under, 0.25 ohm, 1 mA in; each wire 10.5 mohm
+proc rail_log {{leave {}} {extra {}}} {
+    set values [dict create \
+        v(vrefh) [expr {2.1 + 0.0001 - 0.2 * 0.001}] v(vrefl) [expr {0.6 - 0.0003 + 0.25 * 0.001}] \
+        v(outp) 0.88 v(outn) 1.81 v(vrefh_in) 2.1 v(vrefl_in) 0.6]
+    dict set values v(xdut.bufh_out) [expr {[dict get $values v(vrefh)] + 0.001 * 0.0105}]
+    dict set values v(xdut.bufl_out) [expr {[dict get $values v(vrefl)] - 0.001 * 0.0105}]
+    set text "Note: Dynamic gmin stepping completed\n\nNo. of Data Rows : 1\n"
+    dict for {name value} $values {
+        if {$name ni $leave} {
+            append text [format "%s = %.10e\n" $name $value]
+        }
+    }
+    foreach {name value} [list pm_hi_deg 78.1893 rcl_hi_ohm 0.2 pm_lo_deg 85.9559 rcl_lo_ohm 0.25] {
+        if {$name ni $leave} {
+            append text "$name = $value\n"
+        }
+    }
+    return "$text$extra"
+}
+
+test block-switch {the leg switch figures are read from its log} -body {
+    set path [write_file [file join $scratch leg_switch.log] \
+        "Doing analysis at TEMP = 27.000000\nron_p_ohm = 61.37\nron_n_ohm = 41.6753\nt_gate_r            =  2.195367e-09\n"]
+    blocks::read_figures $path $blocks::switchFigures
+} -result {ron_p_ohm 61.37 ron_n_ohm 41.6753}
+
+test block-switch-missing {a leg switch log without ron_p_ohm fails} -body {
+    set path [write_file [file join $scratch leg_switch_short.log] "ron_n_ohm = 41.6753\n"]
+    blocks::read_figures $path $blocks::switchFigures
+} -returnCodes error -match glob -result {*holds no ron_p_ohm}
+
+test block-switch-garbled {a leg switch figure that is not a number fails} -body {
+    set path [write_file [file join $scratch leg_switch_nan.log] "ron_p_ohm = nan\nron_n_ohm = 41.6753\n"]
+    blocks::read_figures $path $blocks::switchFigures
+} -returnCodes error -match glob -result {*line 1: "nan" is not a number}
+
+test block-switch-empty {a leg switch figure printed without a value fails} -body {
+    set path [write_file [file join $scratch leg_switch_empty.log] "ron_p_ohm = \nron_n_ohm = 41.6753\n"]
+    blocks::read_figures $path $blocks::switchFigures
+} -returnCodes error -match glob -result {*line 1: ** is not a number}
+
+test block-switch-twice {a figure printed twice fails} -body {
+    set path [write_file [file join $scratch leg_switch_twice.log] "ron_p_ohm = 61\nron_n_ohm = 41\nron_p_ohm = 62\n"]
+    blocks::read_figures $path $blocks::switchFigures
+} -returnCodes error -match glob -result {*line 3: ron_p_ohm is printed a second time}
+
+test block-switch-log-missing {a block run without a log fails} -body {
+    blocks::read_figures [file join $scratch none.log] $blocks::switchFigures
+} -returnCodes error -match glob -result {*missing or unreadable}
+
+test block-switch-params {every leg takes the pMOS figure on VREFH and the nMOS figure on VREFL} -body {
+    set params [blocks::switch_params {ron_p_ohm 61.37 ron_n_ohm 41.6753}]
+    list [dict size $params] [dict get $params rhigh_p_t15] [dict get $params rhigh_n_b0] \
+        [dict get $params rlow_n_term] [dict get $params rlow_p_t1] [dict exists $params rhigh_p_term]
+} -result {86 61.37 61.37 41.6753 41.6753 0}
+
+test block-switch-negative {a negative switch resistance fails} -body {
+    blocks::switch_params {ron_p_ohm -61.37 ron_n_ohm 41.6753}
+} -returnCodes error -match glob -result {*ron_p_ohm = -61.37}
+
+test block-rails {offset and R_cl of both rails come back from a known buffer pair} -body {
+    set path [write_file [file join $scratch reference_loop.log] [rail_log]]
+    set rails [blocks::rail_params [blocks::read_figures $path $blocks::railFigures] 0.0105 0.0105]
+    set params [dict get $rails params]
+    list [format %.4f [expr {[dict get $params offset_h] * 1e3}]] [dict get $params rcl_h] \
+        [format %.4f [expr {[dict get $params offset_l] * 1e3}]] [dict get $params rcl_l] \
+        [format %.4f [expr {[dict get $rails current h] * 1e3}]] [format %.4f [expr {[dict get $rails current l] * 1e3}]]
+} -result {0.1000 0.2 -0.3000 0.25 1.0000 -1.0000}
+
+test block-rails-missing {a reference loop log without rcl_lo_ohm fails} -body {
+    set path [write_file [file join $scratch reference_loop_short.log] [rail_log rcl_lo_ohm]]
+    blocks::read_figures $path $blocks::railFigures
+} -returnCodes error -match glob -result {*holds no rcl_lo_ohm}
+
+test block-rails-no-buffer-output {a reference loop log without a buffer output fails} -body {
+    set path [write_file [file join $scratch reference_loop_nobuf.log] [rail_log v(xdut.bufh_out)]]
+    blocks::read_figures $path $blocks::railFigures
+} -returnCodes error -match glob -result {*holds no v(xdut.bufh_out)}
+
+test block-rails-swapped {buffer outputs swapped with the rails give a current in the wrong direction and fail} -body {
+    set figures [blocks::read_figures [write_file [file join $scratch reference_loop_swap.log] [rail_log]] \
+        $blocks::railFigures]
+    set swapped [dict replace $figures v(vrefh) [dict get $figures v(xdut.bufh_out)] \
+        v(xdut.bufh_out) [dict get $figures v(vrefh)]]
+    blocks::rail_params $swapped 0.0105 0.0105
+} -returnCodes error -match glob -result {*from the high rail, in the wrong direction}
+
+test block-rails-stuck {a rail 30 mV off its input fails} -body {
+    set figures [blocks::read_figures [write_file [file join $scratch reference_loop_stuck.log] [rail_log]] \
+        $blocks::railFigures]
+    blocks::rail_params [dict replace $figures v(vrefl_in) 0.63] 0.0105 0.0105
+} -returnCodes error -match glob -result {*the low rail is -30.30 mV off its input}
+
+test block-rail-body {the reference loop runs at the rail code with its data in the run folder} -body {
+    set body [blocks::rail_body /run]
+    list [regexp -all {\.param code=192\n} $body] [string match "*wrdata /run/loop_gain.dat gain_hi_db*" $body] \
+        [string match "*\nprint v(vrefh_in) v(vrefl_in) v(xdut.bufh_out) v(xdut.bufl_out)\n*" $body] \
+        [string match "*.include cells/possum_ladder.sp*" $body] [string match "*possum-ladder reference*" $body]
+} -result {1 1 1 1 0}
+
+test block-switch-body {the leg switch runs unchanged after its title} -body {
+    set body [blocks::switch_body]
+    list [string match "*\nop\n*ron_p_ohm*ron_n_ohm*" $body] [string match "*leg switch resistance*" $body]
+} -result {1 0}
+
+test block-anchor {a bench that no longer holds an anchor fails} -body {
+    blocks::bench_body reference_loop {{.param code=7} {.param code=192}}
+} -returnCodes error -match glob -result {*no longer holds ".param code=7"}
+
+test block-predict {the prediction keeps the array and takes every switch and rail from the block runs} -body {
+    set blocks [dict merge [blocks::switch_params {ron_p_ohm 50.0 ron_n_ohm 45.0}] \
+        {offset_h 0.001 rcl_h 0.5 offset_l -0.002 rcl_l 0.4}]
+    set prediction [blocks::predict $truth $blocks]
+    set kept {}
+    dict for {name value} $truth {
+        if {![regexp {^(rhigh|rlow|offset|rcl)_} $name] && [dict get $prediction $name] != $value} {
+            lappend kept $name
+        }
+    }
+    list [dict size $prediction] $kept [dict get $prediction rhigh_n_t9] [dict get $prediction rlow_p_term] \
+        [dict get $prediction offset_l] [dict get $prediction rcl_h]
+} -result {148 {} 50.0 45.0 -0.002 0.5}
+
+test block-predict-short {block runs that leave a switch out fail} -body {
+    set blocks [dict merge [blocks::switch_params {ron_p_ohm 50.0 ron_n_ohm 45.0}] \
+        {offset_h 0.001 rcl_h 0.5 offset_l -0.002 rcl_l 0.4}]
+    blocks::predict $truth [dict remove $blocks rlow_n_b3]
+} -returnCodes error -match glob -result {*give 89 of the 90 switch and rail parameters (missing: rlow_n_b3; extra: )}
+
+test block-predict-known {a network with uniform switches is predicted exactly from its array and block figures} -body {
+    set uniform $truth
+    dict for {name value} $truth {
+        if {[string match rhigh_* $name]} {
+            dict set uniform $name 61.0
+        } elseif {[string match rlow_* $name]} {
+            dict set uniform $name 42.0
+        }
+    }
+    set uniformPoints {}
+    foreach code $ladder::codes {
+        dict set uniformPoints $code [known_dac $uniform $code]
+    }
+    set fitted [dict get [ladder::extract $uniformPoints] params]
+
+    # change the fit's switches and rails, which the prediction must put back
+    set spoiled [dict map {name value} $fitted {
+        expr {[regexp {^(rhigh|rlow|offset|rcl)_} $name] ? 2.0 * $value : $value}
+    }]
+    set blocks [dict merge [blocks::switch_params {ron_p_ohm 61.0 ron_n_ohm 42.0}] \
+        [dict filter $truth key offset_* rcl_*]]
+    set prediction [blocks::predict $spoiled $blocks]
+    set wrong {}
+    dict for {name value} $uniform {
+        if {abs([dict get $prediction $name] - $value) > 1e-6 * abs($value) + 1e-9} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
 
 # Input files
 
