@@ -33,36 +33,101 @@ parameter, so that a mismatch sample is described leg by leg. ``LADDER`` is
 
    * - Name
      - Meaning
+     - Source in the prediction
    * - ``rleg_LADDER_LEG``
      - array resistance of a leg, from its switch to the summing node
        (segments) or to its fine node (fine legs and termination), two units
        in series
+     - transistor sweep, same run
    * - ``rhigh_LADDER_LEG``, ``rlow_LADDER_LEG``
      - switch resistance on VREFH and on VREFL, measured from the rail middle
+     - ``leg_switch`` block run
    * - ``rrung_LADDER1`` to ``rrung_LADDER5``, ``rlink_LADDER``
      - fine ladder rungs (a unit and the rsil r/2) and the link to the
        summing node
+     - transistor sweep, same run
    * - ``rwire_LADDER``
      - output wire from the summing node to the pin
+     - transistor sweep, same run
    * - ``offset_h``, ``rcl_h``, ``offset_l``, ``rcl_l``
      - rail offset from its input and closed-loop output resistance of each
        buffer
+     - ``reference_loop`` block run
    * - ``vth``, ``vwidth``
      - register bit threshold (VDDL / 2 in the benches) and the width of its
        smooth step
+     - fixed
 
-Extraction
-----------
+Model bench
+-----------
 
-The ``model`` bench runs the linearity sweep of ``benches/linearity.sp``
+The ``model`` bench builds two parameter sets at its corner and mismatch
+sample, and sweeps the model with each over all 1024 codes. The prediction
+takes the array from the transistor sweep that it is then compared with, and
+the switches and rails from block runs at the same corner. It is the model
+that the ``model_agreement`` row judges. The fit takes every parameter from
+the sweep. Because the 22 extraction codes then fix all 1024 codes by
+superposition, the fit can differ from the transistors only where the
+circuit leaves the model's form, as the switches' nonlinearity does. It is
+printed beside the prediction to show how much of the difference the block
+runs add.
+
+Block runs
+~~~~~~~~~~
+
+The bench first runs two block benches, each as its own ngspice run on the
+bench's own ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. They see the same
+corner, models and cells (with the extracted array) as the sweep.
+
+- ``benches/leg_switch.sp`` runs unchanged. Its operating point passes
+  2.1 V through the pMOS and 0.6 V through the nMOS, each into 10 kohm (2R)
+  returned to the other rail, which is a leg's own condition at its largest
+  current. Every ``rhigh`` takes ``ron_p_ohm`` and every ``rlow`` takes
+  ``ron_n_ohm``. A leg in the DAC carries between zero and that 150 uA.
+  With the bench's 10 kohm raised to 1 Mohm (1.5 uA) at tt, the pMOS reads
+  0.4 % less and the nMOS 0.1 % less, a few thousandths of an LSB in a
+  10 kohm leg, so no correction is applied.
+- ``benches/reference_loop.sp`` runs at code 192, with its loop data
+  written to the run folder and its inputs and buffer outputs printed beside
+  the rails. ``rcl_h`` and ``rcl_l`` are its ``rcl_hi_ohm`` and
+  ``rcl_lo_ohm``, the closed-loop output resistance at 1 Hz. R_cl falls as
+  the ladders load the buffer harder (0.29 ohm and 0.36 ohm at code 0,
+  0.19 ohm and 0.21 ohm at code 512, at tt). At code 192 the ladders draw
+  0.83 mA, about the middle of their range from 0.10 mA (codes 0 and 1023)
+  to 1.56 mA (near code 490), and at tt the tangent there stays within
+  35 uV of the rail's DC curve over that range. Each offset is the rail's DC
+  value less its input at code 192, plus R_cl times the buffer current read
+  across the 10.5 mohm wire to the rail middle, so that the model's rail
+  passes through the block run's at that load.
+
+Note that each block run draws its own mismatch sample, of its own devices.
+The prediction therefore knows the sample's array exactly, but not the
+particular mismatch of that sample's 88 leg switches or of its two buffers.
+Every leg gets the block run's switch, and each rail the block run's buffer.
+Only the array conductances are per sample. A buffer's offset moves the gain
+alone, and switch mismatch of a fraction of an ohm in a 10 kohm leg is worth
+a few thousandths of an LSB, so the prediction can still be held to the
+sample.
+
+The rails' TopMetal1 line from the middle to each tap (0.07 ohm or
+0.21 ohm) is in neither block run. The 11 switches on a tap share it, so its
+drop depends on the code and no single resistance per leg can carry it. The
+fit folds it into each switch at that switch's largest current (61.3 ohm to
+63.9 ohm against the block run's 61.4 ohm for the pMOS at tt, 41.7 ohm to
+44.1 ohm against 41.7 ohm for the nMOS), and the prediction leaves it out.
+
+Array extraction
+~~~~~~~~~~~~~~~~
+
+The bench then runs the linearity sweep of ``benches/linearity.sp``
 itself, unchanged apart from its data file names, and also writes the pin of
 every leg switch, the six fine nodes and summing node of each ladder, both
-rail middles, both buffer outputs and both outputs. Its figures come from
-the same ngspice run as the transistor INL that the model is compared with,
-so a mismatch sample is the same draw in both. The data at 22 codes are
-used: code 0, each fine bit alone (1 to 32) and each segment boundary (64 to
-960). Between neighbouring codes of this list exactly one leg of each
-ladder changes.
+rail middles, both buffer outputs and both outputs. The array comes from the
+same ngspice run as the transistor INL that the model is compared with, so a
+mismatch sample is the same draw in both. The data at 22 codes are used:
+code 0, each fine bit alone (1 to 32) and each segment boundary (64 to 960).
+Between neighbouring codes of this list exactly one leg of each ladder
+changes.
 
 - Array. Kirchhoff's current law at the six fine nodes and the summing node
   of a ladder is linear in the array's 28 conductances (22 legs, 5 rungs
@@ -75,22 +140,32 @@ ladder changes.
   summing node, so a longer unit in segment K moves ``rleg_LADDER_tK``
   alone. The extraction gives each leg's array resistance directly, and the
   switch resistances are kept apart from it.
-- Switches. A leg's current is its conductance times the voltage across it.
-  Its switch resistance on each side is the drop from the rail middle to the
-  leg's pin over that current, at the extraction code that puts the most
-  current through the leg in that state.
 - Output wire. The drop from the summing node to the pin over the load
   current.
-- Rails. The buffer current is read across the 10.5 mohm wire from each
-  buffer output to its rail middle, and the rail middle is fitted to its
-  input plus offset less R_cl times that current over the 22 codes.
+- Switches (fit only). A leg's current is its conductance times the voltage
+  across it. Its switch resistance on each side is the drop from the rail
+  middle to the leg's pin over that current, at the extraction code that
+  puts the most current through the leg in that state.
+- Rails (fit only). The buffer current is read across the 10.5 mohm wire
+  from each buffer output to its rail middle, and the rail middle is fitted
+  to its input plus offset less R_cl times that current over the 22 codes.
 
-``model_params.txt`` in the run folder lists every parameter, one
-``name value`` a line, in the model's own names. The bench then sweeps the
-model over all 1024 codes in a second, model-only ngspice run, and fails
-when the model misses the transistor output at any extraction code by more
-than 0.05 LSB, when either span is more than 1 % off the ideal span, or when
-the hold check of the transistor sweep exceeds 0.001 LSB.
+Checks and figures
+~~~~~~~~~~~~~~~~~~
+
+``model_params_prediction.txt`` and ``model_params_fit.txt`` in the run
+folder list every parameter, one ``name value`` a line, in the model's own
+names. The bench fails when:
+
+- a block run fails, or its log lacks a figure, prints one twice or prints
+  one that is not a number (the sweep's values never stand in),
+- a switch resistance or R_cl is not positive, a buffer current flows the
+  wrong way, or a rail lies more than 10 mV (ten times a buffer's random
+  offset) from its input,
+- the hold check of the transistor sweep exceeds 0.001 LSB,
+- the fit misses the transistor output at an extraction code by more than
+  0.05 LSB,
+- the transistor, fit or prediction span is more than 1 % off the ideal span.
 
 .. list-table:: Figures of the ``model`` bench
    :header-rows: 1
@@ -98,17 +173,116 @@ the hold check of the transistor sweep exceeds 0.001 LSB.
    * - Figure
      - Meaning
    * - ``inl_match_lsb``
-     - worst code-by-code difference between the model's INL and the
-       transistors' INL, both against their own endpoint lines
+     - worst code-by-code difference between the prediction's INL and the
+       transistors' INL, both against their own endpoint lines (the
+       ``model_agreement`` row)
    * - ``inl_lsb``, ``dnl_lsb``
-     - the model's own INL and DNL
+     - the prediction's own INL and DNL
+   * - ``sweep_inl_match_lsb``
+     - as ``inl_match_lsb``, for the fit
+   * - ``sweep_inl_lsb``, ``sweep_dnl_lsb``
+     - the fit's own INL and DNL
    * - ``transistor_inl_lsb``
      - the transistor INL of the same sweep
+   * - ``ron_p_ohm``, ``ron_n_ohm``
+     - switch resistances from the ``leg_switch`` block run
+   * - ``offset_h_mv``, ``rcl_h_ohm``, ``offset_l_mv``, ``rcl_l_ohm``
+     - offsets and R_cl from the ``reference_loop`` block run
    * - ``extraction_error_lsb``
-     - worst difference between model and transistors at the 22 extraction
-       codes
+     - worst difference between the fit and the transistors at the 22
+       extraction codes
    * - ``hold_error_lsb``
      - as in the linearity bench
+
+Results
+~~~~~~~
+
+The figures below come from
+``signoff sim signoff/possum_ladder.toml model --corner tt --samples 3 -j 3``
+and, for the nominal line, the same command with ``--samples 0``, both with
+the scripts of commit f359cf9. The array is the extracted layout, and the
+other cells are schematics.
+
+.. list-table:: Parameters from the block runs at tt
+   :header-rows: 1
+
+   * - Run
+     - ``ron_p_ohm``
+     - ``ron_n_ohm``
+     - ``offset_h_mv``
+     - ``rcl_h_ohm``
+     - ``offset_l_mv``
+     - ``rcl_l_ohm``
+   * - nominal
+     - 61.370
+     - 41.675
+     - 0.147
+     - 0.2133
+     - -0.217
+     - 0.2436
+   * - sample 1
+     - 61.257
+     - 41.895
+     - 0.305
+     - 0.2122
+     - 0.564
+     - 0.2427
+   * - sample 2
+     - 61.069
+     - 41.419
+     - -0.296
+     - 0.2130
+     - 0.121
+     - 0.2432
+   * - sample 3
+     - 61.521
+     - 41.710
+     - -0.078
+     - 0.2144
+     - -0.312
+     - 0.2449
+
+.. list-table:: Agreement with the transistors at tt, in LSB
+   :header-rows: 1
+
+   * - Run
+     - ``inl_match_lsb`` (prediction)
+     - ``sweep_inl_match_lsb`` (fit)
+     - prediction INL / DNL
+     - fit INL / DNL
+     - transistor INL
+   * - nominal
+     - 0.0363
+     - 0.0245
+     - 0.0903 / 0.0471
+     - 0.1090 / 0.0455
+     - 0.1246
+   * - sample 1
+     - 0.0371
+     - 0.0243
+     - 0.1264 / 0.0717
+     - 0.1492 / 0.0686
+     - 0.1623
+   * - sample 2
+     - 0.0383
+     - 0.0245
+     - 0.2697 / 0.1710
+     - 0.2785 / 0.1645
+     - 0.2958
+   * - sample 3
+     - 0.0415
+     - 0.0248
+     - 0.1914 / 0.0693
+     - 0.2167 / 0.0621
+     - 0.2291
+
+The prediction meets the specification's 0.25 LSB on every sample, with
+0.0415 LSB at worst. It reads about 0.03 LSB less INL than the transistors
+at their worst code on every sample, where the fit reads 0.01 LSB to
+0.02 LSB less. The extra difference comes from the rails' shared line, which
+the fit folds into its switches, and from R_cl, which the fit takes as a
+line through all 22 codes (0.224 ohm and 0.259 ohm in the nominal run,
+against 0.213 ohm and 0.244 ohm at code 192).
 
 Sine bench
 ----------
