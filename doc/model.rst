@@ -91,8 +91,10 @@ corner, models and cells (with the extracted array) as the sweep.
   written to the run folder and its inputs and buffer outputs printed beside
   the rails. ``rcl_h`` and ``rcl_l`` are its ``rcl_hi_ohm`` and
   ``rcl_lo_ohm``, the closed-loop output resistance at 1 Hz. R_cl falls as
-  the ladders load the buffer harder (0.29 ohm and 0.36 ohm at code 0,
-  0.19 ohm and 0.21 ohm at code 512, at tt). At code 192 the ladders draw
+  the ladders load the buffer harder (0.29 ohm and 0.36 ohm at tt at code 0,
+  0.19 ohm and 0.21 ohm at code 512, from
+  ``signoff sim signoff/possum_ladder.toml reference_loop --corner tt`` on
+  commit 8b8e15e). At code 192 the ladders draw
   0.83 mA, about the middle of their range from 0.10 mA (codes 0 and 1023)
   to 1.56 mA (near code 490), and at tt the tangent there stays within
   35 uV of the rail's DC curve over that range. Each offset is the rail's DC
