@@ -59,6 +59,7 @@ let shifter_bottom = vecmin(v(xdut.xcore.g_t1))
 foreach node NODES
   let top = vecmax($node)
   let bottom = vecmin($node)
+  echo "swing $node $&bottom $&top"
   if top > shifter_top
     let shifter_top = top
   end
