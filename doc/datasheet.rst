@@ -123,13 +123,53 @@ crossings of these ranges (``make crossings``, see ``crossings.rst``).
 Device ratings
 --------------
 
-The analog blocks use the kit's sg13_hv MOS devices, which are rated for
-3.3 V. At the top of the supply range they see up to 3.6 V between their
-terminals, 9 % above their rating. The kit gives no lifetime figure for that
-condition, and none was simulated. The logic and the input inverters of the
-level shifters use sg13_lv devices on VDDL (1.2 V rating, up to 1.32 V).
-The ladder resistors are rppd units (3.5 um x 67.27 um, 5 kohm at tt) with
-rsil trims, and the rail capacitors are cap_cmim.
+The analog blocks use the kit's sg13_hv MOS devices. The header of the
+kit's hv model file gives a maximum drain-source voltage of 3.3 V, and the
+model cards set the limits of the kit's safe-operating-area check lower:
+3.0 V for VGS, VGD, VGB and VDS, and 1.6 V for VDB and VSB. The check
+(``SWSOA``) is off in the kit's files, so no ordinary run reports anything.
+The specification runs these devices from VDD of 2.7 V to 3.6 V, and a level
+shifter or an nMOS leg switch holds the full VDD between gate and source,
+gate and body, or drain and source. At 3.6 V that is 0.6 V above the cards'
+limits, and at the typical 3.3 V it is 0.3 V above. The kit gives no
+lifetime figure for that condition, and none was simulated. The logic, the
+kit buffers and the level shifters' input inverters use sg13_lv devices on
+VDDL (up to 1.32 V), which stay within their cards' 1.6 V limits.
+
+``make soa`` runs the settling sequence (full-scale steps both ways and the
+steps around mid-scale, with the logic) at fast_hot (ff, 3.6 V, 125 C) with
+``SWSOA=1`` on the schematics, and lists every device that the check
+reports. In the run of commit 66b1c1f the check reported 433 devices, all
+sg13_hv:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices reported
+     - Worst reported voltage (card limit)
+   * - level_shifter
+     - all 16 hv devices of each of the 21 shifters
+     - VGS, VGD, VGB and VDS 4.01 V (3.0 V), VDB 3.96 V (1.6 V)
+   * - leg_switch
+     - both devices of each of the 44 switches
+     - nMOS VGB 3.70 V, VGS and VGD 3.08 V (3.0 V), nMOS VDB 2.47 V and
+       pMOS VDB 1.67 V (1.6 V)
+   * - vref_hi_buffer
+     - 4 devices
+     - VDB 3.11 V (1.6 V)
+   * - vref_lo_buffer
+     - 2 devices
+     - VDS 3.08 V (3.0 V), VDB 3.08 V (1.6 V)
+   * - bias_tree
+     - 3 devices
+     - VDB 2.72 V (1.6 V)
+
+The check reports at every Newton iterate, so each figure above is an upper
+bound on the voltage of the solution itself. The same run saves every node
+of one level shifter (bit t1): its latch nodes swing from -0.41 V to 3.75 V
+during a flip, and its outputs g and gb from -0.03 V to 3.70 V, against a
+VDD of 3.6 V at the source.
 
 Performance
 -----------

@@ -205,7 +205,85 @@ will cover it once it is built.
        the load gain, or the error is taken against the expected line
      - tcltest case of a half-level record
 
+   * - 22
+     - The gradient row could not see the segment order. Every N unit sits
+       at the point mirror of its P unit and takes the complemented code, so
+       a linear gradient moves OUTP and OUTN by the same first-order error,
+       which cancels in OUTP - OUTN whatever the order of the 15 segments.
+       The instance-order comparison also dropped the mirror, so it credited
+       the random walk with what the mirror does.
+     - hides a failure
+     - Each output is judged alone as well, on the change that the gradient
+       makes in it (finding 26). The instance-order case reorders the P
+       segments only and keeps every N unit at its mirror site.
+     - ``gradient`` bench, own row ``inl_gradient_single``, and
+       ``make gradient-order``
+   * - 23
+     - Every model parameter was measured in the same sweep that the model
+       was then judged against, so the 22 extraction codes fixed all 1024 by
+       superposition, and the agreement row could fail only on the
+       switches' nonlinearity.
+     - weakens a claim
+     - The array's conductances stay per sample from the same run. The
+       switch resistance comes from the ``leg_switch`` bench and each
+       buffer's offset and R_cl from ``reference_loop``, both run by the
+       model bench at its corner. The bench prints both agreements.
+     - ``model`` bench, ``inl_match_lsb`` (prediction, the row) beside
+       ``sweep_inl_match_lsb`` (fit)
+   * - 24
+     - At VDD = 3.6 V the level shifter's devices see 3.6 V gate-source and
+       drain-source, and the leg switch's nMOS 3.6 V gate to body. The kit's
+       hv model cards set VGS, VGD, VGB and VDS maxima of 3.0 V and leave
+       the SOA check off, so no run warned.
+     - weakens a claim
+     - One fast_hot transient with the kit's SOA check on lists every device
+       over the model cards' limits. The datasheet gives those limits, the
+       worst voltages and the range in which the specification uses the
+       devices.
+     - ``make soa`` (``soa`` bench), recorded in the datasheet's device
+       ratings
+   * - 25
+     - A crosstalk row in which channel B toggles between codes 0 and 1023
+       cannot see static coupling, because B draws 0.1 mA at both codes. B's
+       current peaks near code 490, and R_cl is highest at light load.
+     - hides a failure
+     - B steps between 0 and its peak-current code, A's error is taken
+       against its value with B held at 0, and each rail may move by at most
+       0.45 mV between those states.
+     - second channel, not built yet (``signoff/pending``)
+   * - 26
+     - A single-ended gradient figure taken as plain INL includes the
+       output's own bow from the pMOS and nMOS switch resistances (61 and
+       42 ohm at tt, about 0.5 LSB of its own), and with the bench's
+       gradient sign instance order read better than the walk.
+     - hides a failure
+     - The bench also sweeps with no gradient, and the single-ended figure
+       is the INL of the code-by-code difference, in the output's own LSB
+       of 1.465 mV.
+     - ``gradient`` bench (``inl_single_lsb``), tcltest cases in
+       ``tests/gradient.test``
+   * - 27
+     - The dual rows at four corners add about 70 CPU-minutes, 37 minutes on
+       8 cores and past the 120-minute stop on 2.
+     - costs margin
+     - One dual deck at slow_hot and fast_hot, phase margin at four corners,
+       supply current at tt, and CI as a whole does not grow.
+     - second channel, not built yet (``signoff/pending``)
+   * - 28
+     - The dual load was taken at code 512. The peak is near codes 490 and
+       533, 3.35 mA hot for two channels, so the output devices need about
+       4.3 mA within 0.6 V.
+     - costs margin
+     - Figures corrected, and phase margin and supply current are taken at
+       the peak-current code too.
+     - second channel, not built yet (``signoff/pending``)
+
 Findings 15 to 21 came from a second reading of the plan and from a review of
 the first circuit, in which its netlists, benches and measurement scripts were
 read and the settling and linearity benches were run with and without
 mismatch. The plan carries their fixes too.
+
+Findings 22 to 24 came from a review of the landed design with the array
+drawn, in which the netlists, benches, scripts, model and datasheet were
+read and the settling bench was run at slow_hot. Findings 25 to 28 came from
+a review of the plan's additions for drawn blocks and a second channel.
