@@ -3,7 +3,7 @@
 CONFIG  := signoff/possum_ladder.toml
 RTL     := rtl/dac_logic_cosim.sv rtl/dac_logic.sv
 VVP     := build/rtl/dac_logic.vvp
-GDS     := build/layout/rdac_array.gds
+GDS     := build/layout/rdac_array.gds build/layout/leg_switch.gds build/layout/level_shifter.gds
 OSDI    := build/possum_ladder.osdi
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -30,15 +30,21 @@ $(OSDI): model/possum_ladder.va
 # resistor array, drawn by Magic, then EXTBlock added over the rppd bodies
 layout: $(GDS)
 
-$(GDS): layout/rdac_array.tcl layout/placement.tcl cells/rdac_array.sp scripts/extblock.py
+build/layout/rdac_array.gds: layout/rdac_array.tcl layout/placement.tcl cells/rdac_array.sp scripts/extblock.py
 	@mkdir -p $(dir $@)
 	rm -f build/layout/rdac_array_magic.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rdac_array.tcl < /dev/null
 	$(PYTHON_EXE) scripts/extblock.py build/layout/rdac_array_magic.gds $@
 
+# leg switch and level shifter, drawn by Magic from the kit's MOS generators
+build/layout/%.gds: layout/%.tcl layout/mos_row.tcl cells/%.sp
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+
 # picture of the drawn array for the README (outside CI)
 picture: $(GDS)
-	$(PYTHON_EXE) scripts/plot_array.py $(GDS) doc/rdac_array.png
+	$(PYTHON_EXE) scripts/plot_array.py build/layout/rdac_array.gds doc/rdac_array.png
 
 # whole circuit with the logic at one corner
 whole: $(VVP) $(GDS) $(OSDI)
@@ -71,17 +77,19 @@ tests:
 holds:
 	tclsh scripts/latch_holds.tcl
 
-# The array's configuration runs beside the long one, and its log is printed after it.
+# The array's, the leg switch's and the level shifter's configurations run beside the long one,
+# one after another, and their logs are printed after it.
 # signoff splits its cores between the planted faults, so it gets half as many again as
 # the machine has: on 8 cores each fault's four start-up corners then run at once.
 JOBS ?= $(shell expr $$(nproc) \* 3 / 2)
+BLOCKS := rdac_array leg_switch level_shifter
 
 signoff: $(VVP) $(GDS) $(OSDI)
 	@mkdir -p build
-	signoff run signoff/rdac_array.toml > build/signoff_array.log 2>&1 & \
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml > build/signoff_$$block.log 2>&1; done & \
 	signoff run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log; \
-	wait; cat build/signoff_array.log
-	@tail -n 1 build/signoff_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	wait; for block in $(BLOCKS); do cat build/signoff_$$block.log; done
+	@for block in $(BLOCKS); do tail -n 1 build/signoff_$$block.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; done
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # results table from the last signoff run; RUN names that run

@@ -1,0 +1,32 @@
+# level_shifter layout
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout mos_row.tcl]
+
+set output [file join $root build layout level_shifter.gds]
+
+# Read the devices from the schematic
+lassign [mosrow::read_schematic [file join $root cells level_shifter.sp]] devices ports
+puts "level_shifter: [dict size $devices] devices, ports $ports"
+
+# Order the row from gb's buffer through the latch to g's buffer, so that each net stays short
+set order {
+    xgb3_p xgb3_n xgb2_p xgb2_n xgb1_p xgb1_n xpd_xb xpu_xb
+    xinv_p xinv_n
+    xpu_x xpd_x xg1_n xg1_p xg2_n xg2_p xg3_n xg3_p
+}
+if {[lsort $order] ne [lsort [dict keys $devices]]} {
+    error "level_shifter: the row does not hold exactly the schematic's devices"
+}
+
+# Label the ports and the inner nets that benches hold by name
+set labels [concat $ports {inb x xb g_1 g_2 gb_1 gb_2}]
+lassign [mosrow::draw level_shifter $devices $order $labels 0.25] width top bottom
+
+# Write the GDS
+file mkdir [file dirname $output]
+select top cell
+puts "level_shifter: bounding box [box values]"
+gds write $output
+puts "level_shifter: wrote $output"
+quit -noprompt

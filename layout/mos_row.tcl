@@ -1,0 +1,296 @@
+# MOS row drawing
+
+namespace eval mosrow {
+    variable grid 0.005
+    variable gap 1.0
+    variable viaSize 0.3
+    variable riserWidth 0.2
+    variable trackSpace 0.3
+    variable strapHeight 0.16
+    # one finger's lone gate pad is under the Metal1 minimum area (M1.d)
+    variable strapMinimum 0.6
+}
+
+# Read MOS devices, sizes and nets from a schematic
+proc mosrow::read_schematic {path} {
+    set file [open $path r]
+    set lines [split [read $file] \n]
+    close $file
+    set devices {}
+    set ports {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set ports [lrange $words 2 end]
+        } elseif {[regexp {^x} [lindex $words 0]]} {
+            lassign $words name drain gate source bulk model
+            set sizes [dict create ng 1]
+            foreach word [lrange $words 6 end] {
+                if {[regexp {^(w|l)=([0-9.]+)u$} $word -> key value]} {
+                    dict set sizes $key $value
+                } elseif {[regexp {^ng=([0-9]+)$} $word -> value]} {
+                    dict set sizes ng $value
+                }
+            }
+            if {![dict exists $sizes w] || ![dict exists $sizes l]} {
+                error "mosrow: cannot read the sizes of $name"
+            }
+            dict set devices $name [dict merge $sizes [dict create model $model \
+                drain $drain gate $gate source $source bulk $bulk]]
+        }
+    }
+    return [list $devices $ports]
+}
+
+# Snap to the manufacturing grid
+proc mosrow::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# Draw rectangles, vias and labels in um
+proc mosrow::um {value} { return "[format %.3f [snap $value]]um" }
+proc mosrow::rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+proc mosrow::centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+proc mosrow::tag {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
+# Generate one device and read its stripes, gate pads and guard ring
+# The finger width is the schematic's total width over its fingers. The guard ring keeps its
+# bottom and side contacts but no top metal, so the gate strap can leave over the top strip.
+proc mosrow::generate {device} {
+    set nf [dict get $device ng]
+    set width [snap [expr {[dict get $device w] / double($nf)}]]
+    set viaBottom [expr {[dict get $device source] eq [dict get $device bulk] ? 100 : 0}]
+    set cell [magic::gencell_makecell sg13g2::[dict get $device model] \
+        w $width l [dict get $device l] nf $nf guard 1 full_metal 0 gtc 0 viagate 0 viagb $viaBottom]
+
+    # Find the port labels and the ring centre lines in the generated cell
+    load $cell
+    select top cell
+    set bbox [lmap value [box values] {string trimright $value um}]
+    set stripes {}
+    set gates {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set kind [expr {$k % 2 == 0 ? "D" : "S"}]
+        foreach {list name} [list stripes $kind gates G] {
+            set label [expr {$nf == 1 ? $name : "$name$k"}]
+            if {$k == $nf && ($name eq "G" || $nf > 1)} continue
+            if {[catch {findlabel $label}]} continue
+            lassign [lmap value [box values] {string trimright $value um}] x y
+            lappend $list [expr {$name eq "G" ? [list $x $y] : [list $x $kind]}]
+        }
+    }
+    set ring [property FIXED_BBOX]
+    set stripes [lsort -real -index 0 $stripes]
+    set gates [lsort -real -index 0 $gates]
+    if {[llength $stripes] < 2 || [llength $gates] != $nf || [llength $ring] != 4} {
+        error "mosrow: cannot read the geometry of $cell"
+    }
+
+    # Complete the stripe list, since the last stripe carries no label
+    lassign [lindex $stripes 0] first firstKind
+    set pitch [expr {[lindex $stripes 1 0] - $first}]
+    set list {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set kind [expr {$k % 2 == 0 ? $firstKind : ($firstKind eq "D" ? "S" : "D")}]
+        lappend list [list [expr {$first + $k * $pitch}] $kind]
+    }
+    return [dict create cell $cell bbox $bbox stripes $list pitch $pitch \
+        gateXs [lmap gate $gates {lindex $gate 0}] gateY [lindex $gates 0 1] ring $ring]
+}
+
+# Pack nets on tracks by the left-edge rule
+proc mosrow::pack {spans} {
+    variable trackSpace
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net {*}$span}]]
+    set ends {}
+    set result {}
+    foreach entry $order {
+        lassign $entry net low high
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + $trackSpace > $low} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $track $high
+        }
+        dict set result $net $track
+    }
+    return [list $result [llength $ends]]
+}
+
+# Draw a row of devices with their nets on Metal3 tracks above and below
+# Drains and gates reach the tracks above, sources the tracks below. Every net in labels gets a
+# label on its track, and a label with no device terminal gets a track piece of its own.
+proc mosrow::draw {top devices order labels trackWidth} {
+    variable gap
+    variable viaSize
+    variable riserWidth
+    variable strapHeight
+    variable strapMinimum
+
+    # Generate each device
+    foreach name $order {
+        set geometry($name) [generate [dict get $devices $name]]
+    }
+    cellname create $top
+    load $top
+
+    # Place devices left to right with their tops level, so that every drain and gate riser is short
+    set maxTop 0.0
+    foreach name $order {
+        set maxTop [expr {max($maxTop, [lindex [dict get $geometry($name) bbox] 3])}]
+    }
+    set x 0.0
+    set minBottom 0.0
+    foreach name $order {
+        lassign [dict get $geometry($name) bbox] x1 y1 x2 y2
+        set centre [snap [expr {$x - $x1}]]
+        set placeX($name) $centre
+        set placeY($name) [snap [expr {$maxTop - $y2}]]
+        box values 0 0 0 0
+        getcell [dict get $geometry($name) cell] child 0 0 parent [um $centre] [um $placeY($name)]
+        identify $name
+        set x [expr {$centre + $x2 + $gap}]
+        set minBottom [expr {min($minBottom, $placeY($name) + $y1)}]
+    }
+    set rightX [expr {$x - $gap}]
+
+    # Collect terminals above and below
+    # With an even finger count the generator puts drains on both ends. The drain net takes the
+    # inner stripes instead, so its junction matches the model's shared drain and stays small.
+    set above {}
+    set below {}
+    foreach name $order {
+        set device [dict get $devices $name]
+        set geo $geometry($name)
+        set centre $placeX($name)
+        set inner [expr {[llength [dict get $geo stripes]] % 2 == 1 ? "S" : "D"}]
+        set sources {}
+        foreach stripe [dict get $geo stripes] {
+            lassign $stripe sx kind
+            set sx [expr {$centre + $sx}]
+            if {$kind eq $inner} {
+                dict lappend above [dict get $device drain] [list $sx drain $name]
+            } else {
+                dict lappend below [dict get $device source] [list $sx source $name]
+                lappend sources $sx
+            }
+        }
+        dict lappend above [dict get $device gate] [list [lindex $sources 0] gate $name]
+        set gateAt($name) [lindex $sources 0]
+    }
+
+    # Assign tracks
+    foreach net [dict keys $above] {
+        if {[dict exists $below $net]} {
+            error "mosrow: $net has terminals above and below the row"
+        }
+    }
+    set spans {}
+    dict for {net list} $above {
+        set xs [lmap terminal $list {lindex $terminal 0}]
+        dict set spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    }
+    lassign [pack $spans] aboveTrack aboveCount
+    set aboveSpans $spans
+    set spans {}
+    dict for {net list} $below {
+        set xs [lmap terminal $list {lindex $terminal 0}]
+        dict set spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    }
+    set bulks [lmap name $order {dict get $devices $name bulk}]
+    foreach net $labels {
+        if {![dict exists $above $net] && ![dict exists $below $net] && $net ni $bulks} {
+            dict set spans $net [list -0.3 1.2]
+        }
+    }
+    lassign [pack $spans] belowTrack belowCount
+    set belowSpans $spans
+    set pitch [expr {$trackWidth + 0.3}]
+    set aboveBase [snap [expr {$maxTop + 0.9 + $trackWidth / 2.0}]]
+    set belowBase [snap [expr {$minBottom - 0.6 - $trackWidth / 2.0}]]
+    dict for {net track} $aboveTrack {
+        set trackY($net,above) [snap [expr {$aboveBase + $track * $pitch}]]
+    }
+    dict for {net track} $belowTrack {
+        set trackY($net,below) [snap [expr {$belowBase - $track * $pitch}]]
+    }
+    puts "mosrow: $top has [llength $order] devices, $aboveCount tracks above and $belowCount below"
+
+    # Join the gate contacts of each device top and bottom, and lead the top strap out
+    foreach name $order {
+        set geo $geometry($name)
+        set centre $placeX($name)
+        set gateXs [dict get $geo gateXs]
+        set gateY [dict get $geo gateY]
+        set py $placeY($name)
+        set gx $gateAt($name)
+        set low [expr {$centre + [lindex $gateXs 0] - 0.13}]
+        set high [expr {$centre + [lindex $gateXs end] + 0.13}]
+        set middle [expr {($low + $high) / 2.0}]
+        set span [expr {max($high - $low, $strapMinimum)}]
+        centred metal1 $middle [expr {$py - $gateY}] $span $strapHeight
+        set low [expr {min($low, $middle - $span / 2.0, $gx - $viaSize / 2.0)}]
+        set high [expr {max($high, $middle + $span / 2.0, $gx + $viaSize / 2.0)}]
+        rect metal1 $low [expr {$py + $gateY - $strapHeight / 2.0}] $high [expr {$py + $gateY + $strapHeight / 2.0}]
+        set viaY [expr {$py + [lindex [dict get $geo bbox] 3] + 0.3}]
+        rect metal1 [expr {$gx - $viaSize / 2.0}] [expr {$py + $gateY - $strapHeight / 2.0}] \
+            [expr {$gx + $viaSize / 2.0}] [expr {$viaY + $viaSize / 2.0}]
+        centred via1 $gx $viaY $viaSize $viaSize
+        set net [dict get $devices $name gate]
+        rect metal2 [expr {$gx - $riserWidth / 2.0}] $viaY [expr {$gx + $riserWidth / 2.0}] $trackY($net,above)
+    }
+
+    # Close the notches where the ring's side strips meet its bottom strip
+    foreach name $order {
+        lassign [dict get $geometry($name) ring] rx1 ry1 rx2 ry2
+        set ry1 [expr {$placeY($name) + $ry1}]
+        foreach rx [list $rx1 $rx2] {
+            set cx [expr {$placeX($name) + $rx}]
+            rect metal1 [expr {$cx - 0.08}] [expr {$ry1 - 0.105}] [expr {$cx + 0.08}] [expr {$ry1 + 0.3}]
+        }
+        set bulk [dict get $devices $name bulk]
+        if {$bulk ne [dict get $devices $name source] && $bulk in $labels} {
+            tag $bulk metal1 [expr {$placeX($name) + $rx1}] [expr {$ry1 + 0.15}]
+        }
+    }
+
+    # Run drains up and sources down to their tracks
+    foreach {side terminals} [list above $above below $below] {
+        dict for {net list} $terminals {
+            foreach terminal $list {
+                lassign $terminal tx kind owner
+                if {$kind ne "gate"} {
+                    rect metal2 [expr {$tx - $riserWidth / 2.0}] $placeY($owner) [expr {$tx + $riserWidth / 2.0}] $trackY($net,$side)
+                }
+                centred via2 $tx $trackY($net,$side) $viaSize $viaSize
+            }
+        }
+    }
+
+    # Draw the tracks and label them
+    foreach {side spans} [list above $aboveSpans below $belowSpans] {
+        dict for {net span} $spans {
+            lassign $span low high
+            set y $trackY($net,$side)
+            rect metal3 $low [expr {$y - $trackWidth / 2.0}] $high [expr {$y + $trackWidth / 2.0}]
+            if {$net in $labels} {
+                tag $net metal3 [expr {$low + 0.1}] $y
+            }
+        }
+    }
+    return [list $rightX $maxTop $minBottom]
+}
