@@ -42,9 +42,11 @@ build/layout/%.gds: layout/%.tcl layout/mos_row.tcl cells/%.sp
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 
-# picture of the drawn array for the README (outside CI)
+# pictures of the drawn array, leg switch and level shifter for the docs (outside CI)
 picture: $(GDS)
 	$(PYTHON_EXE) scripts/plot_array.py build/layout/rdac_array.gds doc/rdac_array.png
+	$(PYTHON_EXE) scripts/plot_cell.py build/layout/leg_switch.gds doc/leg_switch.png 500
+	$(PYTHON_EXE) scripts/plot_cell.py build/layout/level_shifter.gds doc/level_shifter.png 1200
 
 # whole circuit with the logic at one corner
 whole: $(VVP) $(GDS) $(OSDI)

@@ -1,0 +1,43 @@
+# Picture of a drawn MOS cell
+#
+# Usage: $PYTHON_EXE scripts/plot_cell.py LAYOUT.gds OUTPUT.png WIDTH
+
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+source, target, width = sys.argv[1], sys.argv[2], int(sys.argv[3])
+
+# Layers shown with colour and KLayout fill pattern (0 solid, 1 hollow): NWell, Activ, GatPoly,
+# Metal1 to Metal3
+LAYERS = [
+    ((31, 0), 0xE0E0A0, 0),
+    ((1, 0), 0x40A040, 0),
+    ((5, 0), 0xD03030, 0),
+    ((8, 0), 0x3060C0, 1),
+    ((10, 0), 0x30A0A0, 1),
+    ((30, 0), 0xA0A020, 1),
+]
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(source, True)
+view.clear_layers()
+for (layer, datatype), colour, pattern in LAYERS:
+    properties = lay.LayerPropertiesNode()
+    properties.source = f"{layer}/{datatype}@1"
+    properties.fill_color = colour
+    properties.frame_color = colour
+    properties.dither_pattern = pattern
+    view.insert_layer(view.end_layers(), properties)
+view.max_hier()
+view.zoom_fit()
+
+# Keep the picture's aspect close to the layout's
+box = view.active_cellview().cell.dbbox()
+height = max(100, int(width * box.height() / box.width()))
+view.save_image(target, width, height)
+print(f"plot_cell: wrote {target} ({width} x {height})")
