@@ -1,5 +1,8 @@
-Resistor array layout
-=====================
+Layout
+======
+
+Resistor array
+--------------
 
 .. image:: rdac_array.png
    :alt: The drawn resistor array
@@ -84,3 +87,226 @@ resistance (6.4 ohm a leg by the script's figure) is not in the simulations.
      - ``gradient``, tt, ``make gradient-order`` on commit 5189dd5
      - 0.125 LSB (0.891 LSB in instance order)
 
+
+Leg switch
+----------
+
+.. image:: leg_switch.png
+   :alt: The drawn leg switch
+
+``layout/leg_switch.tcl`` draws the switch with Magic from the kit's MOS
+generators and writes ``build/layout/leg_switch.gds``. It reads the devices,
+sizes and nets from ``cells/leg_switch.sp`` and hands them to
+``layout/mos_row.tcl``, which the level shifter uses as well. Magic's ``w`` is
+one finger's width, so the pMOS (w=110u ng=10) is drawn as ``w 11 l 0.4 nf 10``
+and the nMOS (w=40u ng=4) as ``w 10 l 0.45 nf 4``. The cell is 16.9 um by
+19.8 um (335 um2).
+
+Each device has its own guard ring from the generator. The pMOS sits in its
+own n-well, whose ring is tied to vrefh with the sources, and the nMOS ring is
+tied to vss. Both gate contacts of every finger are kept and joined by a Metal1
+strap at each end. The top strap leaves over the ring's top strip, which
+carries no metal, and reaches its Metal3 track through Via1 and a Metal2
+riser. Drains run up on Metal2 over the top strap to the tracks above the
+devices, and sources run down over the bottom strap to the tracks below. With
+an even finger count the generator puts drains on both end stripes, so the
+script gives the drain net the inner stripes instead, as the kit's model
+assumes. The ring's bottom strip leaves a 0.155 um notch at each corner, which
+is closed with Metal1 in the top cell. The leg track is 1 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place
+   * - gate, leg
+     - Metal3
+     - tracks above the devices
+   * - vrefh, vrefl
+     - Metal3
+     - track below the devices, under the pMOS and the nMOS
+   * - vss
+     - Metal1
+     - left corner of the nMOS ring
+   * - vdd
+     - Metal3
+     - short piece at the lower left, which reaches no device
+
+``signoff/leg_switch.toml`` signs the switch off on its own with DRC, LVS,
+extraction with wire resistance (``parasitics = "rc"``, about 100 resistors)
+and two rows, ``switch_ron_p`` and ``switch_ron_n``. The ``leg_switch`` bench
+feeds both rails through 1 ohm and loads each leg with 10 kohm (2R) to the
+other rail, and it takes the on-resistance of the pMOS passing 2.1 V (gate at
+0 V) and of the nMOS passing 0.6 V (gate at VDD) from the operating point.
+Each must stay under 100 ohm at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pMOS passing 2.1 V
+     - nMOS passing 0.6 V
+   * - tt
+     - 67.07 ohm
+     - 55.08 ohm
+   * - slow_cold
+     - 71.23 ohm
+     - 57.50 ohm
+   * - slow_hot
+     - 91.76 ohm
+     - 95.81 ohm
+   * - fast_hot
+     - 67.57 ohm
+     - 62.89 ohm
+   * - slow_hot, schematic
+     - 86.06 ohm
+     - 82.34 ohm
+
+The rows come from ``signoff run signoff/leg_switch.toml`` on commit cfc9df2,
+which passes, and the schematic line from ``signoff sim
+signoff/leg_switch.toml leg_switch --corner slow_hot --schematic``. With
+capacitance only, the extracted switch gives the schematic's figures to
+0.001 ohm, so the whole difference is wire resistance. In the rc netlist each
+source or drain stripe has about 14 ohm between its track and its finger. The
+nMOS has only two drain stripes and three source stripes, so it gains 13.5 ohm
+at slow_hot against 5.7 ohm for the pMOS, and it leaves 4.2 ohm to the limit.
+
+Level shifter
+-------------
+
+.. image:: level_shifter.png
+   :alt: The drawn level shifter
+
+``layout/level_shifter.tcl`` draws the 18 devices of
+``cells/level_shifter.sp`` in one row through ``layout/mos_row.tcl``, in the
+same way as the leg switch. The row runs from gb's output stage through the
+latch to g's output stage (xgb3 to xgb1, xpd_xb, xpu_xb, the input inverter,
+xpu_x, xpd_x, xg1 to xg3), so that each latch node stays short. The device
+tops are level, so the drain and gate risers to the tracks above are short,
+and the sources run down to the vdd, vddl and vss tracks below. Every pMOS has
+its own n-well, tied to vdd, or to vddl for the input inverter. The tracks
+are 0.25 um wide. The cell is 79.2 um by 12.9 um (1,021 um2).
+
+Every port and every inner net (inb, x, xb, g_1, g_2, gb_1, gb_2) is labelled
+on its Metal3 track in the top cell, so the extracted netlist keeps the
+schematic's names. The linearity bench holds these nodes by name
+(``xdut.xcore.xls_t1.g_1`` and so on, see ``benches/latch_holds.inc``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place
+   * - in, g, gb
+     - Metal3
+     - tracks above the devices
+   * - vdd, vddl, vss
+     - Metal3
+     - tracks below the devices
+
+``signoff/level_shifter.toml`` signs the shifter off on its own with DRC, LVS,
+extraction (capacitance only) and the ``shifter_reach`` row: the time from the
+input edge until g and gb pass 10 % and 90 % of VDD must stay under 2 ns at
+every corner. The ``level_shifter`` bench drives the input from a kit buffer
+(``sg13g2_buf_1``) on VDDL, feeds both supplies through 0.5 ohm, and loads each
+output with one leg switch through the 150 um gate wire of the top level
+(15 ohm, 12 fF). The configuration lists ``leg_switch`` as a second cell with
+its layout, so the load switches are extracted too, and their DRC and LVS run
+again in this configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - shifter_reach
+   * - tt
+     - 1.122 ns
+   * - slow_cold
+     - 1.513 ns
+   * - slow_hot
+     - 1.939 ns
+   * - fast_hot
+     - 1.074 ns
+   * - slow_hot, schematic
+     - 1.630 ns
+
+The rows come from ``signoff run signoff/level_shifter.toml`` on commit
+cfc9df2, which passes, and the schematic line from ``signoff sim
+signoff/level_shifter.toml level_shifter --corner slow_hot --schematic``. The
+drawn shifter is 0.31 ns slower at slow_hot. The latch nodes x and xb carry
+about 10 fF of wiring each, and their weak pull-ups set the slow edge, so
+their wiring is kept short.
+
+Drawn leaves in the DAC
+-----------------------
+
+In ``signoff/possum_ladder.toml`` the leg switch and the level shifter have
+their layout keys beside the array's, so every row of the DAC simulates all
+three as extracted (capacitance only). The extracted netlists keep every
+inner net name that the linearity holds use. The generators' fingers are
+extracted as separate devices, so the DAC holds about 1,200 PSP devices in
+place of about 480, and each transistor bench takes about twice as long or
+more.
+
+The table compares single runs at tt of the configuration of commit dcecebf
+(``signoff sim signoff/possum_ladder.toml BENCH --corner tt``, with
+``--samples 0`` for linearity) with the same command on the configuration of
+commit 8b8e15e, in which the switches and shifters are still schematics. Both
+were run on the same build, one run at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Schematic leaves
+     - Drawn leaves
+   * - settling
+     - settle_ns
+     - 43.566 ns
+     - 43.308 ns
+   * - 
+     - rail_dip_mv
+     - 225.08 mV
+     - 215.9 mV
+   * - 
+     - run time
+     - 160 s
+     - 258 s
+   * - power
+     - ivdd_ma
+     - 3.7518 mA
+     - 3.7524 mA
+   * - 
+     - run time
+     - 71 s
+     - 115 s
+   * - whole
+     - max_error_lsb
+     - 0.0992 LSB
+     - 0.0992 LSB
+   * - 
+     - complement_error_lsb
+     - 0.019 LSB
+     - 0.019 LSB
+   * - 
+     - run time
+     - 376 s
+     - 899 s
+   * - linearity
+     - inl_lsb, dnl_lsb
+     - 0.1246 LSB, 0.0491 LSB
+     - 0.1246 LSB, 0.0491 LSB
+   * - 
+     - complement_error_lsb, hold_error_lsb
+     - 0.019 LSB, 8e-06 LSB
+     - 0.019 LSB, 8e-06 LSB
+   * - 
+     - run time
+     - 162 s
+     - 317 s
+
+Both linearity runs fall back to gmin stepping exactly eight times, once for
+each code that the hold check re-solves with the holds off.
