@@ -100,7 +100,8 @@ sizes and nets from ``cells/leg_switch.sp`` and hands them to
 ``layout/mos_row.tcl``, which the level shifter uses as well. Magic's ``w`` is
 one finger's width, so the pMOS (w=110u ng=10) is drawn as ``w 11 l 0.4 nf 10``
 and the nMOS (w=40u ng=4) as ``w 10 l 0.45 nf 4``. The cell is 16.9 um by
-19.8 um (335 um2).
+19.8 um (335 um2). The picture above is made by ``scripts/plot_cell.py``
+(``make picture``) from the built GDS, as is the level shifter's below.
 
 Each device has its own guard ring from the generator. The pMOS sits in its
 own n-well, whose ring is tied to vrefh with the sources, and the nMOS ring is
@@ -245,10 +246,10 @@ Drawn leaves in the DAC
 In ``signoff/possum_ladder.toml`` the leg switch and the level shifter have
 their layout keys beside the array's, so every row of the DAC simulates all
 three as extracted (capacitance only). The extracted netlists keep every
-inner net name that the linearity holds use. The generators' fingers are
-extracted as separate devices, so the DAC holds about 1,200 PSP devices in
-place of about 480, and each transistor bench takes about twice as long or
-more.
+inner net name that the linearity holds use. Extraction gives every finger
+its own device, so the 44 switches and 21 shifters hold 1,204 PSP devices in
+place of the schematics' 466, and each transistor bench takes 1.6 to 2.4
+times as long.
 
 The table compares single runs at tt of the configuration of commit dcecebf
 (``signoff sim signoff/possum_ladder.toml BENCH --corner tt``, with

@@ -75,6 +75,7 @@ proc mosrow::generate {device} {
         w $width l [dict get $device l] nf $nf guard 1 full_metal 0 gtc 0 viagate 0 viagb $viaBottom]
 
     # Find the port labels and the ring centre lines in the generated cell
+    # Read them in place. Saving the generated cell to a scratch folder made a later getcell fail.
     load $cell
     select top cell
     set bbox [lmap value [box values] {string trimright $value um}]
