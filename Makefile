@@ -4,6 +4,7 @@ CONFIG  := signoff/possum_ladder.toml
 RTL     := rtl/dac_logic_cosim.sv rtl/dac_logic.sv
 VVP     := build/rtl/dac_logic.vvp
 GDS     := build/layout/rdac_array.gds build/layout/leg_switch.gds build/layout/level_shifter.gds
+MERGED  := build/merged/leg_switch.spice build/merged/level_shifter.spice
 OSDI    := build/possum_ladder.osdi
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -28,7 +29,7 @@ $(OSDI): model/possum_ladder.va
 	openvaf $< -o $@
 
 # resistor array, drawn by Magic, then EXTBlock added over the rppd bodies
-layout: $(GDS)
+layout: $(GDS) $(MERGED)
 
 build/layout/rdac_array.gds: layout/rdac_array.tcl layout/placement.tcl cells/rdac_array.sp scripts/extblock.py
 	@mkdir -p $(dir $@)
@@ -42,6 +43,13 @@ build/layout/%.gds: layout/%.tcl layout/mos_row.tcl cells/%.sp
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 
+# Magic extracts every finger of the drawn leaves as its own device, which makes each DAC
+# bench about twice as slow, so the DAC simulates them with parallel fingers merged, as
+# LVS merges them (capacitance only, the drawn junction areas summed)
+build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.tcl
+	signoff extract signoff/level_shifter.toml $* --to build/merged/magic --out build/signoff/extract_$*
+	tclsh scripts/merge_fingers.tcl build/merged/magic/$*.spice $@
+
 # pictures of the drawn array, leg switch and level shifter for the docs (outside CI)
 picture: $(GDS)
 	$(PYTHON_EXE) scripts/plot_array.py build/layout/rdac_array.gds doc/rdac_array.png
@@ -49,7 +57,7 @@ picture: $(GDS)
 	$(PYTHON_EXE) scripts/plot_cell.py build/layout/level_shifter.gds doc/level_shifter.png 1200
 
 # whole circuit with the logic at one corner
-whole: $(VVP) $(GDS) $(OSDI)
+whole: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	signoff sim $(CONFIG) whole --corner $(CORNER)
 
 # logic bench and reset test in Icarus
@@ -61,7 +69,7 @@ flow:
 	tclsh scripts/flow.tcl
 
 # start-up with both supplies ramped together (outside CI)
-startup-together: $(VVP) $(GDS) $(OSDI)
+startup-together: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
 
 # block benches at the five crossing corners (outside CI)
@@ -70,12 +78,12 @@ crossings: $(OSDI)
 
 # gradient with the P segments also in instance order and N at their mirrors, to show
 # what the random walk does for each output alone (outside CI)
-gradient-order: $(GDS) $(OSDI)
+gradient-order: $(GDS) $(MERGED) $(OSDI)
 	GRADIENT_SEQUENTIAL=1 signoff sim $(CONFIG) gradient --corner tt
 
 # device voltages against the model cards' limits, settling sequence at fast_hot (outside CI)
 # The schematics keep the device names that the extracted netlists lose.
-soa: $(VVP) $(GDS) $(OSDI)
+soa: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	signoff sim $(CONFIG) soa --corner fast_hot --schematic
 
 tests:
@@ -92,7 +100,7 @@ holds:
 JOBS ?= $(shell expr $$(nproc) \* 3 / 2)
 BLOCKS := rdac_array leg_switch level_shifter
 
-signoff: $(VVP) $(GDS) $(OSDI)
+signoff: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	@mkdir -p build
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml > build/signoff_$$block.log 2>&1; done & \
 	signoff run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log; \
