@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl model layout picture whole logic flow test tests signoff pending startup-together crossings gradient-order datasheet plots holds clean
+.PHONY: all rtl model layout picture whole logic flow test tests signoff pending startup-together crossings gradient-order datasheet plots holds robustness clean
 
 all: whole
 
@@ -66,6 +66,23 @@ gradient-order: $(GDS) $(OSDI)
 
 tests:
 	tclsh tests/all.tcl
+
+# linearity at both slow corners, 20 samples of each seed, and a table of the gmin-stepping
+# fallbacks and figures of every run (outside CI, about 45 minutes on 4 cores)
+ROBUST_SEEDS ?= 7 42
+ROBUST_JOBS ?= 4
+
+robustness: $(GDS) $(OSDI)
+	@mkdir -p build
+	@for corner in slow_hot slow_cold; do \
+		for seed in $(ROBUST_SEEDS); do \
+			signoff sim $(CONFIG) linearity --corner $$corner --samples 20 --seed $$seed \
+				--out build/robustness/$${corner}_seed$$seed -j $(ROBUST_JOBS) \
+				> build/robustness_$${corner}_seed$$seed.log 2>&1; \
+		done; \
+	done
+	@tclsh scripts/robustness.tcl build/robustness > build/robustness.txt; \
+		status=$$?; cat build/robustness.txt; exit $$status
 
 # level-shifter holds of the linearity sweep, from the cells and the bench's decode
 holds:

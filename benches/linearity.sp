@@ -83,14 +83,22 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 vholds holds 0 1
 .param rail_hold=10 latch_hold=10
 
-* Hold each rail at its reference, every node of each shifter at its level and each switched
-* leg at the rail its switch selects, at the half-code
-* points only. Without the holds every code change falls back to gmin stepping, because
-* Newton cannot flip the shifter latches or settle the rails within itl2 iterations. At every
-* whole code each hold is exactly zero, in current and in its Jacobian, so each written point
-* is the DAC's own solution. The check after the sweep proves it.
-bholdh xdut.vrefh refh_src i = {rail_hold} * v(holds) * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefh) - v(refh_src))
-bholdl xdut.vrefl refl_src i = {rail_hold} * v(holds) * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefl) - v(refl_src))
+* Rail hold targets, set by the control block to where each buffer holds its rail
+* unloaded. A target at the reference itself is a buffer offset away from where the
+* buffer regulates, so 10 S drives the buffer out of its range at every half code. With a
+* few millivolts of offset Newton then fails at every whole code.
+vholdh holdh 0 2.1
+vholdl holdl 0 0.6
+vrailholds railholds 0 1
+
+* Hold each rail at its target, every node of each shifter at its level and each switched
+* leg at the rail tap its switch selects, at the half-code points only. Without the holds
+* every code change falls back to gmin stepping, because Newton cannot flip the shifter
+* latches or settle the rails within itl2 iterations. At every whole code each hold is
+* exactly zero, in current and in its Jacobian, so each written point is the DAC's own
+* solution. The check after the sweep proves it.
+bholdh xdut.vrefh holdh i = {rail_hold} * v(holds) * pow(v(railholds), 4) * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefh) - v(holdh))
+bholdl xdut.vrefl holdl i = {rail_hold} * v(holds) * pow(v(railholds), 4) * (abs(v(code) - floor(v(code) + 0.5)) > 0.25) * (v(xdut.vrefl) - v(holdl))
 .include benches/latch_holds.inc
 
 * Shunt every node with 10 GOhm. Nodes inside the MOS models are nearly floating at DC, and
@@ -106,6 +114,19 @@ bholdl xdut.vrefl refl_src i = {rail_hold} * v(holds) * (abs(v(code) - floor(v(c
 .control
 set num_threads=1
 save code outp outn xdut.vrefh xdut.vrefl
+
+* Find where each buffer holds its rail with the legs held at their taps, so that the rails
+* carry no ladder current. Start from the held point at -0.5 and let the rail holds go in
+* steps, because a cold operating point without them falls back to gmin stepping.
+alter vcode dc=-0.5
+dc vrailholds 1 0 -0.05
+let last = length(v(xdut.vrefh)) - 1
+let unloadedh = v(xdut.vrefh)[last]
+let unloadedl = v(xdut.vrefl)[last]
+echo "rails unloaded at $&unloadedh V and $&unloadedl V"
+alter vholdh dc=$&unloadedh
+alter vholdl dc=$&unloadedl
+alter vrailholds dc=1
 
 * sweep every code in half codes, each point starting from the last (2048 points)
 dc vcode -0.5 1023 0.5

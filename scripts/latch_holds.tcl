@@ -4,7 +4,7 @@
 # Usage: tclsh scripts/latch_holds.tcl ?output? ?outputs|latch|all?
 #   (default benches/latch_holds.inc, all: every driven node of each shifter)
 #
-# Every switched leg node is held at the rail that its switch selects, whatever the scope.
+# Every switched leg node is held at the rail tap that its switch selects, whatever the scope.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root benches latch_holds.inc]
@@ -26,8 +26,6 @@ set dut xdut
 set codeNet code
 set switchNet holds
 set strength latch_hold
-set railHigh refh_src
-set railLow refl_src
 
 # Read a SPICE file into logical lines, continuations joined, comments dropped
 proc spice_lines {path} {
@@ -212,8 +210,10 @@ foreach shifter $shifters {
     }
 }
 
-# Hold each leg node at the rail that its switch selects. The switch gate comes from a
-# shifter output through a gate wire; a high gate turns on the nMOS to VREFL.
+# Hold each leg node at the rail tap that its switch selects. The switch gate comes from a
+# shifter output through a gate wire; a high gate turns on the nMOS to VREFL. The target is
+# the tap itself, not the reference source, so that no switch carries current at a half
+# code and each rail sees the same load there whatever the buffer's offset.
 set wires {}
 set legs 0
 foreach instance [dict get $subckts possum_core instances] {
@@ -247,7 +247,9 @@ foreach instance [dict get $subckts possum_core instances] {
     set gateHigh [dict get $outputs $driver]
     set net $corePath$leg
     set hold "bh_[string map {. _} [string range $corePath [string length $dut.] end]]$leg $net 0 i = {$strength} * v($switchNet) * $factor"
-    lappend holds "$hold * (v($net) - v($railLow) * $gateHigh - v($railHigh) * (1 - $gateHigh))"
+    set tapHigh $corePath$high
+    set tapLow $corePath$low
+    lappend holds "$hold * (v($net) - v($tapLow) * $gateHigh - v($tapHigh) * (1 - $gateHigh))"
     incr legs
 }
 if {$legs != 42} {

@@ -1,15 +1,19 @@
 #!/usr/bin/env tclsh
 # Static linearity from the code sweep
 #
-# Usage: tclsh scripts/linearity.tcl ?sweep? ?holds?   (default $SIGNOFF_DIR/linearity.dat)
+# Usage: tclsh scripts/linearity.tcl ?sweep? ?holds? ?log?   (default $SIGNOFF_DIR/linearity.dat)
 #
 # Relative files are looked up in $SIGNOFF_DIR when they are not in the current folder.
+# Under signoff the ngspice log defaults to $SIGNOFF_DIR/run.log and is always read.
 
 source [file join [file dirname [info script]] measure.tcl]
 
 # reference inputs of the bench
 set refHigh 2.1
 set refLow 0.6
+
+# Only the codes re-solved cold after the sweep may fall back, one point each
+set fallbackLimit 8
 
 if {$argc > 0} {
     set path [measure::run_file [lindex $argv 0]]
@@ -40,6 +44,33 @@ if {$argc > 1} {
         puts stderr [format "linearity: the sweep differs from the re-solved codes by %.6f LSB, over 0.001 LSB" $holdError]
         exit 1
     }
+}
+
+# Count the points at which Newton gave up and ngspice fell back to gmin stepping
+set logPath ""
+if {$argc > 2} {
+    set logPath [measure::run_file [lindex $argv 2]]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set logPath [file join $env(SIGNOFF_DIR) run.log]
+}
+if {$logPath ne ""} {
+    puts "linearity: reading $logPath"
+    if {[catch {measure::gmin_fallbacks $logPath} fallbacks]} {
+        puts stderr "linearity: $fallbacks"
+        exit 1
+    }
+    puts [format "gmin_fallbacks = %d" [dict get $fallbacks fallbacks]]
+    if {[dict get $fallbacks failed]} {
+        puts stderr "linearity: [dict get $fallbacks failed] points were not solved by any fallback"
+        exit 1
+    }
+    if {[dict get $fallbacks fallbacks] > $fallbackLimit} {
+        puts stderr [format "linearity: %d points fell back to gmin stepping, over %d (the re-solved codes)" \
+            [dict get $fallbacks fallbacks] $fallbackLimit]
+        exit 1
+    }
+} else {
+    puts "linearity: note: no ngspice log given, gmin-stepping fallbacks not counted"
 }
 
 # Compute the figures

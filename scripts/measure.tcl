@@ -220,3 +220,63 @@ proc measure::hold_error {path values} {
     }
     return $worst
 }
+
+# Count the points at which ngspice left Newton for a fallback (gmin stepping, then source
+# stepping, then a transient operating point) in a log. A point that tries several fallbacks
+# counts once. Return a dict: fallbacks, failed (points no fallback solved) and rows, the
+# row counts of the analyses in order. Raise an error when the log is missing, holds an
+# error, or shows no finished analysis of sweepRows rows.
+proc measure::gmin_fallbacks {path {sweepRows 2048}} {
+    if {![file readable $path]} {
+        error "ngspice log $path is missing or unreadable"
+    }
+    set file [open $path r]
+    set text [read $file]
+    close $file
+
+    # ngspice writes stderr and stdout into the log unsynchronised, so a note can start
+    # in the middle of another line: scan the text, not whole lines
+    set pattern {(?i)(?:starting (?:dynamic |true |spice3 )?gmin stepping|starting source stepping|transient op started|stepping failed|transient op failed|stepping completed|transient op finished|no\. of data rows\s*:\s*\d+|simulation\(s\) aborted|\merror\M[^\n]*)}
+    set fallbacks 0
+    set failed 0
+    set rows {}
+    set chained 0
+    set open 0
+    foreach event [regexp -all -inline $pattern $text] {
+        set event [string tolower $event]
+        switch -regexp -- $event {
+            {^(starting|transient op started)} {
+                if {!$chained} {
+                    incr fallbacks
+                }
+                set chained 0
+                set open 1
+            }
+            {failed$} {
+                set chained 1
+            }
+            {(completed|finished)$} {
+                set chained 0
+                set open 0
+            }
+            {^no\. of data rows} {
+                if {$chained} {
+                    incr failed
+                }
+                set chained 0
+                set open 0
+                lappend rows [lindex $event end]
+            }
+            default {
+                error "$path: ngspice reports \"[string trim $event]\""
+            }
+        }
+    }
+    if {$chained || $open} {
+        error "$path: the log ends inside a fallback (truncated run?)"
+    }
+    if {$sweepRows ni $rows} {
+        error "$path shows no finished sweep of $sweepRows points (truncated or garbled log?)"
+    }
+    return [dict create fallbacks $fallbacks failed $failed rows $rows]
+}

@@ -38,10 +38,10 @@ test scope-outputs {the latch nodes and outputs of each shifter, and the legs, w
     llength [regexp -all -inline -line {^bh_\S+} [generate outputs outputs]]
 } -result 126
 
-test leg-polarity {a set bit holds the P leg at VREFH and the N leg at VREFL} -body {
+test leg-polarity {a set bit holds the P leg at its VREFH tap and the N leg at its VREFL tap} -body {
     set text [generate legs]
-    list [regexp -line {^bh_xcore_sp_t4 xdut\.xcore\.sp_t4 0 .* - v\(refl_src\) \* \(1 - \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 3\.5\)\) - v\(refh_src\) \* \(1 - \(1 - \(floor} $text] \
-        [regexp -line {^bh_xcore_sn_t4 xdut\.xcore\.sn_t4 0 .* - v\(refl_src\) \* \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 3\.5\) - v\(refh_src\) \* \(1 - \(floor} $text]
+    list [regexp -line {^bh_xcore_sp_t4 xdut\.xcore\.sp_t4 0 .* - v\(xdut\.xcore\.rl3\) \* \(1 - \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 3\.5\)\) - v\(xdut\.xcore\.rh3\) \* \(1 - \(1 - \(floor} $text] \
+        [regexp -line {^bh_xcore_sn_t4 xdut\.xcore\.sn_t4 0 .* - v\(xdut\.xcore\.rl4\) \* \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 3\.5\) - v\(xdut\.xcore\.rh4\) \* \(1 - \(floor} $text]
 } -result {1 1}
 
 test polarity {x is held low and g high for a set bit} -body {
