@@ -292,6 +292,17 @@ if {[llength $failed]} {
     exit 1
 }
 
+# Fail a case whose sweep fell back to gmin stepping beyond its eight re-solved codes
+set fallbacks {}
+foreach case $cases {
+    if {[catch {measure::check_fallbacks [file join $folder $case.log] 8} count]} {
+        puts stderr "gradient: $count"
+        exit 1
+    }
+    lappend fallbacks $count
+}
+puts "gmin_fallbacks = [tcl::mathfunc::max {*}$fallbacks]"
+
 # Measure each case
 set span [measure::ideal_span $refHigh $refLow]
 foreach case $cases {

@@ -104,6 +104,18 @@ proc ladder::sweep_body {files} {
         {wrdata holds.dat } "wrdata [dict get $files holds] "] $body]
 }
 
+# Return the control lines of the linearity deck that set the rail hold targets, from the
+# code at -0.5 to the rail holds switched back on, with the code source renamed
+proc ladder::rail_search {{source vcode}} {
+    set lines [linearity_deck]
+    set first [lsearch -exact $lines {alter vcode dc=-0.5}]
+    set last [lsearch -exact $lines {alter vrailholds dc=1}]
+    if {$first < 0 || $last < $first} {
+        error "benches/linearity.sp no longer sets its rail hold targets before the sweep"
+    }
+    return [string map [list {alter vcode } "alter $source "] [lrange $lines $first $last]]
+}
+
 # Return the circuit of the linearity deck (title and control block left out) with its
 # code source replaced by a swept index that steps through codes in half codes: index k
 # gives the k-th code and index k - 0.5 the half code below it, where the holds act.

@@ -55,18 +55,13 @@ if {$argc > 2} {
 }
 if {$logPath ne ""} {
     puts "linearity: reading $logPath"
-    if {[catch {measure::gmin_fallbacks $logPath} fallbacks]} {
-        puts stderr "linearity: $fallbacks"
+    if {[catch {measure::gmin_fallbacks $logPath} result]} {
+        puts stderr "linearity: $result"
         exit 1
     }
-    puts [format "gmin_fallbacks = %d" [dict get $fallbacks fallbacks]]
-    if {[dict get $fallbacks failed]} {
-        puts stderr "linearity: [dict get $fallbacks failed] points were not solved by any fallback"
-        exit 1
-    }
-    if {[dict get $fallbacks fallbacks] > $fallbackLimit} {
-        puts stderr [format "linearity: %d points fell back to gmin stepping, over %d (the re-solved codes)" \
-            [dict get $fallbacks fallbacks] $fallbackLimit]
+    puts [format "gmin_fallbacks = %d" [dict get $result fallbacks]]
+    if {[catch {measure::check_fallbacks $logPath $fallbackLimit} message]} {
+        puts stderr "linearity: $message"
         exit 1
     }
 } else {

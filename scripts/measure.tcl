@@ -280,3 +280,17 @@ proc measure::gmin_fallbacks {path {sweepRows 2048}} {
     }
     return [dict create fallbacks $fallbacks failed $failed rows $rows]
 }
+
+# Return the fallback count of a log, and raise an error when it cannot be read, when a point
+# was left unsolved, or when more than limit points fell back
+proc measure::check_fallbacks {path limit {sweepRows 2048}} {
+    set result [gmin_fallbacks $path $sweepRows]
+    set count [dict get $result fallbacks]
+    if {[dict get $result failed]} {
+        error "$path: [dict get $result failed] points were left unsolved by every fallback"
+    }
+    if {$count > $limit} {
+        error "$path: $count points fell back to gmin stepping, over $limit (the re-solved codes)"
+    }
+    return $count
+}

@@ -49,6 +49,10 @@ if {[catch {ladder::simulate [dict get $files transistor] [file join $folder tra
     fail $message
 }
 puts [format "model: transistor sweep took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+if {[catch {measure::check_fallbacks [file join $folder transistor.log] 8} fallbacks]} {
+    fail $fallbacks
+}
+puts "gmin_fallbacks = $fallbacks"
 
 # Read the sweep and prove the holds neutral, as the linearity bench does
 if {[catch {measure::read_sweep [dict get $files linearity] 1024} sweep]} {

@@ -45,10 +45,13 @@ foreach name {extraction holds model_sweep spectrum spectrum_db} {
 if {[catch {ladder::index_body $ladder::codes} body]} {
     fail $body
 }
+if {[catch {ladder::rail_search vindex} search]} {
+    fail $search
+}
 set probes [ladder::probes]
 set lines [list "* possum-ladder transistor points for the model" \
     ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" $body \
-    ".control" "set num_threads=1" "save [join $probes]" \
+    ".control" "set num_threads=1" "save [join $probes]" {*}$search \
     "dc vindex -0.5 [expr {[llength $ladder::codes] - 1}] 0.5" "set sweep = \$curplot" \
     "set wr_singlescale" "set wr_precision=10" "set wr_vecnames" \
     "wrdata [dict get $files extraction] [join $probes]" "unset wr_vecnames" \
@@ -73,6 +76,11 @@ if {[catch {ladder::simulate [dict get $files transistor] [file join $folder tra
     fail $message
 }
 puts [format "spectrum: transistor points took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+if {[catch {measure::check_fallbacks [file join $folder transistor.log] [llength $checked] \
+        [expr {2 * [llength $ladder::codes]}]} fallbacks]} {
+    fail $fallbacks
+}
+puts "gmin_fallbacks = $fallbacks"
 
 # Extract the parameters
 if {[catch {

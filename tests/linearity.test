@@ -251,6 +251,84 @@ test holds-optional {the sweep alone still gives its figures without a hold figu
     list $status [dict exists $figures hold_error_lsb] [dict exists $figures inl_lsb]
 } -result {0 0 1}
 
+# Run the post script on the step sweep, agreeing holds and an ngspice log; return
+# {exit-code figures output}. folder, when given, stands in for the run folder of signoff.
+proc run_log {log {folder ""}} {
+    global cases script
+    set command [list tclsh $script [file join $cases linearity_step.dat] [hold_file log]]
+    if {$log ne ""} {
+        lappend command $log
+    }
+    set status 0
+    set saved [array get ::env SIGNOFF_DIR]
+    if {$folder ne ""} {
+        set ::env(SIGNOFF_DIR) $folder
+    }
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+test log-count {the rail search, a clean sweep and the eight checked codes give 8 fallbacks} -body {
+    measure::gmin_fallbacks [file join $cases linearity_clean.log]
+} -result {fallbacks 8 failed 0 rows {21 2048 1 1 1 1 1 1 1 1}}
+
+test log-chain {a point that tries every fallback in turn counts once, notes cut by warnings too} -body {
+    dict get [measure::gmin_fallbacks [file join $cases linearity_over.log]] fallbacks
+} -result 10
+
+test log-clean {eight fallbacks pass and are printed} -body {
+    lassign [run_log [file join $cases linearity_clean.log]] status figures
+    list $status [dict get $figures gmin_fallbacks] [dict exists $figures inl_lsb]
+} -result {0 8 1}
+
+test log-over {ten fallbacks fail with a message and no figures} -body {
+    lassign [run_log [file join $cases linearity_over.log]] status figures output
+    list $status [dict get $figures gmin_fallbacks] [dict exists $figures inl_lsb] \
+        [string match "*10 points fell back to gmin stepping, over 8*" $output]
+} -result {1 10 0 1}
+
+test log-truncated {a log that stops inside a fallback fails} -body {
+    lassign [run_log [file join $cases linearity_truncated.log]] status figures output
+    list $status [dict exists $figures gmin_fallbacks] [string match "*ends inside a fallback*" $output]
+} -result {1 0 1}
+
+test log-garbled {a file that shows no finished sweep fails} -body {
+    lassign [run_log [file join $cases linearity_garbled.log]] status figures output
+    list $status [dict exists $figures gmin_fallbacks] [string match "*no finished sweep of 2048 points*" $output]
+} -result {1 0 1}
+
+test log-missing {a missing log fails} -body {
+    lassign [run_log [file join [temporaryDirectory] absent.log]] status figures output
+    list $status [dict exists $figures gmin_fallbacks] [string match "*missing or unreadable*" $output]
+} -result {1 0 1}
+
+test log-run-folder {under signoff the run folder's run.log is read, and its absence fails} -body {
+    set folder [file join [temporaryDirectory] run_folder]
+    file mkdir $folder
+    lassign [run_log "" $folder] missingStatus
+    file copy -force [file join $cases linearity_clean.log] [file join $folder run.log]
+    lassign [run_log "" $folder] status figures
+    file delete -force $folder
+    list $missingStatus $status [dict get $figures gmin_fallbacks]
+} -result {1 0 8}
+
+test log-error {an ngspice error in the log fails} -body {
+    set text [string map {"rails unloaded" "Error: no such vector xdut.vrefh\nrails unloaded"} \
+        [tcltest::viewFile [file join $cases linearity_clean.log]]]
+    lassign [run_log [makeFile $text error.log]] status figures output
+    list $status [string match {*reports "error: no such vector xdut.vrefh"*} $output]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -59,3 +59,46 @@ write_case complement $errors
 # Failures: a sweep that stops at code 1000 and one with a corrupted number at code 517
 write_case truncated {} 1.0 1000
 write_case garbled {} 1.0 1024 {517 "517 -0.001a6484 2.0989660 0.6005170"}
+
+# ngspice logs of the bench: the rail search, the sweep and the eight cold operating points
+set analysis "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n\nUsing KLU as Direct Linear Solver"
+set fallback "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+set checks [string repeat "$analysis\n$fallback\n\nNo. of Data Rows : 1\n" 8]
+
+# Write one log from its parts
+proc write_log {name parts} {
+    global here
+    set path [file join $here linearity_$name.log]
+    set file [open $path w]
+    puts -nonewline $file [join $parts \n]
+    close $file
+    puts "wrote $path"
+}
+
+set head "\nNote: No compatibility mode selected!\n\n\nCircuit: * run at ss, 2.7 v, 125 c, res bcs, cap wcs, hbt wcs\n"
+set search "$analysis\n\nNo. of Data Rows : 21\nrails unloaded at 2.09979 V and 0.600007 V"
+set tail "Note: Simulation executed from .control section \n"
+
+# A clean run: only the eight checked codes fall back
+write_log clean [list $head $search $analysis "\nNo. of Data Rows : 2048" $checks $tail]
+
+# Two points of the sweep fall back as well, one through every fallback in turn. A model
+# warning on stderr cuts into the notes, as ngspice writes them.
+set warning "OSDI(debug) n.xdut.xcore.xarray.x135.nr1: WARNING: V(i1,c) voltage is greater th"
+set sweep [join [list $analysis $fallback \
+    "Note: Starting dynamic gmin stepping" \
+    "${warning}Warning: Dynamic gmin stepping failed" \
+    "Note: Starting true gmin stepping" \
+    "${warning}Warning: True gmin stepping failed" \
+    "Note: Starting source stepping" \
+    "Warning: source stepping failed" \
+    "${warning}Note: Transient op started" \
+    "Note: Transient op finished successfully" \
+    "\nNo. of Data Rows : 2048"] \n]
+write_log over [list $head $search $sweep $checks $tail]
+
+# A run stopped by its time-out inside a fallback of the sweep
+write_log truncated [list $head $search $analysis "Note: Starting dynamic gmin stepping" $warning]
+
+# A file that is no ngspice log of the bench
+write_log garbled [list "linearity.dat" " 0 -1.4985e+00 2.1 0.6" " 1 -1.4956e+00 2.1 0.6"]
