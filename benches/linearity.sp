@@ -89,6 +89,9 @@ vholds holds 0 1
 * few millivolts of offset Newton then fails at every whole code.
 vholdh holdh 0 2.1
 vholdl holdl 0 0.6
+
+* Strength of the rail holds for the search below, taken to the fourth power so that the
+* steps towards zero shrink with the hold
 vrailholds railholds 0 1
 
 * Hold each rail at its target, every node of each shifter at its level and each switched
