@@ -114,6 +114,12 @@ bholdl xdut.vrefl holdl i = {rail_hold} * v(holds) * pow(v(railholds), 4) * (abs
 .nodeset v(xdut.vrefh)=2.1 v(xdut.vrefl)=0.6
 .option klu
 
+* Give the cold operating points at -0.5 up to 300 Newton iterations. Some mismatch draws
+* need about 190 (tt sample 2 of the default seed), and at the default 100 they fall back to
+* gmin stepping, which the post script counts. Sweep points keep itl2, and the checked codes
+* go straight to gmin stepping.
+.option itl1=300
+
 .control
 set num_threads=1
 save code outp outn xdut.vrefh xdut.vrefl
