@@ -598,3 +598,140 @@ divides its cores between the three faults (8 cores give 2 each). With
 on a clean build. ``make signoff`` now gives signoff half as many jobs again
 as the machine has cores. The CI run of commit 2e1d61c, with 12 jobs, took 28 min 2 s and
 204 CPU-minutes, with a spec phase of 1472 s and a fault phase of 181 s.
+
+Gradient row blind to the segment order
+---------------------------------------
+
+Every N unit sits at the point mirror of its P unit and takes the
+complemented code, so a linear gradient moves OUTP and OUTN by the same
+first-order error, and the differential INL under a 1 % gradient (0.125 LSB)
+equals the INL without any gradient (0.1246 LSB) whatever the order of the
+segments. The ``gradient`` bench now also sweeps the netlist with no
+gradient, and judges each output alone on the code-by-code change that the
+gradient makes in it, against its own endpoint line and in its own LSB of
+1.465 mV (row ``inl_gradient_single``). Plain single-ended INL would include
+each output's own bow from the unequal pMOS and nMOS switch resistances.
+
+``GRADIENT_SEQUENTIAL=1 signoff sim signoff/possum_ladder.toml gradient
+--corner tt`` on the scripts of commit 9229697 gave 0.447 LSB (x) and
+0.278 LSB (y) for the walk. A first cut of the instance-order case took the
+P segment legs in plain x order (t1 to t8 in the left columns), which gave
+1.632 LSB along x. A device generator fills the sites row by row, so the
+instance-order case now takes the leg sites in that order, with every N leg
+at the mirror of its P leg, and gives 0.865 LSB (x) and 1.059 LSB (y).
+
+Device voltages from the SOA check
+----------------------------------
+
+With ``SWSOA=1`` the kit's PSP model prints a line for every device over a
+card limit at every evaluation, 13 million lines in the settling sequence.
+The first ``soa`` run filtered them in Tcl, and the filter, not the
+simulator, set the pace (ngspice ran at a few percent of a core), so awk now
+keeps the worst of each device and limit. The next run listed voltages of up
+to 2e9 V: the operating point's search
+evaluates the devices at iterates far from any solution, so only the reports
+after the initial transient solution count, and the datasheet gives the
+figures as upper bounds. The second run's logic never loaded, because the
+logic front end names its Icarus image under ``$ROOT``, which only signoff's
+own decks expand. Its output stayed at code 512 and a record-length check
+passed it. The bench now copies the bench's includes with their paths made
+absolute, fails on d_cosim's load warnings, and judges the record with the
+settling script, which fails an output that does not follow the codes.
+
+Rail holds that fought the buffer offset
+----------------------------------------
+
+The linearity sweep held each rail at its reference source at the half
+codes. A buffer regulates its rail an offset away from its input, so 10 S
+drove the buffer out of its range at every half code (the high buffer's
+first stage went to 2.43 V at slow_hot, against 1.97 V at the whole codes).
+Newton recovered at the next whole code while the offset stayed small. With
+3 mV forced onto a buffer's input at slow_hot (sample 10001 of seed 1), the
+sweep fell back to gmin stepping 23 times in its first 6 minutes, with about
+64,000 r3_cmc "vmax" warnings and singular-matrix warnings at an array unit's
+inner node and inside the b4 leg switches, the same signature as a draw that
+once ran into the 45-minute time-out. The deck now finds where each buffer
+holds its rail unloaded, by easing the rail holds off in 21 steps from the
+held point at code -0.5, and holds the rails there. Each leg is held at the
+rail tap that its own switch selects, so no switch carries current at a half
+code. Every hold is still exactly zero at every whole code. The same stressed
+sweep of codes -0.5 to 7 now takes 232 Newton iterations and no fallback,
+against 7840 iterations and a fallback at every code, with the whole-code
+outputs equal to 1e-7 V.
+
+The post script now counts the points at which ngspice fell back to gmin
+stepping in the run's log and fails a run with more than the eight codes
+that the hold check re-solves, or with a log that is missing, truncated or
+shows an error. The cold operating point at code -0.5 needed about 190
+Newton iterations in sample 2 of the model bench at tt and fell back at the
+default limit of 100, so operating points get ``itl1=300``. Sweep points keep
+their limit, so a sweep that leaves the solution still fails the count.
+
+``make robustness`` runs linearity at slow_hot and slow_cold with 20 samples
+of seeds 7 and 42 each, and ``scripts/robustness.tcl`` tabulates every run.
+On commit cdb6b9e every one of the 80 runs fell back exactly eight times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Time, four side by side
+     - INL
+     - DNL
+     - Complement error
+     - Hold error
+   * - slow_hot
+     - 40
+     - 126 s to 211 s
+     - 0.201 to 0.373 LSB
+     - 0.046 to 0.184 LSB
+     - 0.051 to 0.367 LSB
+     - at most 0.000147 LSB
+   * - slow_cold
+     - 40
+     - 113 s to 197 s
+     - 0.100 to 0.266 LSB
+     - 0.036 to 0.134 LSB
+     - 0.047 to 0.357 LSB
+     - at most 0.000049 LSB
+
+The failing draw itself was not found again: ten samples of seed 1 at
+slow_hot on the old deck each fell back eight times, and the buffers of the
+80 draws above sat within 1.3 mV of their references.
+
+Drawn leaves
+------------
+
+The first drawing of the level shifter reached the rails 2.39 ns after its
+input at slow_hot, against 1.63 ns on the schematic. With an even finger
+count the generator puts drains on both end stripes, which doubled the drain
+junction of the latch pull-downs, and the latch nodes carried 13 fF to 15 fF
+of wiring. The drain net now takes the inner stripes, the device tops are
+level, and the tracks are 0.25 um wide, which gives 1.94 ns.
+
+At the guard-ring corners the Metal1 patch must run from the side strip
+down to the bottom edge of the bottom strip, or DRC fails M1.a and M1.b.
+Magic's ``FIXED_BBOX`` property is already in micrometres, and scaling it put
+the vss label on a drain, which shorted leg to vss in LVS. A single-finger
+device's lone gate pad is under the Metal1 minimum area, so its straps are at
+least 0.6 um long and reach the via column. A generated cell saved to a
+scratch folder could not be read back by a later ``getcell``, so the scripts
+read each generator cell in place.
+
+Magic extracts every finger as its own device, and every DAC bench took 1.6
+to 2.4 times as long. The DAC now simulates the extracted netlists with the
+parallel fingers merged (see the layout document), which run as fast as the
+schematics.
+
+Model prediction from block runs
+--------------------------------
+
+The model's prediction reads about 0.03 LSB less peak INL than the
+transistors, and the fit from the sweep 0.01 to 0.02 LSB less. On the
+nominal run at tt, taking the rails from the sweep instead of the
+``reference_loop`` run takes the agreement from 0.0363 to 0.0309 LSB, taking
+the switches from the sweep as well gives 0.0296 LSB, and the whole fit
+0.0245 LSB. About half of the difference is R_cl and about half the rails'
+shared metal line, which the fit folds into its switches and which the
+model has no parameter for.

@@ -245,17 +245,24 @@ Drawn leaves in the DAC
 
 In ``signoff/possum_ladder.toml`` the leg switch and the level shifter have
 their layout keys beside the array's, so every row of the DAC simulates all
-three as extracted (capacitance only). The extracted netlists keep every
-inner net name that the linearity holds use. Extraction gives every finger
-its own device, so the 44 switches and 21 shifters hold 1,204 PSP devices in
-place of the schematics' 466, and each transistor bench takes 1.6 to 2.4
-times as long.
+three as drawn. Magic extracts every finger as its own device, which gives
+the 44 switches and 21 shifters 1,204 PSP devices in place of the
+schematics' 466 and makes each transistor bench 1.6 to 2.4 times as long.
+The DAC therefore simulates the netlists that ``make layout`` writes to
+``build/merged/``: ``signoff extract`` (capacitance only) followed by
+``scripts/merge_fingers.tcl``, which joins the parallel fingers of each
+device into one device of the same total width and finger count, with the
+drawn drain and source areas and perimeters summed, as LVS joins them. The
+wiring capacitance is kept as extracted, and the configuration names these
+files in its ``extracted`` keys. The extracted netlists keep every inner net
+name that the linearity holds use.
 
-The table compares single runs at tt of the configuration of commit dcecebf
-(``signoff sim signoff/possum_ladder.toml BENCH --corner tt``, with
-``--samples 0`` for linearity) with the same command on the configuration of
-commit 8b8e15e, in which the switches and shifters are still schematics. Both
-were run on the same build, one run at a time.
+The first table compares single runs at tt of the configuration of commit
+dcecebf, with every finger its own device (``signoff sim
+signoff/possum_ladder.toml BENCH --corner tt``, with ``--samples 0`` for
+linearity), with the same command on the configuration of commit 8b8e15e,
+in which the switches and shifters are still schematics. Both were run on the
+same build, one run at a time.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +270,7 @@ were run on the same build, one run at a time.
    * - Bench
      - Figure
      - Schematic leaves
-     - Drawn leaves
+     - Drawn leaves, unmerged
    * - settling
      - settle_ns
      - 43.566 ns
@@ -309,5 +316,10 @@ were run on the same build, one run at a time.
      - 162 s
      - 317 s
 
-Both linearity runs fall back to gmin stepping exactly eight times, once for
-each code that the hold check re-solves with the holds off.
+With the fingers merged, ``signoff sim signoff/possum_ladder.toml linearity
+--corner tt --samples 0`` on commit 32a9a4a gives the same INL (0.1246 LSB),
+DNL (0.0491 LSB) and complement error (0.019 LSB) in 178 s, against 177 s for
+the same command with ``--schematic`` run beside it, and the settling bench
+gives 43.35 ns at tt on commit bf48989. Every linearity run falls back to
+gmin stepping exactly eight times, once for each code that the hold check
+re-solves with the holds off.

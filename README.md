@@ -14,7 +14,11 @@ leaves under the 200 kohm loads. One LSB is 2.93 mV differential. The fifteen
 unit segments of each ladder are placed in random-walk order, with the P and
 N units interleaved, so that resistor gradients average out instead of
 accumulating (W. Khalil et al., "A Highly Integrated Analog Front-End for
-3G", IEEE JSSC vol. 38 no. 5, 2003, Section III-A).
+3G", IEEE JSSC vol. 38 no. 5, 2003, Section III-A). Every N unit sits at the
+point mirror of its P unit, so a linear gradient cancels in OUTP - OUTN
+whatever the segment order. The random walk is what keeps each output's own
+error small under a gradient, and the gradient bench judges each output alone
+as well.
 
 ```
 make            # the whole circuit with its logic at tt, printing its figures
@@ -26,12 +30,15 @@ takes dac_logic through the stock OpenROAD flow into `build/flow`.
 `doc/datasheet.rst` is the user's datasheet: pins, operating conditions,
 every figure with its source, gain, offset, currents, noise and plots.
 
-Outside CI, `make layout` draws the array, `make crossings` runs the block
-benches at five crossing corners (`doc/crossings.rst`), `make
-gradient-order` adds the gradient with the units in instance order,
-`make holds` rewrites the linearity sweep's continuation holds, and `make
-plots` draws the datasheet's plots into `doc/` with gnuplot from the run
-folders of the last `signoff run`.
+Outside CI, `make layout` draws the array, the leg switch and the level
+shifter, `make crossings` runs the block benches at five crossing corners
+(`doc/crossings.rst`), `make gradient-order` adds the gradient with the P
+segments in instance order and every N unit at its mirror site, `make soa`
+lists every device over the model cards' voltage limits at fast_hot,
+`make robustness` runs linearity at both slow corners with 20 samples of
+two other seeds, `make holds` rewrites the linearity sweep's continuation
+holds, and `make plots` draws the datasheet's plots into `doc/` with gnuplot
+from the run folders of the last `signoff run`.
 
 ## Block diagram
 
