@@ -614,7 +614,8 @@ each output's own bow from the unequal pMOS and nMOS switch resistances.
 
 ``GRADIENT_SEQUENTIAL=1 signoff sim signoff/possum_ladder.toml gradient
 --corner tt`` on the scripts of commit 9229697 gave 0.447 LSB (x) and
-0.278 LSB (y) for the walk. A first cut of the instance-order case took the
+0.278 LSB (y) for the walk, and ``make gradient-order`` on commit 32a9a4a,
+with the drawn leaves, the same figures. A first cut of the instance-order case took the
 P segment legs in plain x order (t1 to t8 in the left columns), which gave
 1.632 LSB along x. A device generator fills the sites row by row, so the
 instance-order case now takes the leg sites in that order, with every N leg

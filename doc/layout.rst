@@ -83,9 +83,27 @@ resistance (6.4 ohm a leg by the script's figure) is not in the simulations.
    * - 
      - ``array``, slow_hot and fast_hot
      - 0.176 LSB
-   * - DAC INL, 1 % gradient at the drawn positions
-     - ``gradient``, tt, ``make gradient-order`` on commit 5189dd5
-     - 0.125 LSB (0.891 LSB in instance order)
+   * - DAC INL, 1 % gradient at the drawn positions, OUTP - OUTN
+     - ``gradient``, tt, ``make gradient-order`` on commit 32a9a4a
+     - 0.125 LSB (0.124 LSB in instance order)
+   * - INL of the change that the gradient makes in one output alone
+     - the same run
+     - 0.447 LSB along x and 0.278 LSB along y (0.867 LSB and 1.059 LSB in
+       instance order)
+
+Every N unit sits at the point mirror of its P unit about the array centre,
+so a linear gradient moves OUTP and OUTN by the same first-order error and
+cancels in OUTP - OUTN whatever the order of the segments. The differential
+figure under the gradient is therefore the DAC's own INL (0.1246 LSB with no
+gradient in the same run), and it does not depend on the order. The random
+walk is judged on each output alone: the ``gradient`` bench sweeps the same
+netlist once more with no gradient, and takes the INL of the code-by-code
+change that the gradient makes in OUTP, and in OUTN, against its own endpoint
+line, in an output's own LSB of 1.465 mV (row ``inl_gradient_single``, at
+most 1.0 LSB). In the instance-order case of ``make gradient-order`` the P
+segments fill their sites row by row, as a device generator would place them,
+and every N unit moves with its P unit to the mirror site. The walk keeps each
+output's change under half of what that order gives.
 
 
 Leg switch
