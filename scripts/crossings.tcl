@@ -22,7 +22,7 @@ set benches {
     leg_switch     benches/leg_switch.sp     {{}}              {}
     buffer_step    benches/buffer_step.sp    {{}}              {}
     reference_loop benches/reference_loop.sp {code=0 code=512} {}
-    array          benches/array.sp          {{}}              {tclsh scripts/linearity.tcl array.dat}
+    array          benches/array.sp          {{}}              {tclsh scripts/linearity.tcl -points 1024 -fallbacks 0 array.dat}
 }
 
 # Write the configuration

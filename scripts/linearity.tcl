@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Static linearity from the code sweep
 #
-# Usage: tclsh scripts/linearity.tcl ?sweep? ?holds? ?log?   (default $SIGNOFF_DIR/linearity.dat)
+# Usage: tclsh scripts/linearity.tcl ?-points N? ?-fallbacks N? ?sweep? ?holds? ?log?
+#   (default $SIGNOFF_DIR/linearity.dat, a sweep of 2048 half-code points, 8 fallbacks)
 #
 # Relative files are looked up in $SIGNOFF_DIR when they are not in the current folder.
 # Under signoff the ngspice log defaults to $SIGNOFF_DIR/run.log and is always read.
@@ -14,6 +15,23 @@ set refLow 0.6
 
 # Only the codes re-solved cold after the sweep may fall back, one point each
 set fallbackLimit 8
+set sweepPoints 2048
+
+# Take the options of a sweep of another length, such as the array's own
+while {[string match -* [lindex $argv 0]]} {
+    lassign $argv option value
+    if {$option ni {-points -fallbacks} || ![string is integer -strict $value] || $value < 0} {
+        puts stderr "linearity: usage: tclsh scripts/linearity.tcl ?-points N? ?-fallbacks N? ?sweep? ?holds? ?log?"
+        exit 2
+    }
+    if {$option eq "-points"} {
+        set sweepPoints $value
+    } else {
+        set fallbackLimit $value
+    }
+    set argv [lrange $argv 2 end]
+    set argc [llength $argv]
+}
 
 if {$argc > 0} {
     set path [measure::run_file [lindex $argv 0]]
@@ -55,12 +73,12 @@ if {$argc > 2} {
 }
 if {$logPath ne ""} {
     puts "linearity: reading $logPath"
-    if {[catch {measure::gmin_fallbacks $logPath} result]} {
+    if {[catch {measure::gmin_fallbacks $logPath $sweepPoints} result]} {
         puts stderr "linearity: $result"
         exit 1
     }
     puts [format "gmin_fallbacks = %d" [dict get $result fallbacks]]
-    if {[catch {measure::check_fallbacks $logPath $fallbackLimit} message]} {
+    if {[catch {measure::check_fallbacks $logPath $fallbackLimit $sweepPoints} message]} {
         puts stderr "linearity: $message"
         exit 1
     }

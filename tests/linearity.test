@@ -330,5 +330,49 @@ test log-error {an ngspice error in the log fails} -body {
 } -result {1 1}
 
 set failed $::tcltest::numTests(Failed)
+# The array's own bench sweeps 1024 codes with no holds, so no point may fall back
+proc run_array {log options} {
+    global cases script
+    set folder [file join [temporaryDirectory] array_run]
+    file mkdir $folder
+    file copy -force [file join $cases $log] [file join $folder run.log]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status 0
+    if {[catch {exec tclsh $script {*}$options [file join $cases linearity_step.dat] 2>@1} output details]} {
+        set status [lindex [dict get $details -errorcode] 2]
+    }
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    file delete -force $folder
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+test array-clean {a clean 1024-point sweep passes with its own options} -body {
+    lassign [run_array linearity_array.log {-points 1024 -fallbacks 0}] status figures
+    list $status [dict get $figures gmin_fallbacks] [dict exists $figures inl_lsb]
+} -result {0 0 1}
+
+test array-default {the DAC's defaults refuse a sweep of 1024 points} -body {
+    lassign [run_array linearity_array.log {}] status figures output
+    list $status [dict exists $figures inl_lsb] [string match "*no finished sweep of 2048 points*" $output]
+} -result {1 0 1}
+
+test array-over {one fallback in the array's sweep fails} -body {
+    lassign [run_array linearity_array_over.log {-points 1024 -fallbacks 0}] status figures output
+    list $status [dict exists $figures inl_lsb] [string match "*1 points fell back to gmin stepping, over 0*" $output]
+} -result {1 0 1}
+
+test bad-option {an option without a count fails} -body {
+    lassign [run_array linearity_array.log {-points many}] status figures output
+    list $status [string match "*usage*" $output]
+} -result {2 1}
+
 cleanupTests
 exit [expr {$failed > 0}]

@@ -100,5 +100,9 @@ write_log over [list $head $search $sweep $checks $tail]
 # A run stopped by its time-out inside a fallback of the sweep
 write_log truncated [list $head $search $analysis "Note: Starting dynamic gmin stepping" $warning]
 
+# The array's own bench: one sweep of 1024 codes, clean and with one point falling back
+write_log array [list $head $analysis "\nNo. of Data Rows : 1024" $tail]
+write_log array_over [list $head $analysis $fallback "\nNo. of Data Rows : 1024" $tail]
+
 # A file that is no ngspice log of the bench
 write_log garbled [list "linearity.dat" " 0 -1.4985e+00 2.1 0.6" " 1 -1.4956e+00 2.1 0.6"]

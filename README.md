@@ -150,15 +150,19 @@ CLK, with the 4-to-15 thermometer decoder ahead of it, and RST_N loads code
 test in Icarus (`make logic`), and its OpenROAD flow (`make flow`), with
 their figures.
 
-## Resistor array layout
+## Layout
 
 ![The drawn resistor array](doc/rdac_array.png)
 
 `make layout` draws both ladders' rppd units with their dummies in Magic
 from `layout/rdac_array.tcl`, at the sites of the placement table
-`layout/placement.tcl`, and writes `build/layout/rdac_array.gds`.
-`doc/layout.rst` describes the drawing, the pins, the leg wiring and the
-array's own sign-off configuration.
+`layout/placement.tcl`, and the leg switch and the level shifter from the
+kit's MOS generators (`layout/leg_switch.tcl`, `layout/level_shifter.tcl`),
+and writes their GDS to `build/layout/`. It then extracts both leaves and
+merges each device's parallel fingers into one device
+(`scripts/merge_fingers.tcl`, `build/merged/`), which is what every row of
+the DAC simulates. `doc/layout.rst` describes the drawings, the pins, the
+leg wiring, the merged netlists and each cell's own sign-off configuration.
 
 ## Layout of the repository
 
@@ -168,10 +172,10 @@ array's own sign-off configuration.
 | `rtl/` | `dac_logic.sv` and its d_cosim wrapper |
 | `model/` | `possum_ladder.va`, the Verilog-A model of both ladders and rails (`doc/model.rst`) |
 | `benches/` | ngspice decks, the logic front end for d_cosim, the code sequences, and the Icarus testbenches in `benches/logic/` |
-| `scripts/` | Tcl measurements (linearity, settling, whole-circuit error, start-up, spectrum), the model's extraction and benches, the logic and flow benches, the array generator, the datasheet plots, and the Python helpers that add EXTBlock, read the unit positions and draw the array's picture |
-| `layout/` | `placement.tcl`, the placement table of the resistor array, `rdac_array.tcl`, the Magic script that draws it, and `flow/`, the OpenROAD flow configuration of dac_logic |
+| `scripts/` | Tcl measurements (linearity, settling, whole-circuit error, start-up, spectrum, gradient, device voltages), the model's extraction, block runs and benches, the logic and flow benches, the array generator, the finger merge, the robustness table, the datasheet plots, and the Python helpers that add EXTBlock, read the unit positions and draw the cells' pictures |
+| `layout/` | `placement.tcl`, the placement table of the resistor array, `rdac_array.tcl`, the Magic script that draws it, `leg_switch.tcl`, `level_shifter.tcl` and their shared `mos_row.tcl`, and `flow/`, the OpenROAD flow configuration of dac_logic |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits, and `pending` |
+| `signoff/` | the configurations of the DAC and of each drawn cell, the locked limits, and `pending` |
 | `doc/` | the design review, the design notes, the results and the crossing runs |
 
 ## Running one bench
