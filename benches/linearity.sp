@@ -114,6 +114,18 @@ bholdl xdut.vrefl holdl i = {rail_hold} * v(holds) * pow(v(railholds), 4) * (abs
 .nodeset v(xdut.vrefh)=2.1 v(xdut.vrefl)=0.6
 .option klu
 
+* Start the buffers and the bias tree near their operating points too, the nodes that
+* hang from VDD relative to it. Without these guesses the cold operating points at -0.5
+* fell back to gmin stepping in sample 6 of the default seed at tt, even with 300
+* iterations, and took about 500 iterations each. A nodeset only seeds the first
+* iterations, so it leaves every solution as it is.
+.nodeset v(xdut.xcore.xbufh.n1)={vdd - 0.75} v(xdut.xcore.xbufh.nz)={vdd - 0.75}
++ v(xdut.xcore.xbufh.dio)={vdd - 0.86} v(xdut.xcore.xbufh.tail)=1.09 v(xdut.xcore.bufh_out)=2.1
+.nodeset v(xdut.xcore.xbufl.n1)=0.72 v(xdut.xcore.xbufl.nz)=0.72 v(xdut.xcore.xbufl.dio)=0.84
++ v(xdut.xcore.xbufl.tail)=1.48 v(xdut.xcore.bufl_out)=0.6
+.nodeset v(xdut.xcore.xbias.pd)={vdd - 0.99} v(xdut.xcore.bias_hi)=1.06
++ v(xdut.xcore.bias_lo)={vdd - 1.14} v(ibias)=0.92
+
 * Give the cold operating points at -0.5 up to 300 Newton iterations. Some mismatch draws
 * need about 190 (tt sample 2 of the default seed), and at the default 100 they fall back to
 * gmin stepping, which the post script counts. Sweep points keep itl2, and the checked codes
