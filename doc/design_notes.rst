@@ -736,3 +736,34 @@ the switches from the sweep as well gives 0.0296 LSB, and the whole fit
 0.0245 LSB. About half of the difference is R_cl and about half the rails'
 shared metal line, which the fit folds into its switches and which the
 model has no parameter for.
+
+Cold operating points of the linearity sweep
+--------------------------------------------
+
+The first CI run with the fallback count (commit f8fa3fb) failed sample 6 of
+the default seed at tt: 10 fallbacks. The cold operating point at code -0.5
+that starts the rail search, and the one that starts the sweep itself, each
+fell back to gmin stepping after 300 Newton iterations and took about 500
+iterations in all. The buffers' inner nodes and the bias tree started at
+0 V. ``benches/linearity.sp`` now seeds them with ``.nodeset`` (the nodes that
+hang from VDD relative to it), and the same deck then needs 73 iterations for
+the rail search and no fallback. Four draws at the four corners went from 97
+to 114 iterations down to 74 to 76 for the rail search. A nodeset only seeds
+the first iterations of an operating point, and the run's eight re-solved
+codes and its figures are the same as before (INL 0.2353 LSB, hold error
+0.000060 LSB).
+
+The eight re-solved codes take about 6,900 Newton iterations at tt, a third
+of a run, because each goes through dynamic gmin stepping from cold with the
+holds off. ``gminfactor=100`` gave 6,784 and ``gminfactor=1000`` 7,841, and
+source stepping failed at five of the eight codes, so the check is left as it
+is.
+
+Solver of the array and reference-loop benches
+----------------------------------------------
+
+The array bench ran with ngspice's default sparse solver and took 45 s a run
+at tt (3,232 Newton iterations), 40 runs a CI run. With KLU the same deck
+takes 3 s with the same iterations and the same written outputs. The
+``reference_loop`` bench took 57 s at tt and takes 32 s with KLU, with every
+figure the same to 0.02 %, and it still converges at slow_cold and fast_hot.
