@@ -81,7 +81,7 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 * with a millivolt of random offset is driven out of its range at the half codes, and
 * some mismatch samples then fall back to gmin stepping at hundreds of codes.
 vholds holds 0 1
-.param rail_hold=10 latch_hold=10
+.param rail_hold=10 latch_hold=10 check_code=0
 
 * Rail hold targets, set by the control block to where each buffer holds its rail
 * unloaded. A target at the reference itself is a buffer offset away from where the
@@ -127,9 +127,9 @@ bholdl xdut.vrefl holdl i = {rail_hold} * v(holds) * pow(v(railholds), 4) * (abs
 + v(xdut.xcore.bias_lo)={vdd - 1.14} v(ibias)=0.92
 
 * Give the cold operating points at -0.5 up to 300 Newton iterations. Some mismatch draws
-* need about 190 (tt sample 2 of the default seed), and at the default 100 they fall back to
-* gmin stepping, which the post script counts. Sweep points keep itl2, and the checked codes
-* go straight to gmin stepping.
+* needed about 190 before the nodesets above (tt sample 2 of the default seed), and at the
+* default 100 they fall back to gmin stepping, which the post script counts. Sweep points
+* keep itl2.
 .option itl1=300
 
 .control
@@ -176,14 +176,18 @@ set wr_singlescale
 set wr_precision=10
 wrdata linearity.dat diff vrefh vrefl
 
-* Re-solve eight codes by operating point with every hold off. Each starts cold and goes
-* straight to gmin stepping, which saves the 100 direct Newton iterations that fail first.
-alter vholds dc=0
-option noopiter
+* Re-solve eight codes by operating point with every hold off. Each starts from the nodesets
+* of benches/latch_holds.inc, the logic levels that its code asks for, and not from the sweep,
+* so a hold that is not zero at a written code still moves the sweep away from the re-solved
+* point. From 0 V each code took about 860 iterations through gmin stepping, and from these
+* levels it takes about 15. reset reads the nodesets again and keeps the mismatch sample.
 let checked = vector(8)
 let resolved = vector(8)
 let k = 0
 foreach value 0 63 64 511 512 959 960 1023
+  alterparam check_code=$value
+  reset
+  alter vholds dc=0
   alter vcode dc=$value
   op
   let {$sweep}.resolved[{$sweep}.k] = v(outp) - v(outn)

@@ -767,3 +767,22 @@ at tt (3,232 Newton iterations), 40 runs a CI run. With KLU the same deck
 takes 3 s with the same iterations and the same written outputs. The
 ``reference_loop`` bench took 57 s at tt and takes 32 s with KLU, with every
 figure the same to 0.02 %, and it still converges at slow_cold and fast_hot.
+
+Re-solved codes started from their logic levels
+-----------------------------------------------
+
+Each code that the linearity bench re-solves with the holds off started from
+0 V and went through dynamic gmin stepping, about 860 Newton iterations a
+code and a third of a run. The same operating point started from nodesets at
+the logic levels that the code asks for (every held node, written by
+``scripts/latch_holds.tcl`` from the same targets as the holds, with the code
+in the parameter ``check_code``) converges in 14 iterations to the same
+output within 1e-9 V. The check now sets ``check_code``, reads the nodesets
+again with ``reset`` and solves each code from them with every hold off. The
+nodesets come from the decode and never from the sweep, so a hold that is not
+zero at a written code still moves the sweep away from the re-solved point
+and fails the run, and a latch that the sweep left in the wrong state is
+found as well. ``signoff sim signoff/possum_ladder.toml linearity --corner tt
+--samples 0`` takes 139 s in place of about 200 s, with the same INL, DNL
+and complement error, no fallback to gmin stepping, and a hold error of
+0.000001 LSB. The spectrum bench re-solves its checked codes the same way.

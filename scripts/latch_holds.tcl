@@ -26,6 +26,10 @@ set dut xdut
 set codeNet code
 set switchNet holds
 set strength latch_hold
+set checkParam check_code
+set refHigh 2.1
+set refLow 0.6
+set supplies [dict create vdd {vdd} vddl {vdd_logic}]
 
 # Read a SPICE file into logical lines, continuations joined, comments dropped
 proc spice_lines {path} {
@@ -192,9 +196,18 @@ proc pin_bit {pin} {
     error "latch_holds: no decode source drives $pin through a resistor"
 }
 
+# Return a target written in the bench's parameters for the code that the checks re-solve
+# The checks start each code from these levels as nodesets: the logic levels that the code
+# asks for, taken from the decode and never from the sweep.
+proc guess {target} {
+    global codeNet checkParam
+    return [string map [list "v($codeNet)" $checkParam] $target]
+}
+
 # Write one hold per node and shifter
 set shifters [find_shifters $topCell "$dut." $topMap]
 set holds {}
+set guesses {}
 set factor "(abs(v($codeNet) - floor(v($codeNet) + 0.5)) > 0.25)"
 foreach shifter $shifters {
     lassign $shifter path portmap
@@ -207,6 +220,7 @@ foreach shifter $shifters {
         set level [expr {[follows_input $node] ? $bit : "(1 - $bit)"}]
         set name "bh_[string map {. _} [string range $path [string length $dut.] end]]_$node"
         lappend holds "$name $net 0 i = {$strength} * v($switchNet) * $factor * (v($net) - v($supply) * $level)"
+        lappend guesses "v($net)={[guess "[dict get $supplies $supply] * $level"]}"
     }
 }
 
@@ -250,6 +264,7 @@ foreach instance [dict get $subckts possum_core instances] {
     set tapHigh $corePath$high
     set tapLow $corePath$low
     lappend holds "$hold * (v($net) - v($tapLow) * $gateHigh - v($tapHigh) * (1 - $gateHigh))"
+    lappend guesses "v($net)={[guess "$refLow * $gateHigh + $refHigh * (1 - $gateHigh)"]}"
     incr legs
 }
 if {$legs != 42} {
@@ -264,5 +279,10 @@ puts $file "* and the decode in benches/linearity.sp. Edit those and regenerate.
 puts $file ""
 puts $file "* [llength $shifters] shifters and $legs legs, [llength $holds] holds ($scope shifter nodes)"
 puts $file [join $holds \n]
+puts $file ""
+puts $file "* starting levels of the re-solved codes, for the code in $checkParam"
+foreach guess $guesses {
+    puts $file ".nodeset $guess"
+}
 close $file
 puts "latch_holds: wrote [llength $holds] holds for [llength $shifters] shifters to $output"

@@ -41,7 +41,8 @@ foreach name {extraction holds model_sweep spectrum spectrum_db} {
 }
 
 # Write the transistor run: the linearity circuit stepped through the extraction codes
-# in half codes, then the checked codes re-solved cold with every hold off
+# in half codes, then the checked codes re-solved with every hold off, each from the
+# logic levels that its code asks for
 if {[catch {ladder::index_body $ladder::codes} body]} {
     fail $body
 }
@@ -55,11 +56,11 @@ set lines [list "* possum-ladder transistor points for the model" \
     "dc vindex -0.5 [expr {[llength $ladder::codes] - 1}] 0.5" "set sweep = \$curplot" \
     "set wr_singlescale" "set wr_precision=10" "set wr_vecnames" \
     "wrdata [dict get $files extraction] [join $probes]" "unset wr_vecnames" \
-    "alter vholds dc=0" "option noopiter" \
     "let resolved = vector([llength $checked])" "let checked = vector([llength $checked])"]
 set k 0
 foreach code $checked {
-    lappend lines "alter vindex dc=[lsearch -exact $ladder::codes $code]" "op" \
+    lappend lines "alterparam check_code=$code" "reset" "alter vholds dc=0" \
+        "alter vindex dc=[lsearch -exact $ladder::codes $code]" "op" \
         "let \{\$sweep\}.resolved\[$k\] = v(outp) - v(outn)" \
         "let \{\$sweep\}.checked\[$k\] = $code" "setplot \$sweep"
     incr k

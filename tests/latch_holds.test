@@ -70,6 +70,23 @@ test scope-unknown {an unknown scope fails} -body {
     catch {exec tclsh $generator [file join [temporaryDirectory] holds_bad.inc] some} message
 } -result 1
 
+# The checks start each re-solved code from nodesets that follow the same targets as the holds
+test guess-count {one nodeset for each held node} -body {
+    llength [regexp -all -inline -line {^\.nodeset v\(xdut\.\S+\)=\{} [generate guesses]]
+} -result 231
+
+test guess-levels {a set bit starts x low, g high, the P leg at 2.1 V and the N leg at 0.6 V} -body {
+    set text [generate guess_levels]
+    list [regexp -line {^\.nodeset v\(xdut\.xcore\.xls_t3\.x\)=\{vdd \* \(1 - \(floor\(\(check_code \+ 0\.75\) / 64\) > 2\.5\)\)\}$} $text] \
+        [regexp -line {^\.nodeset v\(xdut\.xcore\.g_t3\)=\{vdd \* \(floor\(\(check_code \+ 0\.75\) / 64\) > 2\.5\)\}$} $text] \
+        [regexp -line {^\.nodeset v\(xdut\.xcore\.sp_t3\)=\{0\.6 \* \(1 - \(floor\(\(check_code \+ 0\.75\) / 64\) > 2\.5\)\) \+ 2\.1 \* \(1 - \(1 - } $text] \
+        [regexp -line {^\.nodeset v\(xdut\.xcore\.sn_t3\)=\{0\.6 \* \(floor\(\(check_code \+ 0\.75\) / 64\) > 2\.5\) \+ 2\.1 \* \(1 - } $text]
+} -result {1 1 1 1}
+
+test guess-no-sweep {no nodeset reads a node of the circuit or the code source} -body {
+    regexp -all -line {^\.nodeset .*=\{.*v\(} [generate guess_nodes]
+} -result 0
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
