@@ -176,9 +176,10 @@ Performance
 
 The table gives the worst figure of each row over its corners, mismatch
 samples, codes and temperatures, from the CI run named under `Sources of
-the figures`_. Every row on transistors simulates the resistor array as
-extracted from its drawn layout (capacitance only) and the other blocks as
-schematics with estimated wire loads.
+the figures`_. Every row on transistors simulates the resistor array, the
+leg switches and the level shifters as extracted from their drawn layouts
+(capacitance only, with each device's parallel fingers merged) and the
+buffers and bias tree as schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +191,7 @@ schematics with estimated wire loads.
      - Source
    * - DNL, 10 fixed-seed mismatch samples a corner
      - 0.75 LSB
-     - 0.194 LSB
+     - 0.191 LSB
      - fast_hot
      - transistors
    * - Missing codes
@@ -200,34 +201,40 @@ schematics with estimated wire loads.
      - transistors
    * - INL, 10 fixed-seed mismatch samples a corner
      - 1.5 LSB (1.0 LSB stretch)
-     - 0.352 LSB
+     - 0.354 LSB
      - slow_hot
      - transistors
    * - INL with a 1 % linear sheet gradient across the drawn array, no
-       mismatch
+       mismatch, OUTP - OUTN
      - 1.0 LSB
      - 0.125 LSB
      - tt
      - transistors
+   * - INL of the change that the same gradient makes in OUTP alone or
+       OUTN alone, in an output's own LSB of 1.465 mV
+     - 1.0 LSB
+     - 0.447 LSB
+     - tt, gradient along x
+     - transistors
    * - Complement error, all 512 code pairs, 10 mismatch samples a corner
      - 0.5 LSB
-     - 0.303 LSB
+     - 0.297 LSB
      - slow_cold
      - transistors
    * - Step settled to 1 LSB (six steps, among them full scale both ways
        and one LSB each way across mid-scale)
      - 120 ns
-     - 52.7 ns
+     - 53.1 ns
      - slow_hot
      - transistors
    * - Phase margin of the VREFH buffer at codes 0 and 512
      - 55 deg
-     - 65.3 deg
+     - 66.3 deg
      - fast_hot, code 0
      - transistors
    * - Phase margin of the VREFL buffer at codes 0 and 512
      - 55 deg
-     - 71.1 deg
+     - 70.9 deg
      - fast_hot, code 0
      - transistors
    * - Full-scale shift as VDD spans 2.7 V to 3.6 V, at -40 C and 125 C
@@ -252,13 +259,14 @@ schematics with estimated wire loads.
      - transistors
    * - Start-up to ready, VDDL 1 us behind VDD, reset held
      - 10 us
-     - 1.79 us
+     - 1.81 us
      - slow_cold
      - transistors
-   * - Model INL against transistor INL, code by code, 3 mismatch samples
+   * - Model INL against transistor INL, code by code, 3 mismatch samples,
+       switches and rails predicted from block runs
      - 0.25 LSB
-     - 0.025 LSB
-     - tt, sample 3
+     - 0.040 LSB
+     - tt, sample 2
      - model and transistors
    * - SFDR, 300 kHz full-scale sine at 5 MS/s (stretch)
      - 60 dB
@@ -277,9 +285,15 @@ schematics with estimated wire loads.
      - hold at fast
      - routed netlist
 
-The drawn array alone, driven at its 44 leg pins through 85 ohm, gives at
-most 0.202 LSB of INL over 10 mismatch samples at each corner (slow_cold),
-from a run outside CI, because signoff does not yet run that row.
+The drawn cells are also signed off on their own in the same CI run. The
+array alone, driven at its 44 leg pins through 85 ohm, gives at most
+0.202 LSB of INL over 10 mismatch samples at each corner (slow_cold, limit
+1.5 LSB). The extracted leg switch, with its wire resistance, passes 2.1 V
+through its pMOS with at most 91.8 ohm and 0.6 V through its nMOS with at
+most 95.8 ohm (slow_hot, limit 100 ohm). The extracted level shifter, loaded
+by a leg switch on each output through the gate wire, takes g and gb past
+10 % and 90 % of VDD at most 1.94 ns after its input edge (slow_hot, limit
+2 ns).
 
 Every row at every corner is in ``results.rst``, which ``make datasheet``
 generates from the same CI run's ``values.csv``.
@@ -414,16 +428,15 @@ Sources of the figures
 ----------------------
 
 Every figure of the performance tables comes from the CI job, ``make test``
-on a clean clone with an empty HOME, of commit 2e1d61c on 2026-12-21. The
-runs of commits 7501bd5 and 5b84491 gave the same figures to the last
-printed digit.
-signoff judged the configuration ``signoff/possum_ladder.toml`` as SIGNOFF
-PASS in that run. The model bench runs the transistor sweep and the model
-in the same job, and the spectrum bench takes the model's parameters from a
-short transistor run at each corner. The noise figures come from
-``signoff sim signoff/possum_ladder.toml noise --corner tt`` on commit
-07033af, the array's stand-in INL from ``signoff sim
-signoff/rdac_array.toml array --samples 10`` at each corner on commit
-ff30eb5, and the logic's power from the ``flow`` bench of the CI run. Rows
-that are not met, and the plan's own figures that are not, are listed in
+on a clean clone with an empty HOME, of commit 9a1cb8e on 2026-12-21.
+signoff judged all four configurations (``signoff/possum_ladder.toml``,
+``signoff/rdac_array.toml``, ``signoff/leg_switch.toml`` and
+``signoff/level_shifter.toml``) as SIGNOFF PASS in that run. The model bench
+runs the leg_switch and reference_loop block runs, the transistor sweep and
+the model in the same job, and the spectrum bench takes the model's
+parameters from a short transistor run at each corner. The noise figures
+come from ``signoff sim signoff/possum_ladder.toml noise --corner tt`` on
+commit 07033af, the device ratings from ``make soa`` on commit 66b1c1f, and
+the logic's power from the ``flow`` bench of the CI run. Rows that are not
+met, and the plan's own figures that are not, are listed in
 ``signoff/pending``.

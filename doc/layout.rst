@@ -61,11 +61,12 @@ codes. The planted fault ``unit_short`` draws one unit 1 um short and must fail
 LVS. In ``signoff/possum_ladder.toml`` the array has its layout key, so every
 row of the DAC simulates the extracted array.
 
-In the CI run of commit b74b8e0 DRC and LVS pass, and the planted fault
-fails LVS. signoff refuses the ``array_inl`` row itself, as ``signoff/pending``
-explains, so ``signoff run signoff/rdac_array.toml`` ends in SIGNOFF OPEN. The
-drawn array is 170 um by 659 um (112,354 um2), and extraction finds 6.79 pF
-of wiring capacitance. Extraction is capacitance only, so the leg wiring's
+In the CI run of commit 9a1cb8e DRC, LVS and the ``array_inl`` row pass, the
+planted fault fails LVS, and ``signoff run signoff/rdac_array.toml`` ends in
+SIGNOFF PASS. The array bench solves with KLU and allows no fallback to gmin
+stepping (``scripts/linearity.tcl -points 1024 -fallbacks 0``). The drawn
+array is 170 um by 659 um (112,354 um2), and extraction finds 6.79 pF of
+wiring capacitance. Extraction is capacitance only, so the leg wiring's
 resistance (6.4 ohm a leg by the script's figure) is not in the simulations.
 
 .. list-table::
@@ -75,13 +76,13 @@ resistance (6.4 ohm a leg by the script's figure) is not in the simulations.
      - Run
      - Result
    * - Array INL, 10 fixed-seed mismatch samples
-     - ``array``, tt
+     - ``array``, tt, CI run of commit 9a1cb8e
      - 0.193 LSB
    * - 
-     - ``array``, slow_cold
+     - ``array``, slow_cold, the same run
      - 0.202 LSB
    * - 
-     - ``array``, slow_hot and fast_hot
+     - ``array``, slow_hot and fast_hot, the same run
      - 0.176 LSB
    * - DAC INL, 1 % gradient at the drawn positions, OUTP - OUTN
      - ``gradient``, tt, ``make gradient-order`` on commit 32a9a4a
@@ -183,7 +184,7 @@ Each must stay under 100 ohm at every corner.
      - 82.34 ohm
 
 The rows come from ``signoff run signoff/leg_switch.toml`` on commit cfc9df2,
-which passes, and the schematic line from ``signoff sim
+which passes, and the CI run of commit 9a1cb8e gives the same figures, and the schematic line from ``signoff sim
 signoff/leg_switch.toml leg_switch --corner slow_hot --schematic``. With
 capacitance only, the extracted switch gives the schematic's figures to
 0.001 ohm, so the whole difference is wire resistance. In the rc netlist each
@@ -252,7 +253,8 @@ again in this configuration.
      - 1.630 ns
 
 The rows come from ``signoff run signoff/level_shifter.toml`` on commit
-cfc9df2, which passes, and the schematic line from ``signoff sim
+cfc9df2, which passes, and the CI run of commit 9a1cb8e gives the same
+figures, and the schematic line from ``signoff sim
 signoff/level_shifter.toml level_shifter --corner slow_hot --schematic``. The
 drawn shifter is 0.31 ns slower at slow_hot. The latch nodes x and xb carry
 about 10 fF of wiring each, and their weak pull-ups set the slow edge, so

@@ -199,6 +199,13 @@ names. The bench fails when:
 Results
 ~~~~~~~
 
+In the CI run of commit 9a1cb8e, with the leg switches and level shifters
+extracted as well, the three samples give a prediction agreement
+(``inl_match_lsb``, the row) of 0.0367, 0.0400 and 0.0387 LSB and a fit
+agreement (``sweep_inl_match_lsb``) of 0.0243, 0.0245 and 0.0248 LSB, against
+the 0.25 LSB limit. The tables below come from the earlier runs named
+under them.
+
 The figures below come from
 ``signoff sim signoff/possum_ladder.toml model --corner tt --samples 3 -j 3``
 and, for the nominal line, the same command with ``--samples 0``, both with

@@ -74,56 +74,62 @@ from the run folders of the last `signoff run`.
 ## Results
 
 Every figure below comes from one run of `make test` (the CI job) on a clean
-clone of commit 2e1d61c on 2026-12-21, in which `signoff run
-signoff/possum_ladder.toml` ended in SIGNOFF PASS. Rows on transistors
-simulate the resistor array as extracted from its drawn layout (capacitance
-only) and the other blocks as schematics with estimated wire loads. The
-worst value over all corners, mismatch samples, codes and temperatures is
-given. `doc/datasheet.rst` has the conditions and plots, and
-`doc/results.rst` every corner.
+clone of commit 9a1cb8e on 2026-12-21, in which `signoff run` ended in
+SIGNOFF PASS on all four configurations: `possum_ladder`, `rdac_array`,
+`leg_switch` and `level_shifter`. Rows on transistors simulate the resistor
+array, the leg switches and the level shifters as extracted from their drawn
+layouts (capacitance only, with each device's parallel fingers merged) and
+the buffers and bias tree as schematics with estimated wire loads. The worst
+value over all corners, mismatch samples, codes and temperatures is given.
+`doc/datasheet.rst` has the conditions and plots, and `doc/results.rst`
+every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.194 LSB | fast_hot | transistors |
+| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.191 LSB | fast_hot | transistors |
 | Missing codes | 0 | 0 | every run | transistors |
-| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.352 LSB | slow_hot | transistors |
-| INL, 1 % linear gradient at the drawn unit positions, no mismatch | 1.0 LSB | 0.125 LSB | tt | transistors |
-| Complement error, all 512 pairs, 10 samples a corner (`complement_mismatch`) | 0.5 LSB | 0.303 LSB | slow_cold | transistors |
-| Step settled to 1 LSB | 120 ns | 52.7 ns | slow_hot | transistors |
-| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 65.3 deg | fast_hot, code 0 | transistors |
-| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 71.1 deg | fast_hot, code 0 | transistors |
+| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.354 LSB | slow_hot | transistors |
+| INL, 1 % linear gradient at the drawn unit positions, no mismatch, OUTP - OUTN | 1.0 LSB | 0.125 LSB | tt | transistors |
+| INL of the change that the gradient makes in one output alone (`inl_gradient_single`) | 1.0 LSB | 0.447 LSB | tt, along x | transistors |
+| Complement error, all 512 pairs, 10 samples a corner (`complement_mismatch`) | 0.5 LSB | 0.297 LSB | slow_cold | transistors |
+| Step settled to 1 LSB | 120 ns | 53.1 ns | slow_hot | transistors |
+| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 66.3 deg | fast_hot, code 0 | transistors |
+| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 70.9 deg | fast_hot, code 0 | transistors |
 | Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | transistors |
 | VDD current, mid-scale, 3.3 V | 5 mA | 3.75 mA | tt | transistors |
 | Whole circuit at 5 MS/s, error at the end of a period, typical | 1 LSB | 0.099 LSB | tt | transistors |
 | Whole circuit at 5 MS/s, error at the end of a period | 1.5 LSB | 0.191 LSB | slow_hot | transistors |
 | Complemented code against negated output, whole circuit | 0.5 LSB | 0.028 LSB | slow_hot | transistors |
-| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.79 us | slow_cold | transistors |
-| Model INL against transistor INL, code by code, 3 samples | 0.25 LSB | 0.025 LSB | tt | model and transistors |
+| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.81 us | slow_cold | transistors |
+| Model INL against transistor INL, code by code, 3 samples, switches and rails predicted from block runs | 0.25 LSB | 0.040 LSB | tt | model and transistors |
 | SFDR, 300 kHz full-scale sine at 5 MS/s (stretch) | 60 dB | 73.0 dB | slow_hot | model |
 | Logic bench failures, unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | Router violations | 0 | 0 | | OpenROAD |
 | Setup and hold slack, slow and fast, 5 % derate | 0 ns | 3.912 ns, 0.119 ns | hold at fast | OpenROAD |
-| Array INL alone (`rdac_array`, `array_inl`) | 1.5 LSB | 0.202 LSB, not from this run | slow_cold | transistors |
+| Array INL alone (`rdac_array`, `array_inl`), 10 samples a corner | 1.5 LSB | 0.202 LSB | slow_cold | extracted array |
+| Leg switch on-resistance, pMOS passing 2.1 V and nMOS passing 0.6 V (`leg_switch`) | 100 ohm | 91.8 ohm, 95.8 ohm | slow_hot | extracted switch, wire resistance too |
+| Level shifter, input edge to g and gb past 10 % and 90 % of VDD (`level_shifter`) | 2 ns | 1.94 ns | slow_hot | extracted shifter and its load switches |
 
 ![INL and DNL at the worst of the 40 linearity runs](doc/inl_dnl.png)
 
-signoff refuses the `array_inl` row (see `signoff/pending`), so its figure
-comes from `signoff sim signoff/rdac_array.toml array --samples 10` at each
-corner on commit ff30eb5, and `signoff run signoff/rdac_array.toml` ends in
-SIGNOFF OPEN. DRC, LVS and the layout fault `unit_short` pass in the same CI
-run. Each planted fault is caught: `bias_hi_open` (bias tree output to the
-VREFH buffer left open) fails `startup` at all four corners, `unit_narrow`
-(one unit of P segment t9 entered 2 um wide) fails `inl_gradient` (and, in a
-`spectrum` run on a patched copy outside CI, moves the model's `rleg_p_t9`
-from 9990 ohm to 13714 ohm), and
-`segment_late` (segment 8 decoded one coarse code late) fails
-`logic_bench`. The CI job took 28 min 2 s and 204 CPU-minutes on 8 cores,
-within its 30 minutes but over its 150 CPU-minute budget. The same figures
-came from the runs of 7501bd5 (28 min 10 s) and 5b84491 (33 min 2 s, before
-signoff was given more jobs than cores for its faults), so the wall time
-moves by several minutes from run to run. A linearity run took 115 s to
-199 s with eight side by side in the run of 7501bd5, and 111 s to 119 s
-alone, over the 90 s target.
+The model bench predicts the switches and rails from its own `leg_switch`
+and `reference_loop` runs and takes only the array from the transistor sweep
+(0.037 to 0.040 LSB); with every parameter fitted to the sweep it agrees to
+0.024 to 0.025 LSB. With the P segments in instance order and every N unit at
+its mirror site, `make gradient-order` gives 1.059 LSB for one output alone
+against the walk's 0.447 LSB, and the same 0.124 LSB for OUTP - OUTN, in a
+run outside CI on commit 32a9a4a (`doc/layout.rst`). DRC, LVS and the layout fault `unit_short` pass in the
+same CI run. Each planted fault is caught: `bias_hi_open` (bias tree output
+to the VREFH buffer left open) fails `startup` at all four corners (10.5 us),
+`unit_narrow` (one unit of P segment t9 entered 2 um wide) fails
+`inl_gradient` (4.92 LSB, and, in a `spectrum` run on a patched copy outside
+CI, moves the model's `rleg_p_t9` from 9990 ohm to 13714 ohm), and
+`segment_late` (segment 8 decoded one coarse code late) fails `logic_bench`
+(753 failures). The CI job took 31 min 58 s and 232 CPU-minutes on 8 cores,
+over its 30 minutes and its CPU budget (see `signoff/pending`). A linearity
+run took 218 s to 271 s on average at each corner with twelve side by side,
+and 139 s alone at tt, over the 90 s target. Every linearity run of that CI
+run fell back to gmin stepping at no point.
 Everything that is not met is listed in `signoff/pending`.
 
 ## Tools
