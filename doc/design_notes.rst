@@ -786,3 +786,25 @@ found as well. ``signoff sim signoff/possum_ladder.toml linearity --corner tt
 --samples 0`` takes 139 s in place of about 200 s, with the same INL, DNL
 and complement error, no fallback to gmin stepping, and a hold error of
 0.000001 LSB. The spectrum bench re-solves its checked codes the same way.
+
+CI time with the drawn leaves and the new benches
+-------------------------------------------------
+
+The first CI run of this work, on commit f8fa3fb, took 45 min 44 s and
+19170 s user + 126 s sys (322 CPU-minutes) on 8 cores, with a spec phase of
+2461 s. It also failed: the array bench's own sweep has 1024 points and no
+holds, which the new fallback count refused (the post script now takes
+``-points 1024 -fallbacks 0`` there), and sample 6 of the default seed at tt
+fell back at its cold operating points (see above). KLU in the array bench
+(45 s to 3 s a run, 40 runs) and in ``reference_loop``, the nodesets of the
+cold operating points and the re-solved codes started from their logic
+levels took the CI run of commit 9a1cb8e to 31 min 58 s and 13841 s user +
+108 s sys (232 CPU-minutes), with a spec phase of 1654 s and a fault phase
+of 231 s. That is still over the 30-minute aim and the 210 CPU-minute
+ceiling. The linearity bench of commit 987ed82, the head before this work,
+took 196 s user at tt on the same machine and day, beside 202 s for this
+work's deck before the check change, against 111 s to 119 s recorded alone
+for that bench in earlier runs, so part of the growth is the machine. In the
+run of 9a1cb8e the four whole-circuit transients started about 20 minutes
+into the spec phase and set its end, so the order in which the benches start
+is the next place to look for wall time.
