@@ -52,9 +52,9 @@ build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.tcl
 
 # pictures of the drawn array, leg switch and level shifter for the docs (outside CI)
 picture: $(GDS)
-	$(PYTHON_EXE) scripts/plot_array.py build/layout/rdac_array.gds doc/rdac_array.png
-	$(PYTHON_EXE) scripts/plot_cell.py build/layout/leg_switch.gds doc/leg_switch.png 500
-	$(PYTHON_EXE) scripts/plot_cell.py build/layout/level_shifter.gds doc/level_shifter.png 1200
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/rdac_array.gds doc/rdac_array.png array height=1200
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/leg_switch.gds doc/leg_switch.png mos width=500
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/level_shifter.gds doc/level_shifter.png mos width=1200
 
 # whole circuit with the logic at one corner
 whole: $(VVP) $(GDS) $(MERGED) $(OSDI)

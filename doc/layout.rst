@@ -14,7 +14,7 @@ body and its poly heads, grown by 0.18 um. The script places every rppd unit
 at its site in ``layout/placement.tcl`` and takes the sizes and nets of the
 units and of the rsil trims from ``cells/rdac_array.sp``, so that the layout
 cannot drift from the schematic that LVS compares it with. The picture above
-is made by ``scripts/plot_array.py`` from the built GDS.
+is made by ``scripts/plot_layout.py`` from the built GDS.
 
 The two units of a leg are stacked in one column and joined by Metal2. The
 unit ends reach horizontal Metal3 tracks in the channels between the rows
@@ -119,7 +119,7 @@ sizes and nets from ``cells/leg_switch.sp`` and hands them to
 ``layout/mos_row.tcl``, which the level shifter uses as well. Magic's ``w`` is
 one finger's width, so the pMOS (w=110u ng=10) is drawn as ``w 11 l 0.4 nf 10``
 and the nMOS (w=40u ng=4) as ``w 10 l 0.45 nf 4``. The cell is 16.9 um by
-19.8 um (335 um2). The picture above is made by ``scripts/plot_cell.py``
+19.8 um (335 um2). The picture above is made by ``scripts/plot_layout.py``
 (``make picture``) from the built GDS, as is the level shifter's below.
 
 Each device has its own guard ring from the generator. The pMOS sits in its
