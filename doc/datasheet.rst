@@ -311,10 +311,12 @@ the midpoint of the outputs at codes 0 and 1023, is within 0.0001 % of full
 scale (3 uV), because the N ladder holds the complement of the P ladder's
 code.
 
-At tt the model's extraction gives the buffers' offsets as +0.16 mV (VREFH)
-and -0.24 mV (VREFL), and their closed-loop output resistance with the
-ladders attached as 0.22 ohm and 0.26 ohm. ``reference_loop`` gives 0.17
-ohm to 0.56 ohm over the corners at codes 0 and 512.
+Over the three tt samples of the model bench, the fit to the transistor
+sweep gives the buffers' offsets as -0.28 mV to +0.32 mV (VREFH) and
+-0.33 mV to +0.54 mV (VREFL), and their closed-loop output resistance with
+the ladders attached as 0.22 ohm and 0.26 ohm. The ``reference_loop`` block
+run at code 192 gives 0.21 ohm and 0.24 ohm, and ``reference_loop`` gives
+0.17 ohm to 0.56 ohm over the corners at codes 0 and 512.
 
 Supply current
 --------------
