@@ -808,3 +808,37 @@ for that bench in earlier runs, so part of the growth is the machine. In the
 run of 9a1cb8e the four whole-circuit transients started about 20 minutes
 into the spec phase and set its end, so the order in which the benches start
 is the next place to look for wall time.
+
+Robustness of the final deck
+----------------------------
+
+``make robustness ROBUST_JOBS=8`` on commit 67a94c3, whose linearity deck is
+that of the CI run of 9a1cb8e (nodesets of the cold operating points, and
+re-solved codes started from their logic levels), ran the same 80 draws as
+above with eight runs side by side. No run fell back to gmin stepping at any
+point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Time, eight side by side
+     - INL
+     - DNL
+     - Complement error
+     - Hold error
+   * - slow_hot
+     - 40
+     - 129 s to 170 s
+     - 0.196 to 0.375 LSB
+     - 0.047 to 0.181 LSB
+     - 0.041 to 0.392 LSB
+     - at most 0.000203 LSB
+   * - slow_cold
+     - 40
+     - 155 s to 185 s
+     - 0.098 to 0.265 LSB
+     - 0.037 to 0.135 LSB
+     - 0.054 to 0.367 LSB
+     - at most 0.000032 LSB
