@@ -277,6 +277,23 @@ foreach case $cases {
         set factors [gradient_factors [set $order] $direction]
     }
     set scaled [scale_units $netlist $mapped $factors]
+
+    # Check that the written lengths carry the gradient asked for, so that a case whose
+    # scaling went wrong cannot read as a design that the gradient does not move
+    set ratios {}
+    foreach unit $mapped {
+        set index [lindex $unit 1]
+        regexp -nocase {(?:^|\s)l=(\S+)} [lindex $netlist $index] -> before
+        regexp -nocase {(?:^|\s)l=(\S+)} [lindex $scaled $index] -> after
+        lappend ratios [expr {[spice_number $after] / [spice_number $before]}]
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$ratios] - [tcl::mathfunc::min {*}$ratios]}]
+    set expected [expr {$case eq "none" ? 0.0 : $gradient}]
+    if {abs($spread - $expected) > 0.1 * $gradient} {
+        puts stderr [format "gradient: %s spreads the unit lengths by %.4f, expected %.4f" $case $spread $expected]
+        exit 1
+    }
+    puts [format "gradient: %-13s unit lengths spread by %.4f" $case $spread]
     set cells [file join $folder $case.spice]
     set file [open $cells w]
     puts $file [join $scaled \n]
