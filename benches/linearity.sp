@@ -128,8 +128,9 @@ bholdl xdut.vrefl holdl i = {rail_hold} * v(holds) * pow(v(railholds), 4) * (abs
 
 * Give the cold operating points at -0.5 up to 300 Newton iterations. Some mismatch draws
 * needed about 190 before the nodesets above (tt sample 2 of the default seed), and at the
-* default 100 they fall back to gmin stepping, which the post script counts. Sweep points
-* keep itl2.
+* default 100 they fall back to gmin stepping, which the post script counts. A sweep point
+* that fails its itl2 iterations is retried from cold with these itl1 iterations, and
+* ngspice notes only a fallback beyond that, so the holds must keep every point within itl2.
 .option itl1=300
 
 .control

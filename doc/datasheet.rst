@@ -367,7 +367,7 @@ clock and the switching of the ladders are not in it.
 
 
 The flat part is the thermal noise of the two ladders' 630 ohm output
-resistance (4.57 nV/rtHz differential by hand), so the rppd units do make
+resistance (4.57 nV/rtHz differential, sqrt(2 x 4kT x 630 ohm) at 300 K), so the rppd units do make
 noise in ``.noise``. Their flicker noise passes their thermal noise below
 about 1 kHz. The same netlist run with ngspice's device summary (outside
 the bench) gives, at 10 kHz, 4.78 nV/rtHz from the array, 0.48 nV/rtHz from

@@ -568,7 +568,7 @@ cores. The following was tried, each at tt with ``signoff sim``:
        linearity check (slow_cold)
      - 2805 against 3210 iterations, 18.8 s against 19.5 s
    * - ``gminsteps=20`` for the same points
-     - stopped by hand after 90 s, far slower
+     - no result after 90 s, where the run was ended, far slower
    * - planted fault ``unit_narrow`` aimed at ``inl_gradient`` instead of
        ``function_typical``
      - the fault's run takes 166 s (306 CPU-seconds) against 6.5 minutes

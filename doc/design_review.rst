@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had
-only the specification and the plan, and they worked concrete cases by hand
-at the worst corner: headroom, range, stability and start-up with real loads,
-the logic's sequences, and the CPU time of the longest run. Every finding
+The plan was reviewed before any circuit was designed, from the
+specification and the plan alone. Each finding rests on a concrete case
+computed at the worst corner: headroom, range, stability and start-up with
+real loads, the logic's sequences, and the CPU time of the longest run. Every finding
 below was fixed in the plan, and no limit was eased. The last column names
 the bench or run that covers the finding in this project, or the part that
 will cover it once it is built.

@@ -2,9 +2,9 @@
 # Static linearity from the code sweep
 #
 # Usage: tclsh scripts/linearity.tcl ?-points N? ?-fallbacks N? ?sweep? ?holds? ?log?
-#   (default $SIGNOFF_DIR/linearity.dat, a sweep of 2048 half-code points, 8 fallbacks)
+#   (default $SIGNOFF_DIR/linearity.dat, a sweep of 2048 half-code points, no fallback)
 #
-# Relative files are looked up in $SIGNOFF_DIR when they are not in the current folder.
+# Under signoff, relative files are read from $SIGNOFF_DIR only.
 # Under signoff the ngspice log defaults to $SIGNOFF_DIR/run.log and is always read.
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -13,8 +13,9 @@ source [file join [file dirname [info script]] measure.tcl]
 set refHigh 2.1
 set refLow 0.6
 
-# Only the codes re-solved cold after the sweep may fall back, one point each
-set fallbackLimit 8
+# No point may fall back. The sweep is held at its half codes, and the re-solved codes
+# start from the logic levels that each code asks for.
+set fallbackLimit 0
 set sweepPoints 2048
 
 # Take the options of a sweep of another length, such as the array's own

@@ -4,9 +4,10 @@ namespace eval measure {
     namespace export read_sweep read_columns change_inl linearity complement read_holds hold_error run_file
 }
 
-# Find a relative data file in the run folder that signoff names
+# Find a relative data file in the run folder that signoff names, and only there: a file of
+# the same name left in the current folder by an earlier run is never read in its place
 proc measure::run_file {path} {
-    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)] && ![file exists $path]} {
+    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
         return [file join $::env(SIGNOFF_DIR) $path]
     }
     return $path
@@ -330,7 +331,7 @@ proc measure::check_fallbacks {path limit {sweepRows 2048}} {
         error "$path: [dict get $result failed] points were left unsolved by every fallback"
     }
     if {$count > $limit} {
-        error "$path: $count points fell back to gmin stepping, over $limit (the re-solved codes)"
+        error "$path: $count points fell back to gmin stepping, over $limit"
     }
     return $count
 }

@@ -251,9 +251,10 @@ proc settle::judge {records} {
     return [dict create gain $gain failures $failures]
 }
 
-# Find a relative data file in the run folder that signoff names.
+# Find a relative data file in the run folder that signoff names, and only there: a file of
+# the same name left in the current folder by an earlier run is never read in its place
 proc settle::run_file {path} {
-    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)] && ![file exists $path]} {
+    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
         return [file join $::env(SIGNOFF_DIR) $path]
     }
     return $path

@@ -3,7 +3,7 @@
 #
 # Usage: tclsh scripts/spectrum.tcl record cycles amplitude_v ?spectrum_out?
 #
-# Relative files are looked up in $SIGNOFF_DIR when they are not in the current folder.
+# Under signoff, relative files are read from $SIGNOFF_DIR only.
 
 source [file join [file dirname [info script]] measure.tcl]
 

@@ -278,23 +278,33 @@ proc run_log {log {folder ""}} {
     return [list $status $figures $output]
 }
 
-test log-count {the rail search, a clean sweep and the eight checked codes give 8 fallbacks} -body {
-    measure::gmin_fallbacks [file join $cases linearity_clean.log]
+test log-count {the checked codes of an older deck, each solved from 0 V, give 8 fallbacks} -body {
+    measure::gmin_fallbacks [file join $cases linearity_eight.log]
 } -result {fallbacks 8 failed 0 rows {21 2048 1 1 1 1 1 1 1 1}}
+
+test log-count-clean {a run of the present deck at tt falls back nowhere} -body {
+    measure::gmin_fallbacks [file join $cases linearity_clean.log]
+} -result {fallbacks 0 failed 0 rows {21 2048 1 1 1 1 1 1 1 1}}
 
 test log-chain {a point that tries every fallback in turn counts once, notes cut by warnings too} -body {
     dict get [measure::gmin_fallbacks [file join $cases linearity_over.log]] fallbacks
 } -result 10
 
-test log-clean {eight fallbacks pass and are printed} -body {
+test log-clean {a log with no fallback passes and prints its count} -body {
     lassign [run_log [file join $cases linearity_clean.log]] status figures
     list $status [dict get $figures gmin_fallbacks] [dict exists $figures inl_lsb]
-} -result {0 8 1}
+} -result {0 0 1}
+
+test log-eight {eight fallbacks fail with a message and no figures} -body {
+    lassign [run_log [file join $cases linearity_eight.log]] status figures output
+    list $status [dict get $figures gmin_fallbacks] [dict exists $figures inl_lsb] \
+        [string match "*8 points fell back to gmin stepping, over 0*" $output]
+} -result {1 8 0 1}
 
 test log-over {ten fallbacks fail with a message and no figures} -body {
     lassign [run_log [file join $cases linearity_over.log]] status figures output
     list $status [dict get $figures gmin_fallbacks] [dict exists $figures inl_lsb] \
-        [string match "*10 points fell back to gmin stepping, over 8*" $output]
+        [string match "*10 points fell back to gmin stepping, over 0*" $output]
 } -result {1 10 0 1}
 
 test log-truncated {a log that stops inside a fallback fails} -body {
@@ -320,7 +330,53 @@ test log-run-folder {under signoff the run folder's run.log is read, and its abs
     lassign [run_log "" $folder] status figures
     file delete -force $folder
     list $missingStatus $status [dict get $figures gmin_fallbacks]
-} -result {1 0 8}
+} -result {1 0 0}
+
+# Under signoff the post script reads the run folder's files only. A sweep, holds and log of
+# another run left in the current folder must neither stand in for them nor fill a gap.
+test stray-files {stray files in the current folder are not read in place of the run's own} -body {
+    set here [pwd]
+    set project [file join [temporaryDirectory] project]
+    set folder [file join [temporaryDirectory] run_stray]
+    file mkdir $project
+    cd $project
+    set command [list tclsh $script linearity.dat holds.dat run.log]
+    set results {}
+    foreach withOwn {1 0} {
+        file delete -force $folder
+        file mkdir $folder
+        foreach name {linearity.dat holds.dat run.log} {
+            file delete -force [file join $project $name]
+        }
+        file copy [file join $cases linearity_complement.dat] [file join $project linearity.dat]
+        file copy [hold_file stray] [file join $project holds.dat]
+        file copy [file join $cases linearity_eight.log] [file join $project run.log]
+        if {$withOwn} {
+            file copy [file join $cases linearity_step.dat] [file join $folder linearity.dat]
+            file copy [hold_file own] [file join $folder holds.dat]
+            file copy [file join $cases linearity_clean.log] [file join $folder run.log]
+        }
+        set saved [array get ::env SIGNOFF_DIR]
+        set ::env(SIGNOFF_DIR) $folder
+        set status 0
+        if {[catch {exec {*}$command 2>@1} output options]} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+        unset -nocomplain ::env(SIGNOFF_DIR)
+        array set ::env $saved
+        set figures {}
+        foreach line [split $output \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                dict set figures $name $value
+            }
+        }
+        lappend results $status [expr {[dict exists $figures dnl_lsb] ? [dict get $figures dnl_lsb] : "none"}] \
+            [string match "*reading [file join $folder linearity.dat]*" $output]
+    }
+    cd $here
+    file delete -force $project $folder
+    set results
+} -result {0 1.0 1 1 none 1}
 
 test log-error {an ngspice error in the log fails} -body {
     set text [string map {"rails unloaded" "Error: no such vector xdut.vrefh\nrails unloaded"} \

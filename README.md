@@ -25,21 +25,6 @@ make            # the whole circuit with its logic at tt, printing its figures
 make test       # the Tcl tests, then signoff run on both configurations in signoff/
 ```
 
-`make logic` runs the logic bench and reset test in Icarus, and `make flow`
-takes dac_logic through the stock OpenROAD flow into `build/flow`.
-`doc/datasheet.rst` is the user's datasheet: pins, operating conditions,
-every figure with its source, gain, offset, currents, noise and plots.
-
-Outside CI, `make layout` draws the array, the leg switch and the level
-shifter, `make crossings` runs the block benches at five crossing corners
-(`doc/crossings.rst`), `make gradient-order` adds the gradient with the P
-segments in instance order and every N unit at its mirror site, `make soa`
-lists every device over the model cards' voltage limits at fast_hot,
-`make robustness` runs linearity at both slow corners with 20 samples of
-two other seeds, `make holds` rewrites the linearity sweep's continuation
-holds, and `make plots` draws the datasheet's plots into `doc/` with gnuplot
-from the run folders of the last `signoff run`.
-
 ## Block diagram
 
 ```
@@ -57,19 +42,6 @@ from the run folders of the last `signoff run`.
         ^                             ^
         +--------- bias_tree <- IBIAS +
 ```
-
-## Ports
-
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 2.7 V to 3.6 V | analog supply and ground |
-| VDDL | supply | 1.08 V to 1.32 V | logic rail |
-| CLK | input | VDDL | update clock up to 5 MHz, CODE is taken on the rising edge |
-| RST_N | input | VDDL | asynchronous reset, low active, loads code 512 |
-| CODE[9:0] | input | VDDL | offset-binary code |
-| IBIAS | input | about 0.8 V | 10 uA sunk into the pin |
-| VREFH_IN, VREFL_IN | input | 2.1 V, 0.6 V | reference inputs, high impedance |
-| OUTP, OUTN | output | 0.6 V to 2.1 V | each loaded by 2 pF and 200 kohm to 1.35 V |
 
 ## Results
 
@@ -131,6 +103,36 @@ run took 218 s to 271 s on average at each corner with twelve side by side,
 and 139 s alone at tt, over the 90 s target. Every linearity run of that CI
 run fell back to gmin stepping at no point.
 Everything that is not met is listed in `signoff/pending`.
+
+## Other targets
+
+`make logic` runs the logic bench and reset test in Icarus, and `make flow`
+takes dac_logic through the stock OpenROAD flow into `build/flow`.
+`doc/datasheet.rst` is the user's datasheet: pins, operating conditions,
+every figure with its source, gain, offset, currents, noise and plots.
+
+Outside CI, `make layout` draws the array, the leg switch and the level
+shifter, `make crossings` runs the block benches at five crossing corners
+(`doc/crossings.rst`), `make gradient-order` adds the gradient with the P
+segments in instance order and every N unit at its mirror site, `make soa`
+lists every device over the model cards' voltage limits at fast_hot,
+`make robustness` runs linearity at both slow corners with 20 samples of
+two other seeds, `make holds` rewrites the linearity sweep's continuation
+holds, and `make plots` draws the datasheet's plots into `doc/` with gnuplot
+from the run folders of the last `signoff run`.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 2.7 V to 3.6 V | analog supply and ground |
+| VDDL | supply | 1.08 V to 1.32 V | logic rail |
+| CLK | input | VDDL | update clock up to 5 MHz, CODE is taken on the rising edge |
+| RST_N | input | VDDL | asynchronous reset, low active, loads code 512 |
+| CODE[9:0] | input | VDDL | offset-binary code |
+| IBIAS | input | about 0.8 V | 10 uA sunk into the pin |
+| VREFH_IN, VREFL_IN | input | 2.1 V, 0.6 V | reference inputs, high impedance |
+| OUTP, OUTN | output | 0.6 V to 2.1 V | each loaded by 2 pF and 200 kohm to 1.35 V |
 
 ## Tools
 
