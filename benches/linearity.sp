@@ -77,11 +77,11 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
 * Continuation holds, switched off by vholds for the check after the sweep. 10 S is far
-* stiffer than any device at the held nodes. Keep the rail holds at 10 S: at 1 kS a buffer
-* with a millivolt of random offset is driven out of its range at the half codes, and
-* some mismatch samples then fall back to gmin stepping at hundreds of codes.
+* stiffer than any device at the held nodes. The rail holds are 1 kS. They pull each rail
+* to where its buffer holds it unloaded, so no buffer is driven out of its range, and at
+* 10 S the buffers' own loops took about 60 % more Newton iterations a point to settle.
 vholds holds 0 1
-.param rail_hold=10 latch_hold=10 check_code=0
+.param rail_hold=1000 latch_hold=10
 
 * Rail hold targets, set by the control block to where each buffer holds its rail
 * unloaded. A target at the reference itself is a buffer offset away from where the
@@ -177,21 +177,20 @@ set wr_singlescale
 set wr_precision=10
 wrdata linearity.dat diff vrefh vrefl
 
-* Re-solve eight codes by operating point with every hold off. Each starts from the nodesets
-* of benches/latch_holds.inc, the logic levels that its code asks for, and not from the sweep,
-* so a hold that is not zero at a written code still moves the sweep away from the re-solved
-* point. From 0 V each code took about 860 iterations through gmin stepping, and from these
-* levels it takes about 15. reset reads the nodesets again and keeps the mismatch sample.
+* Re-solve eight codes with every hold off, each in a sweep of its own that starts cold at
+* the half code below it, where the holds set every shifter node, leg and rail to the levels
+* that the code asks for, and then switches the holds off (vholds 0) at the half code and
+* the code itself. A check code starts from its own logic levels and never from the sweep,
+* so a hold that is not zero at a written code, or a latch that the sweep left in the wrong
+* state, moves the sweep away from the re-solved point. Unlike reset and an operating point
+* from nodesets, this reads the circuit once.
 let checked = vector(8)
 let resolved = vector(8)
 let k = 0
 foreach value 0 63 64 511 512 959 960 1023
-  alterparam check_code=$value
-  reset
-  alter vholds dc=0
-  alter vcode dc=$value
-  op
-  let {$sweep}.resolved[{$sweep}.k] = v(outp) - v(outn)
+  let start = $value - 0.5
+  dc vcode $&start $value 0.5 vholds 1 0 -1
+  let {$sweep}.resolved[{$sweep}.k] = (v(outp) - v(outn))[3]
   let {$sweep}.checked[{$sweep}.k] = $value
   setplot $sweep
   let k = k + 1

@@ -277,6 +277,125 @@ will cover it once it is built.
      - Figures corrected, and phase margin and supply current are taken at
        the peak-current code too.
      - second channel, not built yet (``signoff/pending``)
+   * - 29
+     - A rail_cap row of 25 to 30 pF at every corner cannot pass: the kit's
+       capacitor corners scale the area term by 0.9 and 1.1, so fast_hot
+       needs 27.8 pF nominal and the slow corners at most 27.3 pF. The
+       present C_R reads 24.3 pF at fast_hot.
+     - blocks a row
+     - The row is judged at tt, within 5 % of 27 pF, and the rows that use
+       C_R carry its spread.
+     - the drawn reference, not built yet
+   * - 30
+     - A bias_tree row within 5 % of 20 uA at every corner fails on the
+       present cell: +5.3 % at fast_hot and +6.3 % at ff, 3.6 V, -40 C,
+       from channel-length modulation.
+     - blocks a row
+     - Within 10 % at every corner, where a missing finger moves it 50 %.
+     - the drawn reference, not built yet
+   * - 31
+     - A pd_current deck that hangs the 10 uA IBIAS source on VDD counts the
+       host's current: 10.0 uA at tt against 1 uA, or a datasheet figure
+       that hides it.
+     - blocks a row
+     - pd_current is the product's own VDD and VDDL pins with IBIAS on its
+       own supply, with the IBIAS pin's current printed beside it.
+     - power-down, not built yet
+   * - 32
+     - Leaving power-down, each buffer's current source turns on before its
+       output device conducts, the rails cross, and OUTP - OUTN at code 0
+       reached +0.47 V (ss, -40 C) for about 200 ns.
+     - hides a failure
+     - The current sources stay off until the output devices conduct, or
+       the rails are otherwise kept apart, with an own row wake_reversal.
+     - power-down, not built yet
+   * - 33
+     - Magic's cap_cmim generator defaults to 30 um and cuts a 58 um unit
+       with only a message on stderr (1.36 pF in place of 5.06 pF).
+     - cosmetic
+     - Units that DRC and LVS accept, each under 8 pF, with the
+       generator's wmax and lmax given.
+     - the drawn reference, not built yet
+   * - 34
+     - The drawn leg switch contacted each stripe at one end through a
+       single 0.2 um riser with no metal along the stripes: 5.7 ohm of
+       wiring on the pMOS and 13.5 ohm on the nMOS at slow_hot.
+     - costs margin
+     - Stripes strapped along their length, wide risers with via arrays
+       and sources contacted at both ends, for at most about 2 ohm a device.
+     - ``leg_switch`` configuration with wire resistance
+       (``switch_ron_p``, ``switch_ron_n``), ``doc/layout.rst``
+   * - 35
+     - Every DAC row simulated the switch merged from a capacitance-only
+       extraction, so its wiring was in no DAC row nor in the model's switch
+       r.
+     - weakens a claim
+     - Every DAC row simulates the switch with its extracted wire
+       resistance.
+     - ``build/merged/leg_switch.spice`` in every row of
+       ``signoff/possum_ladder.toml``, checked by its ``extracted`` key;
+       ``tests/merge_fingers.test``
+   * - 36
+     - The level shifter's VDD and VDDL wells were 1.0 um apart against the
+       1.8 um of rule NW.b1, and signoff's DRC reported nothing.
+     - blocks a row
+     - Wells at least 1.8 um apart with a substrate tie between them, a
+       spacing assertion in the layout script, and a 'tool:' row.
+     - ``layout/level_shifter.tcl`` assertion, ``nwell_spacing_rule`` in
+       ``signoff/pending``
+   * - 37
+     - The input edge kicked the shifter's undriven latch nodes from
+       -0.41 V to 3.75 V at fast_hot through the pull-downs' charge.
+     - weakens a claim
+     - A cascode on each pull-down or a shaped edge, with the reach still
+       under 2 ns.
+     - ``level_shifter`` bench (``latch_min_v``, ``latch_max_v``,
+       ``shifter_reach``), datasheet ratings
+   * - 38
+     - Only the linearity bench counted fallbacks. The operating points of
+       settling, startup and reference_loop fell back to gmin stepping at
+       the crossings, and the linearity allowance of 8 matched nothing.
+     - hides a failure
+     - Nodesets from the code in every bench with an operating point, and a
+       printed count with its bar in each.
+     - ``gmin_fallbacks`` in every deck and command bench, with tcltest
+       cases
+   * - 39
+     - The start-up deck stopped with "Timestep too small" at ff, 2.7 V,
+       -40 C.
+     - blocks a row
+     - The deck runs at every corner and crossing.
+     - ``startup`` at the four corners and in ``make crossings``
+   * - 40
+     - The post scripts read linearity.dat, holds.dat and run.log from the
+       project root before the run folder, and a stray file was read in
+       place of the run's own.
+     - hides a failure
+     - Post scripts read the run's own files only.
+     - ``stray-files`` in ``tests/linearity.test``
+   * - 41
+     - About 0.2 LSB of the INL is the same in every mismatch draw, and at
+       fast_hot every segment carry steps up by 0.066 LSB on average.
+     - costs margin
+     - Split the systematic part by runs that make one cause ideal at a
+       time, then cut the largest.
+     - later work, not built yet
+   * - 42
+     - The slowest settling is the load release from 512 to 0, and at the
+       cold crossings VREFH rings after a full-scale step though its
+       small-signal margin is 66 to 76 degrees.
+     - costs margin
+     - The buffers' large-signal recovery at light load, toward 40 ns.
+     - later work, not built yet
+   * - 43
+     - A proposed linearity sweep drove the switch gates from ideal sources
+       with the level shifters out of the netlist, which the specification
+       forbids, and its eight checked codes could not see swapped shifter
+       inputs.
+     - blocks a row
+     - Not adopted. Every swept netlist that gives a row keeps the shifters
+       on transistors.
+     - ``linearity`` bench as it stands
 
 Findings 15 to 21 came from a second reading of the plan and from a review of
 the first circuit, in which its netlists, benches and measurement scripts were
@@ -287,3 +406,10 @@ Findings 22 to 24 came from a review of the landed design with the array
 drawn, in which the netlists, benches, scripts, model and datasheet were
 read and the settling bench was run at slow_hot. Findings 25 to 28 came from
 a review of the plan's additions for drawn blocks and a second channel.
+Findings 29 to 33 came from a review of the plan's power-down and drawn
+reference, in which the landed cells were read and reduced decks were run.
+Findings 34 to 42 came from a review of the landed design with the leg switch
+and level shifter drawn, in which their layouts, merged netlists and benches
+were read and the DAC was run at the CI corners, at four crossings and with
+mismatch seeds that CI does not use. Finding 43 came from a review of a
+proposed change to the linearity bench, which was not adopted.

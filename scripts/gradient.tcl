@@ -359,10 +359,10 @@ if {[llength $failed]} {
     exit 1
 }
 
-# Fail a case whose sweep fell back to gmin stepping beyond its eight re-solved codes
+# Fail a case whose sweep or re-solved codes fell back to gmin stepping
 set fallbacks {}
 foreach case $cases {
-    if {[catch {measure::check_fallbacks [file join $folder $case.log] 8} count]} {
+    if {[catch {measure::check_fallbacks [file join $folder $case.log] 0} count]} {
         puts stderr "gradient: $count"
         exit 1
     }

@@ -87,7 +87,7 @@ if {[catch {ladder::simulate [dict get $files transistor] [file join $folder tra
     fail $message
 }
 puts [format "model: transistor sweep took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
-if {[catch {measure::check_fallbacks [file join $folder transistor.log] 8} fallbacks]} {
+if {[catch {measure::check_fallbacks [file join $folder transistor.log] 0} fallbacks]} {
     fail $fallbacks
 }
 puts "gmin_fallbacks = $fallbacks"

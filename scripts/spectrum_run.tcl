@@ -41,8 +41,8 @@ foreach name {extraction holds model_sweep spectrum spectrum_db} {
 }
 
 # Write the transistor run: the linearity circuit stepped through the extraction codes
-# in half codes, then the checked codes re-solved with every hold off, each from the
-# logic levels that its code asks for
+# in half codes, then the checked codes re-solved with every hold off, each in a sweep of
+# its own from the held half code below it, as in the linearity deck
 if {[catch {ladder::index_body $ladder::codes} body]} {
     fail $body
 }
@@ -59,9 +59,9 @@ set lines [list "* possum-ladder transistor points for the model" \
     "let resolved = vector([llength $checked])" "let checked = vector([llength $checked])"]
 set k 0
 foreach code $checked {
-    lappend lines "alterparam check_code=$code" "reset" "alter vholds dc=0" \
-        "alter vindex dc=[lsearch -exact $ladder::codes $code]" "op" \
-        "let \{\$sweep\}.resolved\[$k\] = v(outp) - v(outn)" \
+    set index [lsearch -exact $ladder::codes $code]
+    lappend lines "dc vindex [expr {$index - 0.5}] $index 0.5 vholds 1 0 -1" \
+        "let \{\$sweep\}.resolved\[$k\] = (v(outp) - v(outn))\[3\]" \
         "let \{\$sweep\}.checked\[$k\] = $code" "setplot \$sweep"
     incr k
 }
@@ -77,7 +77,7 @@ if {[catch {ladder::simulate [dict get $files transistor] [file join $folder tra
     fail $message
 }
 puts [format "spectrum: transistor points took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
-if {[catch {measure::check_fallbacks [file join $folder transistor.log] [llength $checked] \
+if {[catch {measure::check_fallbacks [file join $folder transistor.log] 0 \
         [expr {2 * [llength $ladder::codes]}]} fallbacks]} {
     fail $fallbacks
 }

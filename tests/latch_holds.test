@@ -7,6 +7,7 @@ configure -verbose {start pass body error} {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set generator [file join $root scripts latch_holds.tcl]
 set committed [file join $root benches latch_holds.inc]
+set committedLevels [file join $root benches latch_levels.inc]
 
 # Return the text of a file
 proc slurp {path} {
@@ -16,19 +17,26 @@ proc slurp {path} {
     return $text
 }
 
-# Generate the include into the temporary folder; return its text
-proc generate {name {scope all}} {
+# Generate both includes into the temporary folder; return the text of the holds, or with
+# part levels the text of the starting levels
+proc generate {name {scope all} {part holds}} {
     global generator
     set path [file join [temporaryDirectory] holds_$name.inc]
-    exec tclsh $generator $path $scope
-    set text [slurp $path]
-    file delete $path
+    set levels [file join [temporaryDirectory] levels_$name.inc]
+    exec tclsh $generator $path $scope $levels
+    set text [slurp [expr {$part eq "levels" ? $levels : $path}]]
+    file delete $path $levels
     return $text
 }
 
-test committed-current {the committed include is what the generator writes now} -body {
-    expr {[generate current] eq [slurp $::committed]}
-} -result 1
+test committed-current {the committed includes are what the generator writes now} -body {
+    list [expr {[generate current] eq [slurp $::committed]}] \
+        [expr {[generate current all levels] eq [slurp $::committedLevels]}]
+} -result {1 1}
+
+test holds-no-nodeset {the holds include sets no starting level} -body {
+    regexp -all -line {^\.nodeset} [generate holds_only]
+} -result 0
 
 test hold-count {nine holds for each of the 21 shifters and one for each of the 42 switched legs} -body {
     llength [regexp -all -inline -line {^bh_\S+} [generate count]]
@@ -70,13 +78,13 @@ test scope-unknown {an unknown scope fails} -body {
     catch {exec tclsh $generator [file join [temporaryDirectory] holds_bad.inc] some} message
 } -result 1
 
-# The checks start each re-solved code from nodesets that follow the same targets as the holds
+# The starting levels follow the same targets as the holds
 test guess-count {one nodeset for each held node} -body {
-    llength [regexp -all -inline -line {^\.nodeset v\(xdut\.\S+\)=\{} [generate guesses]]
+    llength [regexp -all -inline -line {^\.nodeset v\(xdut\.\S+\)=\{} [generate guesses all levels]]
 } -result 231
 
 test guess-levels {a set bit starts x low, g high, the P leg at 2.1 V and the N leg at 0.6 V} -body {
-    set text [generate guess_levels]
+    set text [generate guess_levels all levels]
     list [regexp -line {^\.nodeset v\(xdut\.xcore\.xls_t3\.x\)=\{vdd \* \(1 - \(floor\(\(check_code \+ 0\.75\) / 64\) > 2\.5\)\)\}$} $text] \
         [regexp -line {^\.nodeset v\(xdut\.xcore\.g_t3\)=\{vdd \* \(floor\(\(check_code \+ 0\.75\) / 64\) > 2\.5\)\}$} $text] \
         [regexp -line {^\.nodeset v\(xdut\.xcore\.sp_t3\)=\{0\.6 \* \(1 - \(floor\(\(check_code \+ 0\.75\) / 64\) > 2\.5\)\) \+ 2\.1 \* \(1 - \(1 - } $text] \
@@ -84,7 +92,7 @@ test guess-levels {a set bit starts x low, g high, the P leg at 2.1 V and the N 
 } -result {1 1 1 1}
 
 test guess-no-sweep {no nodeset reads a node of the circuit or the code source} -body {
-    regexp -all -line {^\.nodeset .*=\{.*v\(} [generate guess_nodes]
+    regexp -all -line {^\.nodeset .*=\{.*v\(} [generate guess_nodes all levels]
 } -result 0
 
 set failed $::tcltest::numTests(Failed)

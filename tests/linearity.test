@@ -284,7 +284,7 @@ test log-count {the checked codes of an older deck, each solved from 0 V, give 8
 
 test log-count-clean {a run of the present deck at tt falls back nowhere} -body {
     measure::gmin_fallbacks [file join $cases linearity_clean.log]
-} -result {fallbacks 0 failed 0 rows {21 2048 1 1 1 1 1 1 1 1}}
+} -result {fallbacks 0 failed 0 rows {21 2048 4 4 4 4 4 4 4 4}}
 
 test log-chain {a point that tries every fallback in turn counts once, notes cut by warnings too} -body {
     dict get [measure::gmin_fallbacks [file join $cases linearity_over.log]] fallbacks
