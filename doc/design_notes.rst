@@ -842,3 +842,52 @@ point:
      - 0.037 to 0.135 LSB
      - 0.054 to 0.367 LSB
      - at most 0.000032 LSB
+
+Stiffer rail holds and a check that reads the circuit once
+----------------------------------------------------------
+
+On this machine a linearity run alone at tt (``signoff sim --samples 0`` on
+commit db66990) took 127 s of CPU, of which the sweep was about 100 s and
+the eight re-solved codes 12 s. Each re-solved code read the whole circuit
+again with ``reset`` (about 1.5 s) to take the nodesets of its own code, and
+then needed only 15 Newton iterations.
+
+The rail holds were 10 S, a value set when they pulled each rail to its
+reference source and a stiffer hold drove a buffer with some offset out of its
+range. Since the holds pull each rail to where its own buffer holds it
+unloaded, that reason is gone. A sweep of codes -0.5 to 47 at tt (with the
+rail search) took 805 Newton iterations with 10 S, 1083 with 1 S, 564 with
+100 S, 559 with 1 kS and 513 with 10 kS, and one of codes -0.5 to 127 took
+2078 with 10 S, 1371 with 1 kS and 1316 with 100 kS, while the latch holds
+moved it by at most 4 % between 0.1 S and 100 S. With 1 kS the whole sweep at tt took 10,719 iterations in place of
+16,643, and every written output and both rails agreed with the 10 S sweep
+to 1e-9 V.
+
+Each checked code is now re-solved in a two-by-two sweep of its own, ``dc
+vcode K-0.5 K 0.5 vholds 1 0 -1``. It starts cold at the half code below K,
+where the holds set every shifter node, leg and rail to the levels that K
+asks for, and its last point is K with every hold off. A first version kept
+the nodesets of code 0 from ``benches/latch_holds.inc`` in the deck, and the
+cold start of every other code then fell back to gmin stepping (seven
+fallbacks in one run). The starting levels now sit in their own file,
+``benches/latch_levels.inc``, which the linearity deck does not include, and
+the eight codes take about 25 iterations each with no fallback. The
+re-solved outputs agree with the sweep within 0.00015 LSB at every corner,
+against 0.000001 LSB with nodesets and ``reset``, because each path stops
+within its own Newton tolerance of the same point. The 0.001 LSB bar of the
+check is unchanged.
+
+``signoff sim signoff/possum_ladder.toml linearity --samples 10`` at the four
+corners (commit c353039, three runs side by side on a loaded machine) gave no
+fallback in any of the 40 draws, the same worst figures as the CI run of
+9a1cb8e (INL 0.3541 LSB at slow_hot, DNL 0.1908 LSB at fast_hot), and hold
+errors of at most 0.000144 LSB. A run alone at tt then took 73 s of CPU. The
+model, gradient and spectrum benches take the same deck and now allow no
+fallback either. At tt and slow_hot they gave the same figures as before
+(``inl_gradient`` 0.1249 LSB, ``inl_gradient_single`` 0.447 LSB, SFDR
+73.05 dB) with no fallback.
+
+The comment in the linearity deck that sweep points keep their ``itl2``
+limit was wrong. A sweep point that fails ``itl2`` iterations is retried from
+cold with ``itl1`` iterations, and ngspice writes a note only when that fails
+too, so the count of fallbacks sees a lost point only at that stage.
