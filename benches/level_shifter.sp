@@ -125,6 +125,15 @@ let qvdd_fall_pc = -q_vdd_f * 1e12
 let qvddl_rise_pc = -q_vddl_r * 1e12
 let qvddl_fall_pc = -q_vddl_f * 1e12
 let idd_static_na = vecmax(static) * 1e9
+
+* latch node swing over the whole run
+let latch_nodes = vector(4)
+let latch_nodes[0] = vecmin(v(xdut.x))
+let latch_nodes[1] = vecmin(v(xdut.xb))
+let latch_nodes[2] = vecmax(v(xdut.x))
+let latch_nodes[3] = vecmax(v(xdut.xb))
+let latch_min_v = min(latch_nodes[0], latch_nodes[1])
+let latch_max_v = max(latch_nodes[2], latch_nodes[3])
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "reach_ns = $&reach_ns"
@@ -134,5 +143,7 @@ echo "qvdd_fall_pc = $&qvdd_fall_pc"
 echo "qvddl_rise_pc = $&qvddl_rise_pc"
 echo "qvddl_fall_pc = $&qvddl_fall_pc"
 echo "idd_static_na = $&idd_static_na"
+echo "latch_min_v = $&latch_min_v"
+echo "latch_max_v = $&latch_max_v"
 .endc
 .end

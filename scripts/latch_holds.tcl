@@ -31,6 +31,10 @@ set refHigh 2.1
 set refLow 0.6
 set supplies [dict create vdd {vdd} vddl {vdd_logic}]
 
+# A cascode node whose input device is off settles about this far under the cascode's gate
+# (0.36 V to 0.41 V over the corners).
+set cascodeDrop 0.4
+
 # Read a SPICE file into logical lines, continuations joined, comments dropped
 proc spice_lines {path} {
     set file [open $path r]
@@ -127,8 +131,11 @@ foreach port [dict get $subckts $topCell ports] net [lrange $top 0 end-1] {
 }
 
 # Find each node's pull-down gate and pull-up supply inside the shifter
+# An nMOS whose gate sits on a supply is a cascode. The node above it is pulled down by the
+# device below it, and the cascode node between them has no pull-up of its own.
 set pullDown {}
 set pullUp {}
+set cascodes {}
 set latchNodes {}
 set file [open [file join $root cells level_shifter.sp] r]
 set text [string tolower [read $file]]
@@ -137,13 +144,28 @@ foreach line [split $text \n] {
     regsub {;.*$} $line {} line
     if {![regexp {^\s*x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S*(nmos|pmos))\s} $line \
             -> drain gate source model kind]} continue
-    if {$kind eq "nmos"} {
+    if {$kind eq "nmos" && [dict exists $supplies $gate]} {
+        dict set cascodes $drain [list $source $gate]
+    } elseif {$kind eq "nmos"} {
         dict set pullDown $drain $gate
     } else {
         dict set pullUp $drain [list $gate $source]
     }
 }
+
+# Give the node above each cascode the input of the device below it
+set cascodeNodes {}
+dict for {drain cascode} $cascodes {
+    lassign $cascode source gate
+    if {![dict exists $pullDown $source]} {
+        puts stderr "latch_holds: the cascode under $drain has no input device below it"
+        exit 1
+    }
+    dict set pullDown $drain [dict get $pullDown $source]
+    dict set cascodeNodes $source $gate
+}
 foreach node [dict keys $pullDown] {
+    if {[dict exists $cascodeNodes $node]} continue
     if {![dict exists $pullUp $node]} {
         puts stderr "latch_holds: $node has a pull-down but no pull-up"
         exit 1
@@ -153,7 +175,8 @@ foreach node [dict keys $pullDown] {
         lappend latchNodes $node
     }
 }
-puts "latch_holds: [dict size $pullDown] driven nodes, latch nodes [lsort $latchNodes]"
+puts "latch_holds: [dict size $pullDown] driven nodes, latch nodes [lsort $latchNodes],\
+    cascode nodes [lsort [dict keys $cascodeNodes]]"
 
 # Return 1 when a node is high for a high input
 proc follows_input {node} {
@@ -216,11 +239,21 @@ foreach shifter $shifters {
         if {$scope ne "all" && $node ni $latchNodes
                 && !($scope eq "outputs" && $node in [dict get $subckts level_shifter ports])} continue
         set net [resolve $node "$path." $portmap]
-        set supply [resolve [lindex [dict get $pullUp $node] 1] "$path." $portmap]
         set level [expr {[follows_input $node] ? $bit : "(1 - $bit)"}]
         set name "bh_[string map {. _} [string range $path [string length $dut.] end]]_$node"
-        lappend holds "$name $net 0 i = {$strength} * v($switchNet) * $factor * (v($net) - v($supply) * $level)"
-        lappend guesses "v($net)={[guess "[dict get $supplies $supply] * $level"]}"
+        if {[dict exists $cascodeNodes $node]} {
+            set gate [dict get $cascodeNodes $node]
+            set supply [resolve $gate "$path." $portmap]
+            set high "(v($supply) - $cascodeDrop)"
+            set guessHigh "([dict get $supplies $gate] - $cascodeDrop)"
+        } else {
+            set source [lindex [dict get $pullUp $node] 1]
+            set supply [resolve $source "$path." $portmap]
+            set high "v($supply)"
+            set guessHigh [dict get $supplies $source]
+        }
+        lappend holds "$name $net 0 i = {$strength} * v($switchNet) * $factor * (v($net) - $high * $level)"
+        lappend guesses "v($net)={[guess "$guessHigh * $level"]}"
     }
 }
 

@@ -30,9 +30,9 @@ test committed-current {the committed include is what the generator writes now} 
     expr {[generate current] eq [slurp $::committed]}
 } -result 1
 
-test hold-count {nine holds for each of the 21 shifters and one for each of the 42 switched legs} -body {
+test hold-count {eleven holds for each of the 21 shifters and one for each of the 42 switched legs} -body {
     llength [regexp -all -inline -line {^bh_\S+} [generate count]]
-} -result 231
+} -result 273
 
 test scope-outputs {the latch nodes and outputs of each shifter, and the legs, with scope outputs} -body {
     llength [regexp -all -inline -line {^bh_\S+} [generate outputs outputs]]
@@ -49,6 +49,13 @@ test polarity {x is held low and g high for a set bit} -body {
     list [regexp -line {^bh_xcore_xls_t3_x xdut\.xcore\.xls_t3\.x 0 .* - v\(vdd\) \* \(1 - \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 2\.5\)\)\)$} $text] \
         [regexp -line {^bh_xcore_xls_b2_g xdut\.xcore\.g_b2 0 .* - v\(vdd\) \* \(floor\(\(v\(code\) \+ 0\.75\) / 4\)\s+- 2 \* floor\(\(v\(code\) \+ 0\.75\) / 8\)\)\)$} $text]
 } -result {1 1}
+
+test cascode-nodes {for a set bit the cascode node under x is held low and the one under xb a threshold under VDDL} -body {
+    set text [generate cascode]
+    list [regexp -line {^bh_xcore_xls_t3_x_cas xdut\.xcore\.xls_t3\.x_cas 0 .* - \(v\(vddl\) - 0\.4\) \* \(1 - \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 2\.5\)\)\)$} $text] \
+        [regexp -line {^bh_xcore_xls_t3_xb_cas xdut\.xcore\.xls_t3\.xb_cas 0 .* - \(v\(vddl\) - 0\.4\) \* \(floor\(\(v\(code\) \+ 0\.75\) / 64\) > 2\.5\)\)$} $text] \
+        [regexp -line {^\.nodeset v\(xdut\.xcore\.xls_t3\.xb_cas\)=\{\(vdd_logic - 0\.4\) \* \(floor\(\(check_code \+ 0\.75\) / 64\) > 2\.5\)\}$} $text]
+} -result {1 1 1}
 
 test zero-at-whole-codes {every hold carries the half-code factor and the holds node} -body {
     set text [generate factor]
@@ -73,7 +80,7 @@ test scope-unknown {an unknown scope fails} -body {
 # The checks start each re-solved code from nodesets that follow the same targets as the holds
 test guess-count {one nodeset for each held node} -body {
     llength [regexp -all -inline -line {^\.nodeset v\(xdut\.\S+\)=\{} [generate guesses]]
-} -result 231
+} -result 273
 
 test guess-levels {a set bit starts x low, g high, the P leg at 2.1 V and the N leg at 0.6 V} -body {
     set text [generate guess_levels]
