@@ -49,6 +49,7 @@ if {![regexp {wrdata settling\.dat} $body]} {
 # set beside the reports, which come from Newton iterates
 set nodes {
     v(t1) v(xdut.xcore.xls_t1.inb) v(xdut.xcore.xls_t1.x) v(xdut.xcore.xls_t1.xb)
+    v(xdut.xcore.xls_t1.x_cas) v(xdut.xcore.xls_t1.xb_cas)
     v(xdut.xcore.xls_t1.g_1) v(xdut.xcore.xls_t1.g_2) v(xdut.xcore.g_t1)
     v(xdut.xcore.xls_t1.gb_1) v(xdut.xcore.xls_t1.gb_2) v(xdut.xcore.gb_t1)
 }
