@@ -134,12 +134,20 @@ gate and body, or drain and source. At 3.6 V that is 0.6 V above the cards'
 limits, and at the typical 3.3 V it is 0.3 V above. The kit gives no
 lifetime figure for that condition, and none was simulated. The logic, the
 kit buffers and the level shifters' input inverters use sg13_lv devices on
-VDDL (up to 1.32 V), which stay within their cards' 1.6 V limits.
+VDDL (up to 1.32 V), which stay within their cards' 1.6 V limits. So do the
+level shifters' input devices, which sit under thick-oxide cascodes gated at
+VDDL, so their drains stay below 1.0 V.
+
+A level shifter's latch nodes stay within a few tens of millivolts of the
+rails through the input edge. In the ``level_shifter`` bench on the
+schematic they stay between -0.065 V and VDD + 0.045 V at the four corners
+and at ss, 3.6 V, -40 C with VDDL at 1.08 V (``doc/design_notes.rst``,
+"Level shifter latch nodes past the rails").
 
 ``make soa`` runs the settling sequence (full-scale steps both ways and the
 steps around mid-scale, with the logic) at fast_hot (ff, 3.6 V, 125 C) with
 ``SWSOA=1`` on the schematics, and lists every device that the check
-reports. In the run of commit 66b1c1f the check reported 433 devices, all
+reports. In the run of commit 9cfe886 the check reported 433 devices, all
 sg13_hv:
 
 .. list-table::
@@ -150,14 +158,14 @@ sg13_hv:
      - Worst reported voltage (card limit)
    * - level_shifter
      - all 16 hv devices of each of the 21 shifters
-     - VGS, VGD, VGB and VDS 4.01 V (3.0 V), VDB 3.96 V (1.6 V)
+     - VGS, VGD, VGB and VDS 3.72 V (3.0 V), VDB 3.76 V (1.6 V)
    * - leg_switch
      - both devices of each of the 44 switches
-     - nMOS VGB 3.70 V, VGS and VGD 3.08 V (3.0 V), nMOS VDB 2.47 V and
-       pMOS VDB 1.67 V (1.6 V)
+     - nMOS VGB 3.66 V, VGS and VGD 3.08 V (3.0 V), nMOS VDB 2.48 V and
+       pMOS VDB 1.68 V (1.6 V)
    * - vref_hi_buffer
      - 4 devices
-     - VDB 3.11 V (1.6 V)
+     - VDB 3.07 V (1.6 V)
    * - vref_lo_buffer
      - 2 devices
      - VDS 3.08 V (3.0 V), VDB 3.08 V (1.6 V)
@@ -167,9 +175,9 @@ sg13_hv:
 
 The check reports at every Newton iterate, so each figure above is an upper
 bound on the voltage of the solution itself. The same run saves every node
-of one level shifter (bit t1): its latch nodes swing from -0.41 V to 3.75 V
-during a flip, and its outputs g and gb from -0.03 V to 3.70 V, against a
-VDD of 3.6 V at the source.
+of one level shifter (bit t1): its latch nodes swing from -0.06 V to 3.65 V
+during a flip, its cascode nodes from -0.06 V to 0.99 V, and its outputs g
+and gb from -0.02 V to 3.67 V, against a VDD of 3.6 V at the source.
 
 Performance
 -----------
@@ -438,7 +446,9 @@ runs the leg_switch and reference_loop block runs, the transistor sweep and
 the model in the same job, and the spectrum bench takes the model's
 parameters from a short transistor run at each corner. The noise figures
 come from ``signoff sim signoff/possum_ladder.toml noise --corner tt`` on
-commit 07033af, the device ratings from ``make soa`` on commit 66b1c1f, and
+commit 07033af, the device ratings from ``signoff sim
+signoff/possum_ladder.toml soa --corner fast_hot --schematic`` (the command
+of ``make soa``) on commit 9cfe886, and
 the logic's power from the ``flow`` bench of the CI run. Rows that are not
 met, and the plan's own figures that are not, are listed in
 ``signoff/pending``.

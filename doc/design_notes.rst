@@ -842,3 +842,156 @@ point:
      - 0.037 to 0.135 LSB
      - 0.054 to 0.367 LSB
      - at most 0.000032 LSB
+
+Level shifter latch nodes past the rails
+----------------------------------------
+
+The input edge drove the shifter's latch nodes (x, xb) past both rails: from
+-0.41 V to 3.75 V at fast_hot in the cell alone, -0.46 V at tt. Each 12 um
+thick-oxide pull-down dumped its channel charge and its gate-drain charge on
+its drain as its gate fell, and at that instant nothing drove the node, since
+its pMOS stays off until the other side has flipped. The overshoot came the
+same way from the rising gate, onto a node held only by the weak pMOS.
+
+Each pull-down is now a thin-oxide input device (sg13_lv_nmos, 10 um / 0.13
+um) under a thick-oxide cascode (sg13_hv_nmos, 22 um / 0.45 um) whose gate
+sits at VDDL. The cascode node never rises above VDDL less a threshold
+(0.7 V to 1.0 V), so the input device stays within its cards' limits, and
+its small gate area injects little charge, onto the cascode node. When the
+input rises under a high latch node the cascode is off, so the latch node
+does not see the edge at all. The stacks keep 2.6 times the current of the fully-on latch
+pMOS at ss, -40 C, VDD 3.6 V and VDDL 1.08 V with the node at VDD/2 (2.2
+times with the sf models), against 2.4 and 2.2 times before.
+
+The cascode's drain and gate overlap load the slow edge, the latch node that
+rises through its pMOS. To win the time back, the latch pMOS is 0.8 um /
+0.4 um (1.5 times the current of 0.8 um / 0.6 um at slow_hot, for 1.3 times
+at -40 C, where the contention is set), and the output chains are skewed for
+the rising latch node: a strong first nMOS that trips early, a strong second
+pMOS and a larger third stage (16 um nMOS, 20 um pMOS) for the switch gate.
+The ``level_shifter`` bench now prints the latch nodes' lowest and highest
+voltage over its run as ``latch_min_v`` and ``latch_max_v``. On the
+schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reach before
+     - Reach now
+     - Latch nodes before
+     - Latch nodes now
+   * - tt
+     - 0.967 ns
+     - 0.806 ns
+     - -0.465 V to 3.452 V
+     - -0.065 V to 3.329 V
+   * - slow_cold
+     - 1.258 ns
+     - 1.037 ns
+     - -0.440 V to 2.858 V
+     - -0.064 V to 2.717 V
+   * - slow_hot
+     - 1.630 ns
+     - 1.342 ns
+     - -0.394 V to 2.850 V
+     - -0.056 V to 2.720 V
+   * - fast_hot
+     - 0.946 ns
+     - 0.796 ns
+     - -0.405 V to 3.747 V
+     - -0.059 V to 3.645 V
+   * - ss, 3.6 V, -40 C, VDDL 1.08 V
+     - 1.150 ns
+     - 0.935 ns
+     - -0.452 V to 3.743 V
+     - -0.065 V to 3.618 V
+
+The figures come from ``signoff sim signoff/level_shifter.toml level_shifter
+--corner tt,slow_cold,slow_hot,fast_hot --schematic`` and, for the crossing,
+``--corner slow_cold --at vdd=3.6 --at vdd_logic=1.08``, on commit 9cfe886
+(now) and on commit db66990 with the same bench (before). The drawn shifter
+of db66990 read 1.939 ns at slow_hot and -0.33 V to 3.74 V at fast_hot, so
+drawing added 0.31 ns, most of it from the latch nodes' wiring (about 10 fF
+each). With 10 fF on each latch node and 3 fF to 5 fF on every other node,
+the new schematic reads 1.63 ns at slow_hot. The same estimate on the
+schematic of db66990 gives 2.14 ns against the 1.94 ns drawn, so it errs on
+the slow side.
+
+The cascode nodes (x_cas, xb_cas) are two more nodes a shifter, so
+``scripts/latch_holds.tcl`` now takes an nMOS whose gate sits on a supply as
+a cascode. The node above it is held by the input of the device below, and
+the cascode node is held at 0 V when its input device is on and at VDDL less
+0.4 V when it is off, where it settles (0.36 V to 0.41 V under VDDL at the
+four corners and the crossing). ``benches/latch_holds.inc`` has 273 holds and
+as many nodesets. ``signoff sim signoff/possum_ladder.toml linearity --corner
+tt --samples 0 --schematic`` gives the same INL, DNL and complement error as
+before (0.1246, 0.0491 and 0.019 LSB), no fallback to gmin stepping and a
+hold error of 0.000001 LSB. Its sweep takes the same number of Newton
+iterations (16,649 against 16,664), and each iteration evaluates 42 more
+devices. Two runs of commit a09b40e and of db66990, each pair side by side on
+two cores of the shared machine, took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - User time before
+     - User time now
+     - Change
+   * - 1
+     - 108.5 s
+     - 115.0 s
+     - +6.0 %
+   * - 2
+     - 117.9 s
+     - 125.8 s
+     - +6.7 %
+
+``rusage all`` after the sweep, in copies of both decks run side by side,
+gave 86.5 s and 86.7 s of analysis in one pair and 81.4 s and 90.1 s in
+another, so the cascodes cost about 6 % to 11 % of a linearity run.
+
+``signoff sim signoff/possum_ladder.toml settling --corner fast_hot,slow_hot
+--schematic`` settles in 30.4 ns at fast_hot and 52.5 ns at slow_hot (30.9 ns
+and 52.6 ns before), with rail dips of 218 mV and 157 mV (277 mV and 186 mV
+before), on the same two commits.
+
+Each shifter leaks more in its idle state, since the off input device holds
+its cascode node 0.7 V to 0.9 V above ground. An operating point of the cell
+alone gives 0.34 nA from VDD at tt (0.008 nA before) and 90 nA at fast_hot
+(7.5 nA before), 1.9 uA for the 21 shifters at fast_hot.
+
+Cascodes gated at VDD
+---------------------
+
+The first trial of this work put a 12 um cascode gated at VDD on each 12 um thick-oxide
+pull-down. The latch nodes then swung from -0.18 V to 3.62 V at fast_hot,
+and the reach grew from 0.95 ns to 1.68 ns at fast_hot and from 1.63 ns to
+2.88 ns at slow_hot. A cascode gated at VDD is fully on while its latch node
+is low, so it passes most of the kick of the falling input. When the latch
+node rises, its weak pMOS has to empty the cascode's channel and charge the
+cascode node to VDD less a threshold as well, which took 1.5 ns at slow_hot.
+A cascode gated at VDDL needs only a few tenths of a volt on its node, and
+the thin-oxide input device below it can then be short.
+
+Two output stages
+-----------------
+
+Two output stages in place of three would have taken the shifter to 16
+devices, two fewer than before the cascodes. The slow edge then ends with the
+output pMOS pulling the switch gate to 90 % of VDD, which needs a 32 um to
+36 um pMOS and a larger first stage on the latch node. The best two-stage sizing
+read 1.47 ns at slow_hot on the schematic (1.34 ns with three stages), and
+1.72 ns against 1.63 ns with the wiring estimate above, so the three stages
+stayed.
+
+Idle current in the level-shifter bench
+---------------------------------------
+
+The bench's ``idd_static_na`` averages the VDD current 13 ns and 20 ns after
+each edge, and with the cascodes it reads 39 nA at tt and 56 nA at slow_hot,
+against an operating point of 0.34 nA at tt. The off input device's cascode
+node is still creeping up to its level through the cascode in weak inversion
+at that time. The figure has no row, and the idle leakage above comes from
+operating points.
