@@ -995,3 +995,17 @@ against an operating point of 0.34 nA at tt. The off input device's cascode
 node is still creeping up to its level through the cascode in weak inversion
 at that time. The figure has no row, and the idle leakage above comes from
 operating points.
+
+Start-up at slow_cold with the cascoded shifters
+------------------------------------------------
+
+``signoff sim signoff/possum_ladder.toml startup --corner slow_cold
+--schematic`` stopped with "Timestep too small" at node vdd at 1.66 us on
+commit 9cfe886, with VDDL about 0.7 V, where the shifters flip. The same deck
+runs at tt, slow_hot and fast_hot (ready at 1.62 us, 1.65 us and 1.50 us),
+and the shifters of db66990 run at slow_cold (1.79 us). The cell alone with
+both supplies ramped as in the deck flips cleanly with the same 2 ns step, so
+the deck's step is marginal where the 21 shifters flip, as at ff, 2.7 V,
+-40 C before. With the step limited to 1 ns in a copy of the deck, slow_cold
+runs and is ready at 1.73 us. The deck's step is left to the start-up work
+on the crossing corners.
