@@ -956,7 +956,7 @@ another, so the cascodes cost about 6 % to 11 % of a linearity run.
 --schematic`` settles in 30.4 ns at fast_hot and 52.5 ns at slow_hot (30.9 ns
 and 52.6 ns before), with rail dips of 218 mV and 157 mV (277 mV and 186 mV
 before), on the same two commits. ``signoff sim signoff/possum_ladder.toml
-supply_span --corner slow_cold --schematic`` on commit 62018bd flips every
+supply_span --corner slow_cold --schematic`` on commit 18f90f7 flips every
 shifter at ss, 3.6 V, VDDL 1.08 V and -40 C from code 0 to 1023, and the
 full-scale shift between 2.7 V and 3.6 V is 0.034 LSB at -40 C and 0.031 LSB
 at 125 C.
