@@ -127,13 +127,14 @@ let qvddl_fall_pc = -q_vddl_f * 1e12
 let idd_static_na = vecmax(static) * 1e9
 
 * latch node swing over the whole run
-let latch_nodes = vector(4)
-let latch_nodes[0] = vecmin(v(xdut.x))
-let latch_nodes[1] = vecmin(v(xdut.xb))
-let latch_nodes[2] = vecmax(v(xdut.x))
-let latch_nodes[3] = vecmax(v(xdut.xb))
-let latch_min_v = min(latch_nodes[0], latch_nodes[1])
-let latch_max_v = max(latch_nodes[2], latch_nodes[3])
+let lows = vector(2)
+let lows[0] = vecmin(v(xdut.x))
+let lows[1] = vecmin(v(xdut.xb))
+let highs = vector(2)
+let highs[0] = vecmax(v(xdut.x))
+let highs[1] = vecmax(v(xdut.xb))
+let latch_min_v = vecmin(lows)
+let latch_max_v = vecmax(highs)
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "reach_ns = $&reach_ns"
