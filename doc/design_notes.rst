@@ -909,7 +909,7 @@ schematics:
 
 The figures come from ``signoff sim signoff/level_shifter.toml level_shifter
 --corner tt,slow_cold,slow_hot,fast_hot --schematic`` and, for the crossing,
-``--corner slow_cold --at vdd=3.6 --at vdd_logic=1.08``, on commit 9cfe886
+``--corner slow_cold --at vdd=3.6 --at vdd_logic=1.08``, on commit 9fde2b1
 (now) and on commit db66990 with the same bench (before). The drawn shifter
 of db66990 read 1.939 ns at slow_hot and -0.33 V to 3.74 V at fast_hot, so
 drawing added 0.31 ns, most of it from the latch nodes' wiring (about 10 fF
