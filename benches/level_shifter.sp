@@ -125,6 +125,16 @@ let qvdd_fall_pc = -q_vdd_f * 1e12
 let qvddl_rise_pc = -q_vddl_r * 1e12
 let qvddl_fall_pc = -q_vddl_f * 1e12
 let idd_static_na = vecmax(static) * 1e9
+
+* latch node swing over the whole run
+let lows = vector(2)
+let lows[0] = vecmin(v(xdut.x))
+let lows[1] = vecmin(v(xdut.xb))
+let highs = vector(2)
+let highs[0] = vecmax(v(xdut.x))
+let highs[1] = vecmax(v(xdut.xb))
+let latch_min_v = vecmin(lows)
+let latch_max_v = vecmax(highs)
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "reach_ns = $&reach_ns"
@@ -134,5 +144,7 @@ echo "qvdd_fall_pc = $&qvdd_fall_pc"
 echo "qvddl_rise_pc = $&qvddl_rise_pc"
 echo "qvddl_fall_pc = $&qvddl_fall_pc"
 echo "idd_static_na = $&idd_static_na"
+echo "latch_min_v = $&latch_min_v"
+echo "latch_max_v = $&latch_max_v"
 .endc
 .end
