@@ -106,9 +106,13 @@ robustness: $(GDS) $(MERGED) $(OSDI)
 	@tclsh scripts/robustness.tcl build/robustness > build/robustness.txt; \
 		status=$$?; cat build/robustness.txt; exit $$status
 
-# level-shifter holds of the linearity sweep, from the cells and the bench's decode
+# level-shifter holds of the linearity sweep, from the cells and the bench's decode, and the
+# starting levels of the other benches' operating points, from their DUT lines as well
 holds:
 	tclsh scripts/latch_holds.tcl
+	tclsh scripts/latch_holds.tcl -start benches/settling.sp benches/start_ladder.inc
+	tclsh scripts/latch_holds.tcl -start benches/reference_loop.sp benches/start_core.inc
+	tclsh scripts/latch_holds.tcl -start benches/supply_span.sp benches/start_span.inc
 
 # The array's, the leg switch's and the level shifter's configurations run beside the long one,
 # one after another, and their logs are printed after it.

@@ -83,6 +83,9 @@ istpl 0 vrefl dc 0 pwl(0 0 200n 0 {200n+tstep/4} {qstep/(0.75*tstep)} {200n+tste
 * operating point that does not finish.
 .nodeset v(vrefh)=2.1 v(vrefl)=0.6 v(fbh)=2.1 v(fbl)=0.6
 .option rshunt=1e10
+* Start the operating point from the levels of {code}
+.param start_code={code}
+.include benches/start_core.inc
 
 .control
 set num_threads=1

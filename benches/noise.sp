@@ -69,6 +69,9 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 * because it breaks .noise.
 .nodeset v(xdut.vrefh)=2.1 v(xdut.vrefl)=0.6
 .option rshunt=1e10
+* Start the operating point from the levels of {code}
+.param start_code={code}
+.include benches/start_ladder.inc
 
 .control
 set num_threads=1

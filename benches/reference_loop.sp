@@ -81,6 +81,9 @@ cwfbl fbl 0 20f
 * operating point that does not finish.
 .nodeset v(vrefh)=2.1 v(vrefl)=0.6 v(fbh)=2.1 v(fbl)=0.6
 .option rshunt=1e10
+* Start the operating point from the levels of {code}
+.param start_code={code}
+.include benches/start_core.inc
 
 * KLU takes the run from 57 s to 32 s at tt, with the figures the same to 0.02 %
 .option klu

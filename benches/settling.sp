@@ -36,6 +36,10 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 * Help the operating point at slow_cold: nodeset the rails and shunt every
 * node with 10 Gohm, which leaves the outputs unchanged to far below 1 uV.
 .nodeset v(xdut.vrefh)=2.1 v(xdut.vrefl)=0.6
+* Start the operating point from the levels of code 0, which the register drives until
+* the simulation starts. Without them it falls back to gmin stepping at most corners.
+.param start_code=0
+.include benches/start_ladder.inc
 .options method=gear klu rshunt=1e10
 .control
 set num_threads=1

@@ -39,6 +39,10 @@ xdut_high vdd_high 0 vddl ibias_high vrefh_high vrefl_high outp_high outn_high
 * Help the operating point at slow_cold: nodeset the rails and shunt every
 * node with 10 Gohm, which leaves the outputs unchanged to far below 1 uV.
 .nodeset v(xdut_low.vrefh)=2.1 v(xdut_low.vrefl)=0.6 v(xdut_high.vrefh)=2.1 v(xdut_high.vrefl)=0.6
+* Start the operating point from the levels of code 0, which the register drives until
+* the simulation starts. Without them it falls back to gmin stepping at most corners.
+.param start_code=0
+.include benches/start_span.inc
 .options method=gear klu rshunt=1e10
 .control
 set num_threads=1

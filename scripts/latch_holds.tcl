@@ -3,12 +3,23 @@
 #
 # Usage: tclsh scripts/latch_holds.tcl ?output? ?outputs|latch|all?
 #   (default benches/latch_holds.inc, all: every driven node of each shifter)
+#        tclsh scripts/latch_holds.tcl -start bench output
+#   (nodesets of another bench's operating point, at the code in its start_code)
 #
 # Every switched leg node is held at the rail tap that its switch selects, whatever the scope.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root benches latch_holds.inc]
 set scope all
+set startBench ""
+if {[lindex $argv 0] eq "-start"} {
+    if {$argc != 3} {
+        puts stderr "latch_holds: usage: tclsh scripts/latch_holds.tcl -start bench output"
+        exit 2
+    }
+    lassign $argv -> startBench output
+    set argc 0
+}
 if {$argc > 0} {
     set output [lindex $argv 0]
 }
@@ -270,6 +281,142 @@ foreach instance [dict get $subckts possum_core instances] {
 if {$legs != 42} {
     puts stderr "latch_holds: found $legs switched legs, expected 42"
     exit 1
+}
+
+# Write the starting levels of another bench instead, for the code in its start_code, and stop.
+# Each shifter's input takes the decode that the linearity bench gives the same pin.
+if {$startBench ne ""} {
+    set benchLines [spice_lines $startBench]
+    set portBits {}
+    foreach port [dict get $subckts $topCell ports] {
+        if {![catch {pin_bit [dict get $topMap $port]} bit]} {
+            dict set portBits $port [string map [list "v($codeNet)" start_code] $bit]
+        }
+    }
+
+    # Return the level of a supply net: the value of the bench's source on it or on its
+    # NET_source, a parameter without its braces
+    proc supply_level {net} {
+        global benchLines
+        foreach line $benchLines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string index [lindex $words 0] 0] ne "v" || [lindex $words 2] ne "0"
+                    || [lindex $words 1] ni [list $net ${net}_source]} continue
+            set value [lindex $words 3]
+            if {$value eq "dc"} {
+                set value [lindex $words 4]
+            }
+            return [string trim $value "{}"]
+        }
+        error "no source sets the supply $net"
+    }
+
+    # Read the linearity bench's own nodesets of the buffers and the bias tree, inside its
+    # core or on a net at a DUT port
+    set linearityCore $corePath
+    set linearityPorts {}
+    dict for {port net} $topMap {
+        dict set linearityPorts $net $port
+    }
+    set analogStarts {}
+    foreach line [spice_lines $bench] {
+        if {![string match ".nodeset *" $line]} continue
+        foreach {-> node value} [regexp -all -inline {v\(([^)]+)\)\s*=\s*(\{[^\}]*\}|\S+)} $line] {
+            lappend analogStarts $node $value
+        }
+    }
+
+    # Walk each DUT of the bench from its own ports
+    set nodesets {}
+    set duts {}
+    foreach line $benchLines {
+        set words [regexp -all -inline {\S+} $line]
+        set cell [lindex $words end]
+        if {[string index [lindex $words 0] 0] ne "x" || ![dict exists $subckts $cell]} continue
+        set instance [lindex $words 0]
+        set identity {}
+        set benchNets {}
+        foreach port [dict get $subckts $cell ports] net [lsearch -all -inline -not [lrange $words 1 end-1] *=*] {
+            dict set identity $port $port
+            dict set benchNets $port $net
+        }
+        set found [find_shifters $cell "$instance." $identity]
+        if {![llength $found]} continue
+        lappend duts $instance
+
+        # every driven node of each shifter at its level
+        set gates {}
+        foreach shifter $found {
+            lassign $shifter path portmap
+            set input [dict get $portmap in]
+            if {![dict exists $portBits $input]} {
+                puts stderr "latch_holds: $path takes its input from $input, which the linearity bench does not decode"
+                exit 1
+            }
+            set bit [dict get $portBits $input]
+            foreach node [lsort -dictionary [dict keys $pullDown]] {
+                set net [resolve $node "$path." $portmap]
+                set supply [resolve [lindex [dict get $pullUp $node] 1] "$path." $portmap]
+                if {[catch {supply_level [dict get $benchNets $supply]} level]} {
+                    puts stderr "latch_holds: $startBench: $level"
+                    exit 1
+                }
+                set high [expr {[follows_input $node] ? $bit : "(1 - $bit)"}]
+                lappend nodesets "v($net)={$level * $high}"
+                if {$node in {g gb}} {
+                    dict set gates $net $high
+                }
+            }
+        }
+
+        # every switched leg at the reference that its switch selects
+        set corePath [string range [lindex $found 0 0] 0 [string last . [lindex $found 0 0]]]
+        set legCount 0
+        foreach leg [dict get $subckts possum_core instances] {
+            lassign $leg name nets child
+            if {$child ne "leg_switch"} continue
+            set gate [lindex $nets 2]
+            if {![dict exists $wires $gate]} continue
+            set gateHigh [dict get $gates $corePath[dict get $wires $gate]]
+            lappend nodesets "v($corePath[lindex $nets 3])={$refLow * $gateHigh + $refHigh * (1 - $gateHigh)}"
+            incr legCount
+        }
+        if {$legCount != 42} {
+            puts stderr "latch_holds: found $legCount switched legs in $instance, expected 42"
+            exit 1
+        }
+
+        # the buffers and the bias tree where the linearity bench starts them, on this supply
+        set vddLevel [supply_level [dict get $benchNets vdd]]
+        foreach {node value} $analogStarts {
+            if {[string first $linearityCore $node] == 0} {
+                set net $corePath[string range $node [string length $linearityCore] end]
+            } elseif {[dict exists $linearityPorts $node]} {
+                set net [dict get $benchNets [dict get $linearityPorts $node]]
+            } else {
+                continue
+            }
+            lappend nodesets "v($net)=[regsub -all {\mvdd\M} $value $vddLevel]"
+        }
+    }
+    if {![llength $duts]} {
+        puts stderr "latch_holds: $startBench instantiates no level shifter"
+        exit 1
+    }
+
+    set file [open $output w]
+    puts $file "* starting levels of the operating point in [file tail $startBench]"
+    puts $file "* Generated by scripts/latch_holds.tcl -start from cells/level_shifter.sp, cells/possum_ladder.sp,"
+    puts $file "* the DUT lines of [file tail $startBench] and the decode in benches/linearity.sp. Regenerate with"
+    puts $file "* make holds. The bench sets the code in start_code."
+    puts $file ""
+    puts $file "* [join $duts {, }], [llength $nodesets] nodes"
+    foreach nodeset $nodesets {
+        puts $file ".nodeset $nodeset"
+    }
+    close $file
+    puts "latch_holds: wrote [llength $nodesets] starting levels for [join $duts {, }] to $output"
+    exit 0
 }
 
 set file [open $output w]

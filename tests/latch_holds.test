@@ -87,6 +87,68 @@ test guess-no-sweep {no nodeset reads a node of the circuit or the code source} 
     regexp -all -line {^\.nodeset .*=\{.*v\(} [generate guess_nodes]
 } -result 0
 
+# Starting levels of the other benches' operating points
+proc generate_start {bench} {
+    global generator root
+    set path [file join [temporaryDirectory] start_$bench.inc]
+    exec tclsh $generator -start [file join $root benches $bench.sp] $path
+    set text [slurp $path]
+    file delete $path
+    return $text
+}
+
+test start-current {each bench that includes a start file gets exactly that file from its own DUT lines} -body {
+    set stale {}
+    set users 0
+    foreach bench [glob -directory [file join $root benches] *.sp] {
+        set name [file rootname [file tail $bench]]
+        foreach {line include} [regexp -all -inline -line {^\.include\s+(benches/start_\S+\.inc)\s*$} [slurp $bench]] {
+            incr users
+            set committed [slurp [file join $root $include]]
+            set own [generate_start $name]
+            # the title names the bench that the file was written from
+            regsub {^[^\n]*\n} $committed {} committed
+            regsub {^[^\n]*\n} $own {} own
+            regsub -all {the DUT lines of \S+} $committed {} committed
+            regsub -all {the DUT lines of \S+} $own {} own
+            if {$committed ne $own} {
+                lappend stale "$name ($include)"
+            }
+        }
+    }
+    list $users $stale
+} -result {7 {}}
+
+test start-count {nine nodes a shifter, 42 legs and 14 buffer and bias nodes for one DUT, twice for two} -body {
+    list [llength [regexp -all -inline -line {^\.nodeset } [generate_start settling]]] \
+        [llength [regexp -all -inline -line {^\.nodeset } [generate_start supply_span]]]
+} -result {245 490}
+
+test start-levels {a set bit starts x low, g high, the P leg at 2.1 V and the N leg at 0.6 V} -body {
+    set text [generate_start reference_loop]
+    list [regexp -line {^\.nodeset v\(xdut\.xls_t3\.x\)=\{vdd \* \(1 - \(floor\(\(start_code \+ 0\.75\) / 64\) > 2\.5\)\)\}$} $text] \
+        [regexp -line {^\.nodeset v\(xdut\.g_t3\)=\{vdd \* \(floor\(\(start_code \+ 0\.75\) / 64\) > 2\.5\)\}$} $text] \
+        [regexp -line {^\.nodeset v\(xdut\.sp_t3\)=\{0\.6 \* \(1 - \(floor\(\(start_code \+ 0\.75\) / 64\) > 2\.5\)\) \+ 2\.1 \* \(1 - \(1 - } $text] \
+        [regexp -line {^\.nodeset v\(xdut\.xls_t3\.inb\)=\{vdd_logic \* \(1 - } $text]
+} -result {1 1 1 1}
+
+test start-supplies {each DUT of the supply bench starts on its own supply} -body {
+    set text [generate_start supply_span]
+    list [regexp -line {^\.nodeset v\(xdut_low\.xcore\.xls_b0\.xb\)=\{2\.7 \* } $text] \
+        [regexp -line {^\.nodeset v\(xdut_high\.xcore\.xls_b0\.xb\)=\{3\.6 \* } $text] \
+        [regexp -line {^\.nodeset v\(xdut_high\.xcore\.xbufh\.n1\)=\{3\.6 - 0\.75\}$} $text] \
+        [regexp -line {^\.nodeset v\(ibias_high\)=0\.92$} $text]
+} -result {1 1 1 1}
+
+test start-no-node {no starting level reads a node of the circuit} -body {
+    regexp -all -line {^\.nodeset .*=\{.*v\(} [generate_start settling]
+} -result 0
+
+test start-no-shifter {a bench without a level shifter fails} -body {
+    catch {exec tclsh $generator -start [file join $root benches leg_switch.sp] \
+        [file join [temporaryDirectory] start_bad.inc]} message
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
