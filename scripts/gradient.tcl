@@ -321,7 +321,7 @@ proc run_decks {names} {
         file delete -force [file join $folder $case.dat] [file join $folder $case.holds.dat] \
             [file join $folder $case.single.dat]
         puts "gradient: simulating $case"
-        lappend jobs $case [open |[list ngspice -b $deck >& $log] w]
+        lappend jobs $case [open |[list stdbuf -oL ngspice -b $deck >& $log] w]
     }
     set failed {}
     foreach {case channel} $jobs {

@@ -569,12 +569,13 @@ proc ladder::inl_match {transistor model} {
 }
 
 # Run one ngspice deck from the project root. Raise an error when it fails or its log
-# holds an error.
+# holds an error. stdout is line-buffered, or ngspice's notes on stderr land inside its
+# block-buffered output.
 proc ladder::simulate {deck log} {
     variable root
     set here [pwd]
     cd $root
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {exec stdbuf -oL ngspice -b $deck >& $log} message]
     cd $here
     set file [open $log r]
     set text [read $file]

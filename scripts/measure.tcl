@@ -1,7 +1,8 @@
 # DAC static measurements
 
 namespace eval measure {
-    namespace export read_sweep read_columns change_inl linearity complement read_holds hold_error run_file
+    namespace export read_sweep read_columns change_inl linearity complement read_holds hold_error run_file \
+        scan_fallbacks gmin_fallbacks check_fallbacks deck_fallbacks
 }
 
 # Find a relative data file in the run folder that signoff names
@@ -264,9 +265,9 @@ proc measure::hold_error {path values} {
 # Count the points at which ngspice left Newton for a fallback (gmin stepping, then source
 # stepping, then a transient operating point) in a log. A point that tries several fallbacks
 # counts once. Return a dict: fallbacks, failed (points no fallback solved) and rows, the
-# row counts of the analyses in order. Raise an error when the log is missing, holds an
-# error, or shows no finished analysis of sweepRows rows.
-proc measure::gmin_fallbacks {path {sweepRows 2048}} {
+# row counts of the finished analyses in order. Raise an error when the log is missing,
+# holds an error, or ends inside a fallback.
+proc measure::scan_fallbacks {path} {
     if {![file readable $path]} {
         error "ngspice log $path is missing or unreadable"
     }
@@ -276,7 +277,7 @@ proc measure::gmin_fallbacks {path {sweepRows 2048}} {
 
     # ngspice writes stderr and stdout into the log unsynchronised, so a note can start
     # in the middle of another line: scan the text, not whole lines
-    set pattern {(?i)(?:starting (?:dynamic |true |spice3 )?gmin stepping|starting source stepping|transient op started|stepping failed|transient op failed|stepping completed|transient op finished|no\. of data rows\s*:\s*\d+|simulation\(s\) aborted|\merror\M[^\n]*)}
+    set pattern {(?i)(?:starting (?:dynamic |true |spice3 )?gmin stepping|starting source stepping|transient op started|stepping failed|transient op failed|stepping completed|transient op finished|no\. of data rows\s*:\s*\d+|simulation\(s\) aborted|timestep too small|\merror\M[^\n]*)}
     set fallbacks 0
     set failed 0
     set rows {}
@@ -315,10 +316,17 @@ proc measure::gmin_fallbacks {path {sweepRows 2048}} {
     if {$chained || $open} {
         error "$path: the log ends inside a fallback (truncated run?)"
     }
-    if {$sweepRows ni $rows} {
+    return [dict create fallbacks $fallbacks failed $failed rows $rows]
+}
+
+# As scan_fallbacks, and raise an error unless the log shows a finished analysis of
+# sweepRows rows
+proc measure::gmin_fallbacks {path {sweepRows 2048}} {
+    set result [scan_fallbacks $path]
+    if {$sweepRows ni [dict get $result rows]} {
         error "$path shows no finished sweep of $sweepRows points (truncated or garbled log?)"
     }
-    return [dict create fallbacks $fallbacks failed $failed rows $rows]
+    return $result
 }
 
 # Return the fallback count of a log, and raise an error when it cannot be read, when a point
@@ -333,4 +341,20 @@ proc measure::check_fallbacks {path limit {sweepRows 2048}} {
         error "$path: $count points fell back to gmin stepping, over $limit (the re-solved codes)"
     }
     return $count
+}
+
+# Return the fallback count of a deck's log, which must show exactly the given number of
+# finished analyses (an op, a transient or an ac sweep each print their rows). Raise an
+# error when the log cannot be read, shows another number of analyses or left a point
+# unsolved.
+proc measure::deck_fallbacks {path analyses} {
+    set result [scan_fallbacks $path]
+    set finished [llength [dict get $result rows]]
+    if {$finished != $analyses} {
+        error "$path shows $finished finished analyses, expected $analyses (truncated or garbled log?)"
+    }
+    if {[dict get $result failed]} {
+        error "$path: [dict get $result failed] operating points were left unsolved by every fallback"
+    }
+    return [dict get $result fallbacks]
 }

@@ -47,6 +47,19 @@ foreach name {leg_switch reference_loop} body $bodies {
     }
 }
 
+# Count the block runs' fallbacks: the switch run solves one operating point, the loop run five
+set blockFallbacks 0
+foreach name {leg_switch reference_loop} analyses {2 5} {
+    if {[catch {measure::deck_fallbacks [file join $folder $name.log] $analyses} count]} {
+        fail $count
+    }
+    incr blockFallbacks $count
+}
+puts "block_gmin_fallbacks = $blockFallbacks"
+if {$blockFallbacks > 0} {
+    fail "the block runs fell back to gmin stepping at $blockFallbacks operating points, over 0"
+}
+
 # Read the switch resistance, offsets and R_cl from the block runs
 if {[catch {
     set switchFigures [blocks::read_figures [file join $folder leg_switch.log] $blocks::switchFigures]
@@ -152,6 +165,17 @@ foreach name {fit prediction} {
     } model($name)]} {
         fail $model($name)
     }
+}
+set modelFallbacks 0
+foreach name {fit prediction} {
+    if {[catch {measure::deck_fallbacks [file join $folder model_$name.log] 1} count]} {
+        fail $count
+    }
+    incr modelFallbacks $count
+}
+puts "model_gmin_fallbacks = $modelFallbacks"
+if {$modelFallbacks > 0} {
+    fail "the model sweeps fell back to gmin stepping at $modelFallbacks points, over 0"
 }
 
 # Check every transfer against the span that the references ask for

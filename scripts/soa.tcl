@@ -2,6 +2,7 @@
 # Device voltages against the model cards' limits
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -141,7 +142,7 @@ set filter {
 file delete -force $data
 puts "soa: simulating the settling sequence with SWSOA=1"
 set start [clock seconds]
-set channel [open |[list ngspice -b $deck |& awk -v logfile=[file join $folder soa.log] $filter] r]
+set channel [open |[list stdbuf -oL ngspice -b $deck |& awk -v logfile=[file join $folder soa.log] $filter] r]
 set reports ""
 set skipped ""
 set worst {}
@@ -181,6 +182,13 @@ set log [read $file]
 close $file
 if {[regexp -line {^.*(Unable to open|mismatched XSPICE/co-simulator).*$} $log problem]} {
     fail "the logic did not load: $problem"
+}
+if {[catch {measure::deck_fallbacks [file join $folder soa.log] 1} fallbacks]} {
+    fail $fallbacks
+}
+puts "gmin_fallbacks = $fallbacks"
+if {$fallbacks > 0} {
+    fail "the operating point fell back to gmin stepping, which the settling deck's starting levels should prevent"
 }
 if {[catch {exec tclsh [file join $root scripts settle.tcl] $data 2>@1} message]} {
     fail "the output did not follow the codes: $message"

@@ -198,6 +198,19 @@ if {[catch {ladder::simulate [dict get $files sine] [file join $folder sine.log]
 }
 puts [format "spectrum: sine took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 
+# Count the model runs' fallbacks, a sweep and a transient
+set modelFallbacks 0
+foreach name {model sine} {
+    if {[catch {measure::deck_fallbacks [file join $folder $name.log] 1} count]} {
+        fail $count
+    }
+    incr modelFallbacks $count
+}
+puts "model_gmin_fallbacks = $modelFallbacks"
+if {$modelFallbacks > 0} {
+    fail "the model runs fell back to gmin stepping at $modelFallbacks points, over 0"
+}
+
 # Check every sample: its time, and its value against the model's own output at its code
 if {[catch {ladder::read_samples [dict get $files spectrum] $samples $period $guard} data]} {
     fail $data
