@@ -113,6 +113,7 @@ holds:
 	tclsh scripts/latch_holds.tcl -start benches/settling.sp benches/start_ladder.inc
 	tclsh scripts/latch_holds.tcl -start benches/reference_loop.sp benches/start_core.inc
 	tclsh scripts/latch_holds.tcl -start benches/supply_span.sp benches/start_span.inc
+	tclsh scripts/latch_holds.tcl -start benches/level_shifter.sp benches/start_shifter.inc
 
 # The array's, the leg switch's and the level shifter's configurations run beside the long one,
 # one after another, and their logs are printed after it.

@@ -21,6 +21,11 @@ xbuf in pat vddl 0 sg13g2_buf_1
 * device under test
 xdut in g gb vdd vddl 0 level_shifter
 
+* Start the operating point from the shifter's levels for a low input, where the pattern
+* starts. Without them it falls back to gmin stepping at tt and slow_cold.
+.param start_code=0
+.include benches/start_shifter.inc
+
 * loads, one switch gate on each output through its wire
 .subckt gate_wire a y
 rw a y 15

@@ -294,14 +294,26 @@ if {$startBench ne ""} {
         }
     }
 
-    # Return the level of a supply net: the value of the bench's source on it or on its
-    # NET_source, a parameter without its braces
+    # Return the level of a supply net: the value of the bench's source on it or behind a
+    # resistor from it, a parameter without its braces
     proc supply_level {net} {
         global benchLines
+        set nodes [list $net]
+        foreach line $benchLines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string index [lindex $words 0] 0] eq "r" && [llength $words] == 4} {
+                lassign $words - a b
+                if {$a eq $net} {
+                    lappend nodes $b
+                } elseif {$b eq $net} {
+                    lappend nodes $a
+                }
+            }
+        }
         foreach line $benchLines {
             set words [regexp -all -inline {\S+} $line]
             if {[string index [lindex $words 0] 0] ne "v" || [lindex $words 2] ne "0"
-                    || [lindex $words 1] ni [list $net ${net}_source]} continue
+                    || [lindex $words 1] ni $nodes} continue
             set value [lindex $words 3]
             if {$value eq "dc"} {
                 set value [lindex $words 4]
@@ -340,7 +352,13 @@ if {$startBench ne ""} {
             dict set identity $port $port
             dict set benchNets $port $net
         }
-        set found [find_shifters $cell "$instance." $identity]
+        # A shifter alone is its own DUT, and start_code is then its input bit
+        if {$cell eq "level_shifter"} {
+            set found [list [list $instance $identity]]
+            dict set portBits in "(start_code > 0.5)"
+        } else {
+            set found [find_shifters $cell "$instance." $identity]
+        }
         if {![llength $found]} continue
         lappend duts $instance
 
@@ -356,6 +374,9 @@ if {$startBench ne ""} {
             set bit [dict get $portBits $input]
             foreach node [lsort -dictionary [dict keys $pullDown]] {
                 set net [resolve $node "$path." $portmap]
+                if {[dict exists $benchNets $net]} {
+                    set net [dict get $benchNets $net]
+                }
                 set supply [resolve [lindex [dict get $pullUp $node] 1] "$path." $portmap]
                 if {[catch {supply_level [dict get $benchNets $supply]} level]} {
                     puts stderr "latch_holds: $startBench: $level"
@@ -368,6 +389,8 @@ if {$startBench ne ""} {
                 }
             }
         }
+
+        if {$cell eq "level_shifter"} continue
 
         # every switched leg at the reference that its switch selects
         set corePath [string range [lindex $found 0 0] 0 [string last . [lindex $found 0 0]]]

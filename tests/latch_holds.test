@@ -117,7 +117,7 @@ test start-current {each bench that includes a start file gets exactly that file
         }
     }
     list $users $stale
-} -result {7 {}}
+} -result {8 {}}
 
 test start-count {nine nodes a shifter, 42 legs and 14 buffer and bias nodes for one DUT, twice for two} -body {
     list [llength [regexp -all -inline -line {^\.nodeset } [generate_start settling]]] \
