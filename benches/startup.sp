@@ -48,9 +48,11 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(rst_n) v(xdut.vrefh) v(xdut.vrefl) v(vrefh_in) v(vrefl_in)
-* Limit the step to 2 ns. With 5 ns, the run at tt stopped at 1.57 us (VDDL
-* half way up) with "Timestep too small" at node vdd.
-tran 2n 11.9u 0 2n uic
+* Limit the step to 1.5 ns. The 21 shifters flip together when VDDL passes about
+* 0.67 V, and Newton loses them there with "Timestep too small" at node vdd: with 5 ns
+* at tt (1.57 us), with 2 ns at ff, 2.7 V, -40 C, VDDL 1.08 V (1.62 us). 1.5 ns costs
+* about a third less than 1 ns.
+tran 1.5n 11.9u 0 1.5n uic
 let vdiff = v(outp) - v(outn)
 * read the code pins at 0.45 V, below the lowest VDDL/2
 let codev = (v(c0) gt 0.45) + 2*(v(c1) gt 0.45) + 4*(v(c2) gt 0.45) + 8*(v(c3) gt 0.45) + 16*(v(c4) gt 0.45)
