@@ -72,8 +72,8 @@ flow:
 startup-together: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
 
-# block benches at the five crossing corners (outside CI)
-crossings: $(OSDI)
+# block benches at five crossing corners and DAC benches at four (outside CI)
+crossings: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	tclsh scripts/crossings.tcl
 
 # gradient with the P segments also in instance order and N at their mirrors, to show
