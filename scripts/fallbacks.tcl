@@ -51,4 +51,4 @@ if {$count > $limit} {
     puts stderr "fallbacks: $count operating points fell back to gmin stepping, over $limit"
     exit 1
 }
-puts "fallbacks: $count of $analyses analyses fell back, at most $limit may"
+puts "fallbacks: $count operating points fell back in $analyses analyses, at most $limit allowed"

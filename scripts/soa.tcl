@@ -188,7 +188,7 @@ if {[catch {measure::deck_fallbacks [file join $folder soa.log] 1} fallbacks]} {
 }
 puts "gmin_fallbacks = $fallbacks"
 if {$fallbacks > 0} {
-    fail "the operating point fell back to gmin stepping, which the settling deck's starting levels should prevent"
+    fail "the operating point fell back to gmin stepping $fallbacks times, over 0"
 }
 if {[catch {exec tclsh [file join $root scripts settle.tcl] $data 2>@1} message]} {
     fail "the output did not follow the codes: $message"
