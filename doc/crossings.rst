@@ -7,7 +7,9 @@ parameters pull apart instead: a level shifter whose latch is fought by
 slow, cold pull-downs at a high VDD and a low VDDL, a buffer whose gain
 comes from fast transistors at a low supply, or resistors and capacitors
 that are off to the other side from the transistors. Each block's shortest
-bench is therefore run once, outside CI, at five crossings:
+bench is therefore run once, outside CI, at five crossings, and start-up,
+settling and the whole circuit at four, where the supply and the level
+shifters' two rails pull apart:
 
 .. list-table::
    :header-rows: 1
@@ -48,28 +50,60 @@ bench is therefore run once, outside CI, at five crossings:
      - 27 C
      - wcs
      - 1.32 V
+   * - ``ff_2v7_m40c_1v08``
+     - ff
+     - 2.7 V
+     - -40 C
+     - typical
+     - 1.08 V
+   * - ``sf_2v7_125c_1v08``
+     - sf
+     - 2.7 V
+     - 125 C
+     - typical
+     - 1.08 V
+   * - ``fs_2v7_125c_1v08``
+     - fs
+     - 2.7 V
+     - 125 C
+     - typical
+     - 1.08 V
+
+The block benches run at the first five crossings, and the DAC benches at
+the last three and at ``ss_3v6_m40c_1v08``.
 
 Running the crossings
 ---------------------
 
-``make crossings`` runs ``scripts/crossings.tcl``. It writes
-``build/crossings/crossings.toml``, which holds the five corners and the
-block benches (``level_shifter``, ``leg_switch``, ``buffer_step`` and
-``reference_loop`` at codes 0 and 512, and ``array``, the resistor array's
-own bench), and calls ``signoff sim`` on it for
-each bench and crossing, two at a time. Every printed figure goes to
-``build/crossings/figures.csv``, each run's output to
-``build/crossings/logs/``, and the commit and start time to
-``build/crossings/run.txt``. The configuration is kept out of ``signoff/``
+``make crossings`` runs ``scripts/crossings.tcl``. It writes two
+configurations into ``build/crossings/``: ``crossings.toml``, with the
+schematic leaves, for the block benches (``level_shifter``, ``leg_switch``,
+``buffer_step`` and ``reference_loop`` at codes 0 and 512, and ``array``, the
+resistor array's own bench), and ``dac.toml``, with the drawn array,
+switches and shifters extracted as in CI, for ``startup``, ``settling`` and
+``whole``. It then calls ``signoff sim`` for each bench and crossing, two at
+a time. Every printed figure goes to ``build/crossings/figures.csv``, each
+run's output to ``build/crossings/logs/``, and the commit and start time to
+``build/crossings/run.txt``. The configurations are kept out of ``signoff/``
 because CI runs every configuration there. ``tclsh scripts/crossings.tcl
-BENCH`` runs one bench at every crossing.
+BENCH`` runs one bench at each of its crossings, and ``tclsh
+scripts/crossings.tcl BENCH CROSSING`` one run. Each run's post script
+counts the operating points that fell back to gmin stepping, as in CI, and
+fails the run above 0.
 
-The figures below come from one run of ``make crossings`` on commit
+The block figures below come from one run of ``make crossings`` on commit
 ``c5aabed``, started on 2026-12-21 at 00:26 UTC, on the schematic netlists
 with estimated wire loads. The 25 runs took about 5 minutes. The array was
 added later and run alone (``tclsh scripts/crossings.tcl array`` on commit
 ``2810716`` with the script change uncommitted, started on 2026-12-21 at
-02:34 UTC).
+02:34 UTC). The DAC figures and every fallback count come from ``taskset -c
+6,7 make crossings`` on commit ``19f4a92``, started on 2026-12-21 at
+20:03 UTC, whose 42 runs all passed in 26 minutes beside other work on the
+same two cores. Its block runs repeat the tables below where they were
+compared (shifter reach, pMOS on-resistance, VREFH dip, VREFH phase margin
+at code 0, VREFH unity-gain frequency at code 512 and array INL) within
+0.5 mV, 0.2 MHz and 0.1 degree. The leaves were being redrawn at the time,
+so the DAC figures belong to the leaves of ``19f4a92``.
 
 Level shifter
 -------------
@@ -393,6 +427,149 @@ because the rsil r/2 trims in the rungs follow the switch resistance over
 temperature, while this bench keeps 85 ohm at every crossing. Every figure
 is far inside the 1.5 LSB of ``array_inl``.
 
+Start-up
+--------
+
+``startup`` ramps VDD over 1 us with VDDL 1 us behind it and reset held,
+and reports when both rails and both outputs hold their code-512 values.
+With its former 2 ns step it stopped at ``ff_2v7_m40c_1v08`` (see
+``design_notes.rst``). With 1.5 ns it runs at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_2v7_m40c_1v08``
+     - ``sf_2v7_125c_1v08``
+     - ``fs_2v7_125c_1v08``
+     - ``ss_3v6_m40c_1v08``
+   * - Ready (us)
+     - 1.673
+     - 1.679
+     - 1.614
+     - 1.825
+   * - VREFH held (V)
+     - 2.1000
+     - 2.0999
+     - 2.0998
+     - 2.0999
+   * - VREFL held (V)
+     - 0.6000
+     - 0.6002
+     - 0.6001
+     - 0.6001
+   * - Codes 0 and 1023, span against ideal (%)
+     - 0.0398
+     - 0.0248
+     - 0.0314
+     - 0.0151
+   * - Code 512 against the line (LSB)
+     - 0.0223
+     - 0.0260
+     - 0.0220
+     - 0.0090
+   * - Fallbacks
+     - 0
+     - 0
+     - 0
+     - 0
+
+Settling
+--------
+
+The settling sequence of the CI bench, on the drawn leaves. As at the CI
+corners, the slowest step is the load release from 512 to 0, and the hot
+crossings with one slow device type are the slowest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_2v7_m40c_1v08``
+     - ``sf_2v7_125c_1v08``
+     - ``fs_2v7_125c_1v08``
+     - ``ss_3v6_m40c_1v08``
+   * - 512 to 0 (ns)
+     - 37.8
+     - 50.1
+     - 49.8
+     - 40.3
+   * - 0 to 1023 (ns)
+     - 34.1
+     - 41.0
+     - 33.7
+     - 35.0
+   * - 1023 to 0 (ns)
+     - 34.0
+     - 40.6
+     - 33.6
+     - 35.0
+   * - 0 to 511 (ns)
+     - 12.4
+     - 13.5
+     - 13.6
+     - 12.7
+   * - 511 to 512 (ns)
+     - 8.9
+     - 9.9
+     - 9.9
+     - 9.3
+   * - 512 to 511 (ns)
+     - 8.7
+     - 9.7
+     - 9.6
+     - 9.4
+   * - Rail dip (mV)
+     - 185.3
+     - 184.3
+     - 188.5
+     - 222.8
+   * - Rail error 100 ns after the step (mV)
+     - 0.015
+     - 0.054
+     - 0.048
+     - 0.017
+   * - Fallbacks
+     - 0
+     - 0
+     - 0
+     - 0
+
+Whole circuit
+-------------
+
+The whole circuit with its logic at 5 MS/s, error at the end of each period
+against the line of the run's own settled codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_2v7_m40c_1v08``
+     - ``sf_2v7_125c_1v08``
+     - ``fs_2v7_125c_1v08``
+     - ``ss_3v6_m40c_1v08``
+   * - Error at the end of a period (LSB)
+     - 0.098
+     - 0.150
+     - 0.161
+     - 0.089
+   * - Complement error (LSB)
+     - 0.015
+     - 0.025
+     - 0.025
+     - 0.015
+   * - Span error (%)
+     - 0.0398
+     - 0.0248
+     - 0.0313
+     - 0.0151
+   * - Fallbacks
+     - 0
+     - 0
+     - 0
+     - 0
+
 Misses against the plan
 -----------------------
 
@@ -401,7 +578,11 @@ The level shifter reaches 10 % or 90 % of VDD at the switch gates within
 leg-switch devices stay at or below 73.6 ohm (the pMOS at ``ss_rc_bcs``).
 The plan sets the 100 ohm limit at ss, 2.7 V, 125 C, which is the CI corner
 ``slow_hot`` and not a crossing. Both buffers keep at least 65.4 degrees of
-phase margin, against 55 degrees.
+phase margin, against 55 degrees. At the DAC crossings the outputs settle
+within 50.1 ns (``sf_2v7_125c_1v08``, against 120 ns), start-up is ready
+within 1.83 us (``ss_3v6_m40c_1v08``, against 10 us), and the whole circuit
+stays within 0.161 LSB at the end of a period (``fs_2v7_125c_1v08``,
+against 1.5 LSB).
 
 The buffers' unity-gain frequency misses the plan's 20 MHz to 30 MHz at four
 of the five crossings:
@@ -444,14 +625,84 @@ The frequency follows the cold corners up and the hot corners down, as at
 the CI corners, where ``buffer_ugf`` in ``signoff/pending`` already lists
 14.5 MHz to 40.5 MHz. The circuits were not changed for these misses.
 
-Solver warnings
----------------
+Operating points
+----------------
 
-Some runs print warnings from the kit's resistor models (rppd terminal
-voltage above ``vmax``, rsil current density above ``jmax``): about 7,000
-in ``buffer_step`` and 20,000 to 34,000 in ``reference_loop`` at
-``ff_rc_wcs``, and a few hundred to 1,600 in ``reference_loop`` at
-``ff_3v6_m40c`` and at ``ss_3v6_m40c_1v08`` code 512. Every one of them is
-printed while ngspice searches for the operating point, which it finds by
-gmin stepping, and none after it. The solved rails and outputs agree with
-those of the other crossings.
+Before the DAC benches started their operating points from the levels that
+their code asks for (``benches/start_*.inc``), many crossings fell back to
+dynamic gmin stepping on the way, with up to 59,445 resistor ``vmax``
+warnings a run (``reference_loop`` at ``ss_3v6_m40c_1v08``, code 512). The
+counts below are fallbacks a run, before (commit ``db66990``, the register
+benches cut to their operating point, counted from each run's log) and
+after (the run of ``19f4a92``). ``reference_loop`` solves its operating
+point five times a run, once for each ac sweep as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ``ff_2v7_125c``
+     - ``ff_3v6_m40c``
+     - ``ss_3v6_m40c_1v08``
+     - ``ss_rc_bcs``
+     - ``ff_rc_wcs``
+   * - ``level_shifter``
+     - 0, 0
+     - 0, 0
+     - 1, 0
+     - 0, 0
+     - 0, 0
+   * - ``leg_switch``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``buffer_step``
+     - 0, 0
+     - 1, 0
+     - 0, 0
+     - 0, 0
+     - 1, 0
+   * - ``reference_loop``, code 0
+     - 0, 0
+     - 5, 0
+     - 0, 0
+     - 0, 0
+     - 5, 0
+   * - ``reference_loop``, code 512
+     - 0, 0
+     - 0, 0
+     - 5, 0
+     - 5, 0
+     - 5, 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ``ff_2v7_m40c_1v08``
+     - ``sf_2v7_125c_1v08``
+     - ``fs_2v7_125c_1v08``
+     - ``ss_3v6_m40c_1v08``
+   * - ``settling``
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - ``whole``
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - ``startup``
+     - stopped, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The array bench sweeps its codes without an operating point of its own and
+did not change, and it fell back nowhere in the run of ``19f4a92``.
+``startup`` starts from 0 V with ``uic`` and solves no operating point, so
+its count stays 0 by construction, and the log is still read for a run that
+stops short. No run of ``19f4a92`` printed a resistor warning.

@@ -118,7 +118,8 @@ The four corners of sign-off are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V,
 -40 C, resistors and capacitors worst), slow_hot (ss, 2.7 V, 125 C,
 resistors best and capacitors worst) and fast_hot (ff, 3.6 V, 125 C).
 Each block's shortest bench was also run once, outside CI, at five
-crossings of these ranges (``make crossings``, see ``crossings.rst``).
+crossings of these ranges, and start-up, settling and the whole circuit at
+four more (``make crossings``, see ``crossings.rst``).
 
 Device ratings
 --------------

@@ -842,3 +842,117 @@ point:
      - 0.037 to 0.135 LSB
      - 0.054 to 0.367 LSB
      - at most 0.000032 LSB
+
+Operating points of the DAC benches started from 0 V
+----------------------------------------------------
+
+Only the linearity bench counted the points at which ngspice left Newton
+for gmin stepping. Counted in the other benches' logs, most operating points
+fell back to dynamic gmin stepping. The table gives the fallbacks of one run
+on commit db66990, with each register bench cut to its operating point
+(``signoff sim`` at the four CI corners), and after the fix, on commit
+c52721b with the same cut (``level_shifter`` on 33b05e7). ``startup`` solves
+no operating point (``uic``), and the array bench sweeps without one and did
+not change.
+``reference_loop`` solves its operating point five times a run (once more
+for each ac sweep) and ``noise`` four times, and ``supply_span`` and
+``reference_loop`` give one count for each temperature or code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - After the fix
+   * - ``settling``, ``whole``, ``power``
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+   * - ``supply_span``, -40 C and 125 C
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 0
+   * - ``reference_loop``, codes 0 and 512
+     - 5, 5
+     - 5, 5
+     - 5, 5
+     - 5, 5
+     - 0
+   * - ``noise``
+     - 4
+     - 4
+     - 4
+     - 4
+     - 0
+   * - ``buffer_step``, ``level_shifter``
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+   * - ``leg_switch``, ``array``, ``startup``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The search printed up to 20,215 resistor ``vmax`` warnings a run in
+``reference_loop`` (tt, code 512) and 57,896 in ``noise`` (``slow_cold``),
+and singular-matrix warnings at ``slow_hot``. Gmin stepping found a solution
+every time, so no figure was wrong, but nothing would have shown a run in
+which it found the wrong one.
+
+Each of these decks started from 0 V with only its two rails set by
+``.nodeset``. Newton cannot bring 21 cross-coupled latches and two
+buffers to their levels within ``itl1`` (100) iterations: the operating
+point of ``settling`` at tt took 718 iterations through gmin stepping, 149
+with ``itl1=300`` and no fallback, and 16 when every shifter node, every
+switched leg and the buffer and bias-tree nodes start at their levels.
+``scripts/latch_holds.tcl -start`` now writes those starting levels for a
+bench from the cells, the bench's own DUT lines and the decode of the
+linearity bench, at the code in the bench's ``start_code``
+(``benches/start_ladder.inc``, ``start_core.inc``, ``start_span.inc`` and
+``start_shifter.inc``, written by ``make holds``). The register benches start
+from code 0, because d_cosim holds every register output low while the
+operating point is solved and the reset value arrives 20 ps into the
+transient. The buffers and the bias tree start where the linearity bench
+starts them, on the bench's own supply.
+
+Every bench with an operating point now prints ``gmin_fallbacks`` from its
+own ``run.log`` (``scripts/fallbacks.tcl``) and fails above 0, or when the log
+is missing, holds an ngspice error or stops short of the deck's analyses.
+With the starting levels no run at the four CI corners or at the crossings
+fell back (``doc/crossings.rst``), and no run printed a resistor warning.
+Run side by side on two cores at tt (``signoff sim signoff/possum_ladder.toml
+BENCH --corner tt``, on ``db66990`` and on ``19f4a92``), ``reference_loop`` at
+code 0 went from 21.4 s to 12.8 s of CPU time and ``settling`` from 95.4 s
+to 85.6 s, with the same figures.
+
+Start-up step at ff, 2.7 V, -40 C
+---------------------------------
+
+With its 2 ns limit on the time step, ``startup`` stopped with "Timestep too
+small" at node vdd at ff, 2.7 V, -40 C, VDDL 1.08 V, at 1.62 us, where VDDL
+passes about 0.67 V and all 21 shifters flip together (``signoff sim
+build/crossings/dac.toml startup --corner ff_2v7_m40c_1v08`` on commit
+6f81b62). Run to 2.6 us at that crossing, the deck ran through with 1 ns and
+1.5 ns, and with 2 ns without KLU. It stopped at the same point with 3 ns
+and 5 ns without KLU, and with 2 ns and ``trtol=1``. The default ``trap``
+integration ran through with 2 ns, but gear was chosen for this deck after
+the same failure at tt, so it was kept. The deck now limits the step to
+1.5 ns, which ran at all four CI corners (ready at 1.498 us at ``fast_hot`` to
+1.811 us at ``slow_cold``, on 19f4a92) and all four DAC crossings. Run side
+by side at tt, a whole run took 144.6 s of CPU time with 1.5 ns against
+123.1 s with 2 ns, and was ready at 1.659 us against 1.661 us. Whole runs at
+tt with 1 ns (about 220 s) and with 2 ns without KLU (about 195 s), timed
+beside other work, cost more. The margin is small: 2 ns failed where 1.5 ns
+ran, so the deck must be rerun at ``ff_2v7_m40c_1v08`` whenever the shifter
+changes.

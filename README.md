@@ -32,12 +32,14 @@ every figure with its source, gain, offset, currents, noise and plots.
 
 Outside CI, `make layout` draws the array, the leg switch and the level
 shifter, `make crossings` runs the block benches at five crossing corners
+and start-up, settling and the whole circuit at four others
 (`doc/crossings.rst`), `make gradient-order` adds the gradient with the P
 segments in instance order and every N unit at its mirror site, `make soa`
 lists every device over the model cards' voltage limits at fast_hot,
 `make robustness` runs linearity at both slow corners with 20 samples of
 two other seeds, `make holds` rewrites the linearity sweep's continuation
-holds, and `make plots` draws the datasheet's plots into `doc/` with gnuplot
+holds and the starting levels of the other benches' operating points
+(`benches/start_*.inc`), and `make plots` draws the datasheet's plots into `doc/` with gnuplot
 from the run folders of the last `signoff run`.
 
 ## Block diagram
