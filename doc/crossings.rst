@@ -96,14 +96,15 @@ The block figures below come from one run of ``make crossings`` on commit
 with estimated wire loads. The 25 runs took about 5 minutes. The array was
 added later and run alone (``tclsh scripts/crossings.tcl array`` on commit
 ``2810716`` with the script change uncommitted, started on 2026-12-21 at
-02:34 UTC). The DAC figures and every fallback count come from ``taskset -c
-6,7 make crossings`` on commit ``19f4a92``, started on 2026-12-21 at
+02:34 UTC). The DAC figures and the fallback counts after the fix come from
+``taskset -c 6,7 make crossings`` on commit ``19f4a92``, started on 2026-12-21 at
 20:03 UTC, whose 42 runs all passed in 26 minutes beside other work on the
 same two cores. Its block runs repeat the tables below where they were
 compared (shifter reach, pMOS on-resistance, VREFH dip, VREFH phase margin
 at code 0, VREFH unity-gain frequency at code 512 and array INL) within
-0.5 mV, 0.2 MHz and 0.1 degree. The leaves were being redrawn at the time,
-so the DAC figures belong to the leaves of ``19f4a92``.
+0.5 mV, 0.2 MHz and 0.1 degree. The leaves were being redrawn on other
+branches at the time, so the DAC figures belong to the leaves of ``19f4a92``
+(those of ``db66990``) and must be rerun with the new ones.
 
 Level shifter
 -------------
