@@ -72,8 +72,8 @@ flow:
 startup-together: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
 
-# block benches at the five crossing corners (outside CI)
-crossings: $(OSDI)
+# block benches at five crossing corners and DAC benches at four (outside CI)
+crossings: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	tclsh scripts/crossings.tcl
 
 # gradient with the P segments also in instance order and N at their mirrors, to show
@@ -106,9 +106,14 @@ robustness: $(GDS) $(MERGED) $(OSDI)
 	@tclsh scripts/robustness.tcl build/robustness > build/robustness.txt; \
 		status=$$?; cat build/robustness.txt; exit $$status
 
-# level-shifter holds of the linearity sweep, from the cells and the bench's decode
+# level-shifter holds of the linearity sweep, from the cells and the bench's decode, and the
+# starting levels of the other benches' operating points, from their DUT lines as well
 holds:
 	tclsh scripts/latch_holds.tcl
+	tclsh scripts/latch_holds.tcl -start benches/settling.sp benches/start_ladder.inc
+	tclsh scripts/latch_holds.tcl -start benches/reference_loop.sp benches/start_core.inc
+	tclsh scripts/latch_holds.tcl -start benches/supply_span.sp benches/start_span.inc
+	tclsh scripts/latch_holds.tcl -start benches/level_shifter.sp benches/start_shifter.inc
 
 # The array's, the leg switch's and the level shifter's configurations run beside the long one,
 # one after another, and their logs are printed after it.
