@@ -9,8 +9,8 @@ set output [file join $root build layout leg_switch.gds]
 lassign [mosrow::read_schematic [file join $root cells leg_switch.sp]] devices ports
 puts "leg_switch: [dict size $devices] devices, ports $ports"
 
-# Draw the pMOS and nMOS side by side, with 1 um tracks for the leg current
-lassign [mosrow::draw leg_switch $devices {xmp xmn} $ports 1.0] width top bottom
+# Draw the pMOS and nMOS side by side on drain and source plates, with 1 um tracks
+lassign [mosrow::draw leg_switch $devices {xmp xmn} $ports 1.0 plates] width top bottom
 
 # Write the GDS
 file mkdir [file dirname $output]

@@ -9,6 +9,10 @@ namespace eval mosrow {
     variable strapHeight 0.16
     # one finger's lone gate pad is under the Metal1 minimum area (M1.d)
     variable strapMinimum 0.6
+    # plates keep the wide-metal spacing (M3.e) from each other
+    variable plateGap 0.3
+    # two Via2 columns (V2.a, V2.b, V2.c)
+    variable padWidth 0.62
 }
 
 # Read MOS devices, sizes and nets from a schematic
@@ -110,8 +114,8 @@ proc mosrow::generate {device} {
         gateXs [lmap gate $gates {lindex $gate 0}] gateY [lindex $gates 0 1] ring $ring]
 }
 
-# Pack nets on tracks by the left-edge rule
-proc mosrow::pack {spans} {
+# Pack nets on tracks by the left-edge rule, from track base up
+proc mosrow::pack {spans {base 0}} {
     variable trackSpace
     set order [lsort -real -index 1 [lmap {net span} $spans {list $net {*}$span}]]
     set ends {}
@@ -127,15 +131,88 @@ proc mosrow::pack {spans} {
         } else {
             lset ends $track $high
         }
-        dict set result $net $track
+        dict set result $net [expr {$base + $track}]
     }
     return [list $result [llength $ends]]
+}
+
+# Pack the plate nets on the first track and the other nets above them
+# A plate reaches its track straight through the tracks in between, so every plate net must
+# get the track next to the row.
+proc mosrow::pack_plates {spans plateNets} {
+    set first [dict filter $spans script {net span} {expr {$net in $plateNets}}]
+    set rest [dict filter $spans script {net span} {expr {$net ni $plateNets}}]
+    lassign [pack $first] tracks count
+    if {$count > 1} {
+        error "mosrow: the plate nets [dict keys $first] overlap and cannot share the first track"
+    }
+    lassign [pack $rest $count] others otherCount
+    return [list [dict merge $tracks $others] [expr {$count + $otherCount}]]
+}
+
+# Cover one device with its drain and source plates and join them to their stripes and tracks
+# The plates meet the row's middle with a gap wider than the wide-metal spacing. A ring tied
+# to the source brings its bottom Metal2 strip, which is joined to the source plate as well.
+proc mosrow::draw_plates {device geo centre py drainTrack sourceTrack trackWidth} {
+    variable plateGap
+    variable padWidth
+    set half [expr {[snap [expr {[dict get $device w] / double([dict get $device ng])}]] / 2.0}]
+    set stripeEnd [expr {$half - 0.03}]
+    set inner [expr {[llength [dict get $geo stripes]] % 2 == 1 ? "S" : "D"}]
+    set xs [lmap stripe [dict get $geo stripes] {expr {$centre + [lindex $stripe 0]}}]
+    set low [expr {[tcl::mathfunc::min {*}$xs] - $padWidth / 2.0 - 0.1}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + $padWidth / 2.0 + 0.1}]
+
+    # Plates from the middle to the tracks
+    rect metal3 $low [expr {$py + $plateGap / 2.0}] $high [expr {$drainTrack + $trackWidth / 2.0}]
+    rect metal3 $low [expr {$sourceTrack - $trackWidth / 2.0}] $high [expr {$py - $plateGap / 2.0}]
+
+    # Via2 columns along the drain stripes above the middle and the source stripes below it
+    set viaLow [expr {$plateGap / 2.0 + 0.1}]
+    set viaHigh [expr {$stripeEnd - 0.1}]
+    if {$viaHigh - $viaLow < 0.2} {
+        error "mosrow: the stripes of a [dict get $device w] um device are too short for plates"
+    }
+    foreach stripe [dict get $geo stripes] {
+        lassign $stripe sx kind
+        set sx [expr {$centre + $sx}]
+        if {$kind eq $inner} {
+            rect via2 [expr {$sx - 0.1}] [expr {$py + $viaLow}] [expr {$sx + 0.1}] [expr {$py + $viaHigh}]
+        } else {
+            rect via2 [expr {$sx - 0.1}] [expr {$py - $viaHigh}] [expr {$sx + 0.1}] [expr {$py - $viaLow}]
+        }
+    }
+
+    # Carry each stripe on to its track as a Metal2 riser with two Via2 columns
+    # Drains rise above the row and sources fall below it, where no stripe of the other net runs.
+    foreach stripe [dict get $geo stripes] {
+        lassign $stripe sx kind
+        set sx [expr {$centre + $sx}]
+        set sign [expr {$kind eq $inner ? 1 : -1}]
+        set near [expr {$py + $sign * ($stripeEnd - 0.3)}]
+        set far [expr {$kind eq $inner ? $drainTrack + $trackWidth / 2.0 - 0.05 : $sourceTrack - $trackWidth / 2.0 + 0.05}]
+        rect metal2 [expr {$sx - $padWidth / 2.0}] $near [expr {$sx + $padWidth / 2.0}] $far
+        rect via2 [expr {$sx - $padWidth / 2.0}] [expr {$py + $sign * ($stripeEnd + 0.15)}] \
+            [expr {$sx + $padWidth / 2.0}] [expr {$far - $sign * 0.05}]
+    }
+
+    # Join a source-tied ring through Via2 along its bottom Metal2 strip
+    if {[dict get $device source] eq [dict get $device bulk]} {
+        lassign [dict get $geo ring] rx1 ry1 rx2 ry2
+        rect via2 [expr {max($low + 0.05, $centre + $rx1 + 0.2)}] [expr {$py + $ry1 - 0.1}] \
+            [expr {min($high - 0.05, $centre + $rx2 - 0.2)}] [expr {$py + $ry1 + 0.1}]
+    }
+    return [list $low $high [expr {$py + $plateGap / 2.0}] [expr {$py - $plateGap / 2.0}]]
 }
 
 # Draw a row of devices with their nets on Metal3 tracks above and below
 # Drains and gates reach the tracks above, sources the tracks below. Every net in labels gets a
 # label on its track, and a label with no device terminal gets a track piece of its own.
-proc mosrow::draw {top devices order labels trackWidth} {
+# With style risers each stripe runs to its track on one Metal2 riser. With style plates the
+# upper half of each device is covered by a Metal3 plate on its drain stripes and the lower
+# half by one on its source stripes, each joined to its stripes by a Via2 column along them and
+# running on to the track next to the row, for the low wiring resistance of a switch.
+proc mosrow::draw {top devices order labels trackWidth {style risers}} {
     variable gap
     variable viaSize
     variable riserWidth
@@ -205,7 +282,13 @@ proc mosrow::draw {top devices order labels trackWidth} {
         set xs [lmap terminal $list {lindex $terminal 0}]
         dict set spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
-    lassign [pack $spans] aboveTrack aboveCount
+    set drainNets [lmap name $order {dict get $devices $name drain}]
+    set sourceNets [lmap name $order {dict get $devices $name source}]
+    if {$style eq "plates"} {
+        lassign [pack_plates $spans $drainNets] aboveTrack aboveCount
+    } else {
+        lassign [pack $spans] aboveTrack aboveCount
+    }
     set aboveSpans $spans
     set spans {}
     dict for {net list} $below {
@@ -218,7 +301,11 @@ proc mosrow::draw {top devices order labels trackWidth} {
             dict set spans $net [list -0.3 1.2]
         }
     }
-    lassign [pack $spans] belowTrack belowCount
+    if {$style eq "plates"} {
+        lassign [pack_plates $spans $sourceNets] belowTrack belowCount
+    } else {
+        lassign [pack $spans] belowTrack belowCount
+    }
     set belowSpans $spans
     set pitch [expr {$trackWidth + 0.3}]
     set aboveBase [snap [expr {$maxTop + 0.9 + $trackWidth / 2.0}]]
@@ -274,10 +361,30 @@ proc mosrow::draw {top devices order labels trackWidth} {
         dict for {net list} $terminals {
             foreach terminal $list {
                 lassign $terminal tx kind owner
+                if {$kind ne "gate" && $style eq "plates"} continue
                 if {$kind ne "gate"} {
                     rect metal2 [expr {$tx - $riserWidth / 2.0}] $placeY($owner) [expr {$tx + $riserWidth / 2.0}] $trackY($net,$side)
                 }
                 centred via2 $tx $trackY($net,$side) $viaSize $viaSize
+            }
+        }
+    }
+    # Join the plates of neighbours on one net across the gap between them
+    if {$style eq "plates"} {
+        foreach name $order {
+            set plate($name) [draw_plates [dict get $devices $name] $geometry($name) $placeX($name) \
+                $placeY($name) $trackY([dict get $devices $name drain],above) \
+                $trackY([dict get $devices $name source],below) $trackWidth]
+        }
+        foreach left [lrange $order 0 end-1] right [lrange $order 1 end] {
+            lassign $plate($left) leftLow leftHigh leftDrain leftSource
+            lassign $plate($right) rightLow rightHigh rightDrain rightSource
+            foreach role {drain source} side {above below} {
+                set net [dict get $devices $left $role]
+                if {$net ne [dict get $devices $right $role]} continue
+                set inner [expr {$role eq "drain" ? max($leftDrain, $rightDrain) : min($leftSource, $rightSource)}]
+                rect metal3 $leftHigh $inner $rightLow $trackY($net,$side)
+                set labelAt($net) [list [expr {($leftHigh + $rightLow) / 2.0}] [expr {($inner + $trackY($net,$side)) / 2.0}]]
             }
         }
     }
@@ -288,7 +395,11 @@ proc mosrow::draw {top devices order labels trackWidth} {
             lassign $span low high
             set y $trackY($net,$side)
             rect metal3 $low [expr {$y - $trackWidth / 2.0}] $high [expr {$y + $trackWidth / 2.0}]
-            if {$net in $labels} {
+            if {$net in $labels && [info exists labelAt($net)]} {
+                tag $net metal3 {*}$labelAt($net)
+            } elseif {$net in $labels && $style eq "plates" && $net in [concat $drainNets $sourceNets]} {
+                tag $net metal3 [expr {($low + $high) / 2.0}] $y
+            } elseif {$net in $labels} {
                 tag $net metal3 [expr {$low + 0.1}] $y
             }
         }
