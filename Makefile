@@ -50,6 +50,12 @@ build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.tcl
 	signoff extract signoff/level_shifter.toml $* --to build/merged/magic --out build/signoff/extract_$*
 	tclsh scripts/merge_fingers.tcl build/merged/magic/$*.spice $@
 
+# The switch keeps its wire resistance: its own configuration extracts it, and the merge
+# reduces each net's network to resistors between the port and the merged terminals
+build/merged/leg_switch.spice: build/layout/leg_switch.gds scripts/merge_fingers.tcl signoff/leg_switch.toml
+	signoff extract signoff/leg_switch.toml leg_switch --to build/merged/magic --out build/signoff/extract_leg_switch
+	tclsh scripts/merge_fingers.tcl build/merged/magic/leg_switch.spice $@
+
 # pictures of the drawn array, leg switch and level shifter for the docs (outside CI)
 picture: $(GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/rdac_array.gds doc/rdac_array.png array height=1200
