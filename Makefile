@@ -38,10 +38,12 @@ build/layout/rdac_array.gds: layout/rdac_array.tcl layout/placement.tcl cells/rd
 	$(PYTHON_EXE) scripts/extblock.py build/layout/rdac_array_magic.gds $@
 
 # leg switch and level shifter, drawn by Magic from the kit's MOS generators
+# Magic exits with 0 when the script stops on an error, so the GDS must be there.
 build/layout/%.gds: layout/%.tcl layout/mos_row.tcl cells/%.sp
 	@mkdir -p $(dir $@)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	@test -f $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 # Magic extracts every finger of the drawn leaves as its own device, which makes each DAC
 # bench about twice as slow, so the DAC simulates them with parallel fingers merged, as

@@ -9,6 +9,8 @@ namespace eval mosrow {
     variable strapHeight 0.16
     # one finger's lone gate pad is under the Metal1 minimum area (M1.d)
     variable strapMinimum 0.6
+    # p-well between n-wells of different nets (NW.b1), which the kit's deck does not flag here
+    variable wellSpacing 1.8
     # plates keep the wide-metal spacing (M3.e) from each other
     variable plateGap 0.3
     # two Via2 columns (V2.a, V2.b, V2.c)
@@ -96,6 +98,17 @@ proc mosrow::generate {device} {
         }
     }
     set ring [property FIXED_BBOX]
+
+    # Read the n-well's extent, if the device has one
+    # An empty selection reports a box of one grid step at the origin.
+    box values -1000um -1000um 1000um 1000um
+    select clear
+    select area nwell
+    set well [lmap value [select bbox] {string trimright $value um}]
+    if {[llength $well] != 4 || [lindex $well 2] - [lindex $well 0] < 0.1} {
+        set well {}
+    }
+    select top cell
     set stripes [lsort -real -index 0 $stripes]
     set gates [lsort -real -index 0 $gates]
     if {[llength $stripes] < 2 || [llength $gates] != $nf || [llength $ring] != 4} {
@@ -111,7 +124,7 @@ proc mosrow::generate {device} {
         lappend list [list [expr {$first + $k * $pitch}] $kind]
     }
     return [dict create cell $cell bbox $bbox stripes $list pitch $pitch \
-        gateXs [lmap gate $gates {lindex $gate 0}] gateY [lindex $gates 0 1] ring $ring]
+        gateXs [lmap gate $gates {lindex $gate 0}] gateY [lindex $gates 0 1] ring $ring well $well]
 }
 
 # Pack nets on tracks by the left-edge rule, from track base up
@@ -148,6 +161,42 @@ proc mosrow::pack_plates {spans plateNets} {
     }
     lassign [pack $rest $count] others otherCount
     return [list [dict merge $tracks $others] [expr {$count + $otherCount}]]
+}
+
+# Fail unless every two n-wells of different nets are at least wellSpacing apart
+proc mosrow::check_wells {devices order geometries placeXs placeYs} {
+    variable wellSpacing
+    set wells {}
+    foreach name $order {
+        set well [dict get $geometries $name well]
+        if {[llength $well] != 4} continue
+        lassign $well x1 y1 x2 y2
+        set dx [dict get $placeXs $name]
+        set dy [dict get $placeYs $name]
+        lappend wells [list $name [dict get $devices $name bulk] \
+            [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    set closest {}
+    foreach first $wells {
+        foreach second $wells {
+            lassign $first name net ax1 ay1 ax2 ay2
+            lassign $second other otherNet bx1 by1 bx2 by2
+            if {$net eq $otherNet || [string compare $name $other] >= 0} continue
+            set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
+            set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
+            set distance [expr {hypot($dx, $dy)}]
+            if {$distance < $wellSpacing - 1e-6} {
+                error [format "mosrow: the wells of %s (%s) and %s (%s) are %.3f um apart, under %.1f um" \
+                    $name $net $other $otherNet $distance $wellSpacing]
+            }
+            if {$closest eq "" || $distance < [lindex $closest 0]} {
+                set closest [list $distance $name $other]
+            }
+        }
+    }
+    if {$closest ne ""} {
+        puts [format "mosrow: wells of different nets at least %.3f um apart (%s and %s)" {*}$closest]
+    }
 }
 
 # Cover one device with its drain and source plates and join them to their stripes and tracks
@@ -245,6 +294,7 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
         set minBottom [expr {min($minBottom, $placeY($name) + $y1)}]
     }
     set rightX [expr {$x - $gap}]
+    check_wells $devices $order [array get geometry] [array get placeX] [array get placeY]
 
     # Collect terminals above and below
     # With an even finger count the generator puts drains on both ends. The drain net takes the
