@@ -19,7 +19,7 @@ LAYERS = {
         ((50, 0), 0xA0A020, 1),
         ((67, 0), 0xA050C0, 1),
     ],
-    # NWell, Activ, GatPoly, Metal1 to Metal3
+    # NWell, Activ, GatPoly, Metal1 to Metal3, Via2
     "mos": [
         ((31, 0), 0xE0E0A0, 0),
         ((1, 0), 0x40A040, 0),
@@ -27,6 +27,7 @@ LAYERS = {
         ((8, 0), 0x3060C0, 1),
         ((10, 0), 0x30A0A0, 1),
         ((30, 0), 0xA0A020, 1),
+        ((29, 0), 0x303030, 0),
     ],
 }
 
