@@ -842,3 +842,36 @@ point:
      - 0.037 to 0.135 LSB
      - 0.054 to 0.367 LSB
      - at most 0.000032 LSB
+
+Leaf wiring and wells
+---------------------
+
+The plated leg switch first kept the four-finger nMOS and read 2.54 ohm of
+wiring in the rc extraction, against 1.14 ohm for the pMOS. Magic puts about
+3 ohm between each stripe's finger terminal and the metal above it, whatever
+is drawn there (tall risers with twice the Via2 cuts took it only from 2.67
+to 2.54 ohm), and the nMOS had two drain stripes and three source stripes. It
+is now drawn with eight fingers of 5 um, which gives 1.75 ohm at slow_hot.
+
+Two DRC failures came from the plates. Where a stripe's Via2 column met the
+Via2 array of its riser 0.15 um away, Magic cut each region on its own grid
+and left cuts 0.2 um apart (V2.b). The riser's cuts now start 0.25 um past the
+column. The 0.62 um risers of the end stripes reached past plates that were
+drawn 0.25 um beyond the stripes, which failed the Metal3 endcap rule at the
+corners (M3.c1). The plates now cover the risers.
+
+The merge first wrote its resistors with six significant digits, and its own
+check, which compares each terminal's resistance with the extracted network's
+to one part in a million, refused the netlist. The resistors are written with
+nine.
+
+A Magic batch script that stops on an error still exits with 0, so the first
+well check left no GDS behind and ``make`` went on. The layout rule now fails
+when the script wrote no GDS. Magic's ``select bbox`` on an empty selection
+reports a box of one grid step at the origin, which read as an n-well on every
+nMOS until the check ignored extents under 0.1 um.
+
+With the level shifter's input inverter at the left end of the row, its in and
+inb tracks ran about 30 um and 50 um, and the reach at slow_hot rose from
+1.947 ns to 2.012 ns, over the 2 ns row. The inverter now sits in the middle
+with an nMOS on each side of its VDDL well (1.941 ns).

@@ -118,21 +118,36 @@ generators and writes ``build/layout/leg_switch.gds``. It reads the devices,
 sizes and nets from ``cells/leg_switch.sp`` and hands them to
 ``layout/mos_row.tcl``, which the level shifter uses as well. Magic's ``w`` is
 one finger's width, so the pMOS (w=110u ng=10) is drawn as ``w 11 l 0.4 nf 10``
-and the nMOS (w=40u ng=4) as ``w 10 l 0.45 nf 4``. The cell is 16.9 um by
-19.8 um (335 um2). The picture above is made by ``scripts/plot_layout.py``
-(``make picture``) from the built GDS, as is the level shifter's below.
+and the nMOS (w=40u ng=8) as ``w 5 l 0.45 nf 8``. The cell is 20.2 um by
+19.8 um (400 um2). The picture above is made by ``scripts/plot_layout.py``
+(``make picture``) from the built GDS, as is the level shifter's below. It
+shows NWell, Activ, GatPoly, Metal1 to Metal3 and the Via2 cuts.
 
 Each device has its own guard ring from the generator. The pMOS sits in its
 own n-well, whose ring is tied to vrefh with the sources, and the nMOS ring is
 tied to vss. Both gate contacts of every finger are kept and joined by a Metal1
 strap at each end. The top strap leaves over the ring's top strip, which
-carries no metal, and reaches its Metal3 track through Via1 and a Metal2
-riser. Drains run up on Metal2 over the top strap to the tracks above the
-devices, and sources run down over the bottom strap to the tracks below. With
-an even finger count the generator puts drains on both end stripes, so the
+carries no metal, and reaches the gate track through Via1 and a Metal2 riser.
+With an even finger count the generator puts drains on both end stripes, so the
 script gives the drain net the inner stripes instead, as the kit's model
 assumes. The ring's bottom strip leaves a 0.155 um notch at each corner, which
-is closed with Metal1 in the top cell. The leg track is 1 um wide.
+is closed with Metal1 in the top cell.
+
+The switch is drawn in the ``plates`` style of ``mos_row.tcl``, because the leg
+current must pass its wiring with little loss:
+
+* A Metal3 plate covers the upper half of each device on its drain net, and
+  another covers the lower half on its source net, 0.3 um apart.
+* Each drain stripe reaches the drain plate through a Via2 column along its
+  upper half, and each source stripe reaches the source plate along its lower
+  half.
+* Past its end each stripe carries on as a 0.62 um Metal2 riser with two Via2
+  columns, up for drains and down for sources, under its plate to the track.
+* The plates run on to the tracks next to the row: leg above, vrefh and vrefl
+  below. The two drain plates are joined across the gap between the devices,
+  where the leg pin sits. The gate track lies beyond the leg track.
+* The pMOS ring's bottom Metal2 strip joins the source plate through Via2, which
+  ties the n-well to vrefh.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +155,15 @@ is closed with Metal1 in the top cell. The leg track is 1 um wide.
    * - Pin
      - Layer
      - Place
-   * - gate, leg
+   * - leg
      - Metal3
-     - tracks above the devices
+     - between the devices, on the joined drain plates
+   * - gate
+     - Metal3
+     - second track above the devices
    * - vrefh, vrefl
      - Metal3
-     - track below the devices, under the pMOS and the nMOS
+     - middle of the source track under the pMOS and under the nMOS
    * - vss
      - Metal1
      - left corner of the nMOS ring
@@ -154,43 +172,65 @@ is closed with Metal1 in the top cell. The leg track is 1 um wide.
      - short piece at the lower left, which reaches no device
 
 ``signoff/leg_switch.toml`` signs the switch off on its own with DRC, LVS,
-extraction with wire resistance (``parasitics = "rc"``, about 100 resistors)
-and two rows, ``switch_ron_p`` and ``switch_ron_n``. The ``leg_switch`` bench
-feeds both rails through 1 ohm and loads each leg with 10 kohm (2R) to the
-other rail, and it takes the on-resistance of the pMOS passing 2.1 V (gate at
-0 V) and of the nMOS passing 0.6 V (gate at VDD) from the operating point.
-Each must stay under 100 ohm at every corner.
+extraction with wire resistance (``parasitics = "rc"``) and two rows,
+``switch_ron_p`` and ``switch_ron_n``. The ``leg_switch`` bench feeds both
+rails through 1 ohm and loads each leg with 10 kohm (2R) to the other rail,
+and it takes the on-resistance of the pMOS passing 2.1 V (gate at 0 V) and of
+the nMOS passing 0.6 V (gate at VDD) from the operating point. Each must stay
+under 100 ohm at every corner. The wiring is the difference between the rc
+extraction and a capacitance-only one of the same drawing, which gives the
+schematic's figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - pMOS passing 2.1 V
-     - nMOS passing 0.6 V
+     - pMOS, rc
+     - pMOS, capacitance only
+     - nMOS, rc
+     - nMOS, capacitance only
+     - Wiring, pMOS and nMOS
    * - tt
-     - 67.07 ohm
-     - 55.08 ohm
+     - 62.547 ohm
+     - 61.370 ohm
+     - 43.747 ohm
+     - 42.008 ohm
+     - 1.18 ohm, 1.74 ohm
    * - slow_cold
-     - 71.23 ohm
-     - 57.50 ohm
+     - 66.707 ohm
+     - 65.530 ohm
+     - 45.186 ohm
+     - 43.445 ohm
+     - 1.18 ohm, 1.74 ohm
    * - slow_hot
-     - 91.76 ohm
-     - 95.81 ohm
+     - 87.240 ohm
+     - 86.062 ohm
+     - 84.825 ohm
+     - 83.080 ohm
+     - 1.18 ohm, 1.75 ohm
    * - fast_hot
-     - 67.57 ohm
-     - 62.89 ohm
-   * - slow_hot, schematic
-     - 86.06 ohm
-     - 82.34 ohm
+     - 63.043 ohm
+     - 61.866 ohm
+     - 51.865 ohm
+     - 50.126 ohm
+     - 1.18 ohm, 1.74 ohm
 
-The rows come from ``signoff run signoff/leg_switch.toml`` on commit cfc9df2,
-which passes, and the CI run of commit 9a1cb8e gives the same figures, and the schematic line from ``signoff sim
-signoff/leg_switch.toml leg_switch --corner slow_hot --schematic``. With
-capacitance only, the extracted switch gives the schematic's figures to
-0.001 ohm, so the whole difference is wire resistance. In the rc netlist each
-source or drain stripe has about 14 ohm between its track and its finger. The
-nMOS has only two drain stripes and three source stripes, so it gains 13.5 ohm
-at slow_hot against 5.7 ohm for the pMOS, and it leaves 4.2 ohm to the limit.
+The rc columns come from ``signoff run signoff/leg_switch.toml`` on commit
+3c9acc1, which ends in SIGNOFF PASS. The capacitance-only columns come from
+``signoff sim CONFIG leg_switch --corner tt,slow_cold,slow_hot,fast_hot`` on
+the same commit, where CONFIG is a copy of ``signoff/leg_switch.toml`` outside
+the repository with ``parasitics = "c"``, and ``--schematic`` gives the same
+slow_hot figures. The first drawing took each stripe to its track on a single
+0.2 um Metal2 riser and one via, which cost 5.7 ohm (pMOS) and 13.5 ohm (nMOS)
+at slow_hot.
+
+In the rc extraction each stripe of the generator has about 3 ohm between its
+finger and the metal above it, whatever is drawn there, and the plates and
+risers add a few hundredths of an ohm to that. The four-finger nMOS of the
+first drawing has only two drain stripes and three source stripes, which
+leaves it 2.5 ohm of wiring with the plates. The nMOS is therefore drawn with
+eight fingers of 5 um (``ng=8`` in ``cells/leg_switch.sp``), which moves its
+schematic on-resistance at slow_hot from 82.34 ohm to 83.08 ohm.
 
 Level shifter
 -------------
@@ -200,13 +240,36 @@ Level shifter
 
 ``layout/level_shifter.tcl`` draws the 18 devices of
 ``cells/level_shifter.sp`` in one row through ``layout/mos_row.tcl``, in the
-same way as the leg switch. The row runs from gb's output stage through the
-latch to g's output stage (xgb3 to xgb1, xpd_xb, xpu_xb, the input inverter,
-xpu_x, xpd_x, xg1 to xg3), so that each latch node stays short. The device
+``risers`` style: every drain, source and gate reaches its Metal3 track on
+one 0.2 um Metal2 riser. The row runs from gb's output stage through the
+latch to g's output stage (xgb3 to xgb1, xpd_xb, xpu_xb, xinv_n, xinv_p,
+xpd_x, xpu_x, xg1 to xg3), so that each latch node stays short. The device
 tops are level, so the drain and gate risers to the tracks above are short,
 and the sources run down to the vdd, vddl and vss tracks below. Every pMOS has
 its own n-well, tied to vdd, or to vddl for the input inverter. The tracks
 are 0.25 um wide. The cell is 79.2 um by 12.9 um (1,021 um2).
+
+The VDDL well of the input inverter (xinv_p) has an nMOS on each side, xinv_n
+and the latch pull-down xpd_x, whose guard rings tie the substrate to vss
+between it and the VDD wells. The kit asks for 1.8 um of p-well between
+n-wells of different nets (NW.b1), and the kit's DRC deck, as signoff runs
+it, does not report this rule on the cell. ``mos_row.tcl`` therefore reads
+each device's n-well and stops with an error, which fails ``make layout``,
+when two wells of different nets are closer than 1.8 um. It prints the
+smallest such spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wells
+     - Spacing
+   * - xpu_xb (vdd) and xinv_p (vddl)
+     - 4.45 um, across xinv_n
+   * - xinv_p (vddl) and xpu_x (vdd)
+     - 5.60 um, across xpd_x
+
+With the inverter at one end of the row instead, its in and inb tracks grew to
+about 30 um and 50 um, and the reach at slow_hot rose to 2.012 ns.
 
 Every port and every inner net (inb, x, xb, g_1, g_2, gb_1, gb_2) is labelled
 on its Metal3 track in the top cell, so the extracted netlist keeps the
@@ -244,21 +307,20 @@ again in this configuration.
    * - tt
      - 1.122 ns
    * - slow_cold
-     - 1.513 ns
+     - 1.506 ns
    * - slow_hot
-     - 1.939 ns
+     - 1.941 ns
    * - fast_hot
-     - 1.074 ns
+     - 1.076 ns
    * - slow_hot, schematic
-     - 1.630 ns
+     - 1.628 ns
 
 The rows come from ``signoff run signoff/level_shifter.toml`` on commit
-cfc9df2, which passes, and the CI run of commit 9a1cb8e gives the same
-figures, and the schematic line from ``signoff sim
-signoff/level_shifter.toml level_shifter --corner slow_hot --schematic``. The
-drawn shifter is 0.31 ns slower at slow_hot. The latch nodes x and xb carry
-about 10 fF of wiring each, and their weak pull-ups set the slow edge, so
-their wiring is kept short.
+c568180, which ends in SIGNOFF PASS, and the schematic line from ``signoff
+sim signoff/level_shifter.toml level_shifter --corner slow_hot --schematic``
+on commit 3c9acc1. The drawn shifter is 0.31 ns slower at slow_hot. The latch
+nodes x and xb carry about 10 fF of wiring each, and their weak pull-ups set
+the slow edge, so their wiring is kept short.
 
 Drawn leaves in the DAC
 -----------------------
@@ -269,20 +331,121 @@ three as drawn. Magic extracts every finger as its own device, which gives
 the 44 switches and 21 shifters 1,204 PSP devices in place of the
 schematics' 466 and makes each transistor bench 1.6 to 2.4 times as long.
 The DAC therefore simulates the netlists that ``make layout`` writes to
-``build/merged/``: ``signoff extract`` (capacitance only) followed by
-``scripts/merge_fingers.tcl``, which joins the parallel fingers of each
-device into one device of the same total width and finger count, with the
-drawn drain and source areas and perimeters summed, as LVS joins them. The
-wiring capacitance is kept as extracted, and the configuration names these
-files in its ``extracted`` keys. The extracted netlists keep every inner net
-name that the linearity holds use.
+``build/merged/`` with ``scripts/merge_fingers.tcl``, which joins the
+parallel fingers of each device into one device of the same total width and
+finger count, with the drawn drain and source areas and perimeters summed, as
+LVS joins them. The configuration names these files in its ``extracted``
+keys, and signoff checks them against the schematics. The extracted netlists
+keep every inner net name that the linearity holds use.
 
-The first table compares single runs at tt of the configuration of commit
-dcecebf, with every finger its own device (``signoff sim
+The level shifter is merged from a capacitance-only extraction (``signoff
+extract signoff/level_shifter.toml``). The leg switch is merged from the
+extraction of its own configuration, with wire resistance, so that every row
+of the DAC and the model bench's switch resistance carry the switch's wiring.
+The merge ties the finger terminals of each device on a net into one node
+and reduces the net's resistor network by nodal analysis to resistors
+between the port and these nodes. The currents into the kept nodes are then
+the same as in the extracted network for any voltages on them. The wiring
+capacitance moves to the ports, summed for each pair of nets. Each switch
+gains six nodes (the drain, source and gate of each device) and seven
+resistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Resistance from its port
+   * - pMOS drain (leg)
+     - 0.639 ohm
+   * - pMOS source (vrefh)
+     - 0.497 ohm
+   * - nMOS source (leg)
+     - 0.925 ohm
+   * - nMOS drain (vrefl)
+     - 0.748 ohm
+   * - pMOS and nMOS gates (gate)
+     - 22.44 ohm and 23.53 ohm
+
+Before it writes the merged netlist, the script computes each terminal's
+resistance from its port, with the other terminals of the net open, on the
+extracted network and on the merged one, and it stops if they differ by more
+than one part in a million. ``make layout`` prints the table above. Tying the
+fingers leaves out the small spread of current between them, so the merged
+switch reads a few hundredths of an ohm under the full rc extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pMOS, DAC netlist
+     - pMOS, full rc
+     - nMOS, DAC netlist
+     - nMOS, full rc
+   * - tt
+     - 62.509 ohm
+     - 62.547 ohm
+     - 43.683 ohm
+     - 43.747 ohm
+   * - slow_cold
+     - 66.669 ohm
+     - 66.707 ohm
+     - 45.122 ohm
+     - 45.186 ohm
+   * - slow_hot
+     - 87.202 ohm
+     - 87.240 ohm
+     - 84.760 ohm
+     - 84.825 ohm
+   * - fast_hot
+     - 63.005 ohm
+     - 63.043 ohm
+     - 51.801 ohm
+     - 51.865 ohm
+
+The DAC columns come from ``signoff sim signoff/possum_ladder.toml
+leg_switch --corner tt,slow_cold,slow_hot,fast_hot`` on commit 3c9acc1, and
+the full rc columns from ``signoff run signoff/leg_switch.toml`` on the same
+commit.
+
+With the switch's wiring in every row, ``signoff sim signoff/possum_ladder.toml
+linearity --corner slow_hot --samples 0`` on commit 3c9acc1 gives a DNL of
+0.0694 LSB and an INL of 0.2332 LSB. The design review (finding 35) read
+0.062 LSB and 0.229 LSB with the capacitance-only merge of the first drawing,
+and 0.104 LSB and 0.253 LSB with the wiring of its single risers. At tt the same command gives an INL of
+0.1251 LSB and a DNL of 0.0427 LSB (0.1246 LSB and 0.0491 LSB on commit
+db66990). No run fell back to gmin stepping.
+
+The six added nodes a switch cost no CPU time that could be measured. This
+machine's run time moved by up to 30 % from run to run, so the linearity
+bench at tt (``--samples 0``) was run on commit db66990 and on commit 3c9acc1
+side by side, one core each, and then again with the cores swapped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - db66990, user time
+     - 3c9acc1, user time
+   * - 1
+     - 95.3 s
+     - 91.6 s
+   * - 2
+     - 113.1 s
+     - 118.3 s
+
+Single runs of the same command gave 80.5 s and 106.2 s on commit db66990,
+and 98.1 s to 128.8 s on the new netlist. Two smaller merges, run side by
+side with each other, took 95.3 s with the gate resistors left out (four nodes
+a switch) and 96.7 s with each device's source resistance added to its drain
+resistor (two nodes a switch). Neither is faster than the noise, so the gate
+and source nodes are kept.
+
+Before the fingers were merged, single runs at tt of the configuration of
+commit dcecebf, with every finger its own device (``signoff sim
 signoff/possum_ladder.toml BENCH --corner tt``, with ``--samples 0`` for
 linearity), with the same command on the configuration of commit 8b8e15e,
-in which the switches and shifters are still schematics. Both were run on the
-same build, one run at a time.
+in which the switches and shifters are still schematics, gave the table
+below. Both were run on the same build, one run at a time.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +503,4 @@ With the fingers merged, ``signoff sim signoff/possum_ladder.toml linearity
 --corner tt --samples 0`` on commit 32a9a4a gives the same INL (0.1246 LSB),
 DNL (0.0491 LSB) and complement error (0.019 LSB) in 178 s, against 177 s for
 the same command with ``--schematic`` run beside it, and the settling bench
-gives 43.35 ns at tt on commit bf48989. Every linearity run falls back to
-gmin stepping exactly eight times, once for each code that the hold check
-re-solves with the holds off.
+gives 43.35 ns at tt on commit bf48989.
