@@ -167,7 +167,8 @@ kit's MOS generators (`layout/leg_switch.tcl`, `layout/level_shifter.tcl`),
 and writes their GDS to `build/layout/`. It then extracts both leaves and
 merges each device's parallel fingers into one device
 (`scripts/merge_fingers.tcl`, `build/merged/`), which is what every row of
-the DAC simulates. `doc/layout.rst` describes the drawings, the pins, the
+the DAC simulates. The switch is extracted with its wire resistance, which
+the merge keeps as a few resistors between its ports and the merged devices. `doc/layout.rst` describes the drawings, the pins, the
 leg wiring, the merged netlists and each cell's own sign-off configuration.
 
 ## Layout of the repository
