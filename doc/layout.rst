@@ -405,7 +405,11 @@ switch reads a few hundredths of an ohm under the full rc extraction:
 The DAC columns come from ``signoff sim signoff/possum_ladder.toml
 leg_switch --corner tt,slow_cold,slow_hot,fast_hot`` on commit 3c9acc1, and
 the full rc columns from ``signoff run signoff/leg_switch.toml`` on the same
-commit.
+commit. The model bench runs its switch block on the same netlist: ``signoff
+sim signoff/possum_ladder.toml model --corner tt --samples 2`` on that commit
+reads 62.57 to 62.67 ohm (pMOS) and 43.71 to 44.10 ohm (nMOS) in its two
+mismatch samples, and the model agrees with the transistors within 0.037 to
+0.040 LSB.
 
 With the switch's wiring in every row, ``signoff sim signoff/possum_ladder.toml
 linearity --corner slow_hot --samples 0`` on commit 3c9acc1 gives a DNL of
