@@ -149,9 +149,9 @@ proc mosrow::pack {spans {base 0}} {
     return [list $result [llength $ends]]
 }
 
-# Pack the plate nets on the first track and the other nets above them
-# A plate reaches its track straight through the tracks in between, so every plate net must
-# get the track next to the row.
+# Pack the plate nets on the first track and the other nets beyond them
+# A plate would short every track between the row and its own, so each plate net takes the
+# track next to the row.
 proc mosrow::pack_plates {spans plateNets} {
     set first [dict filter $spans script {net span} {expr {$net in $plateNets}}]
     set rest [dict filter $spans script {net span} {expr {$net ni $plateNets}}]
@@ -419,7 +419,7 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
             }
         }
     }
-    # Join the plates of neighbours on one net across the gap between them
+    # Draw the plates, and join those of neighbours on one net across the gap between them
     if {$style eq "plates"} {
         foreach name $order {
             set plate($name) [draw_plates [dict get $devices $name] $geometry($name) $placeX($name) \
