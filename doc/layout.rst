@@ -444,6 +444,11 @@ a switch) and 96.7 s with each device's source resistance added to its drain
 resistor (two nodes a switch). Neither is faster than the noise, so the gate
 and source nodes are kept.
 
+The gate wiring (about 22 ohm a device) is in series with the 15 ohm gate
+wire of the top level. ``signoff sim signoff/possum_ladder.toml settling
+--corner slow_hot`` on commit 25a8d51 gives 53.04 ns, against 53.1 ns in the
+CI run of commit 9a1cb8e.
+
 Before the fingers were merged, single runs at tt of the configuration of
 commit dcecebf, with every finger its own device (``signoff sim
 signoff/possum_ladder.toml BENCH --corner tt``, with ``--samples 0`` for
