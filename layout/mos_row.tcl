@@ -321,15 +321,43 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
         set gateAt($name) [lindex $sources 0]
     }
 
-    # Assign tracks
-    foreach net [dict keys $above] {
-        if {[dict exists $below $net]} {
-            error "mosrow: $net has terminals above and below the row"
-        }
+    # Cross the row in the device gap nearest the middle of each net with terminals on both sides
+    # A gap holds no stripe, riser or via, so a Metal2 jog there joins the net's two tracks.
+    set gaps {}
+    foreach left [lrange $order 0 end-1] right [lrange $order 1 end] {
+        set leftEdge [expr {$placeX($left) + [lindex [dict get $geometry($left) bbox] 2]}]
+        set rightEdge [expr {$placeX($right) + [lindex [dict get $geometry($right) bbox] 0]}]
+        lappend gaps [snap [expr {($leftEdge + $rightEdge) / 2.0}]]
     }
+    set jogs {}
+    foreach net [dict keys $above] {
+        if {![dict exists $below $net]} continue
+        if {$style eq "plates"} {
+            error "mosrow: $net has terminals above and below a row of plates"
+        }
+        set xs [lmap terminal [concat [dict get $above $net] [dict get $below $net]] {lindex $terminal 0}]
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set best {}
+        foreach gapX $gaps {
+            if {$gapX in [dict values $jogs]} continue
+            if {$best eq "" || abs($gapX - $middle) < abs($best - $middle)} {
+                set best $gapX
+            }
+        }
+        if {$best eq ""} {
+            error "mosrow: no free gap for $net to cross the row"
+        }
+        dict set jogs $net $best
+        puts [format "mosrow: %s crosses the row at x = %.3f um" $net $best]
+    }
+
+    # Assign tracks
     set spans {}
     dict for {net list} $above {
         set xs [lmap terminal $list {lindex $terminal 0}]
+        if {[dict exists $jogs $net]} {
+            lappend xs [dict get $jogs $net]
+        }
         dict set spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
     set drainNets [lmap name $order {dict get $devices $name drain}]
@@ -343,6 +371,9 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
     set spans {}
     dict for {net list} $below {
         set xs [lmap terminal $list {lindex $terminal 0}]
+        if {[dict exists $jogs $net]} {
+            lappend xs [dict get $jogs $net]
+        }
         dict set spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
     set bulks [lmap name $order {dict get $devices $name bulk}]
@@ -437,6 +468,13 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
                 set labelAt($net) [list [expr {($leftHigh + $rightLow) / 2.0}] [expr {($inner + $trackY($net,$side)) / 2.0}]]
             }
         }
+    }
+
+    # Join the two tracks of each net that crosses the row
+    dict for {net jogX} $jogs {
+        rect metal2 [expr {$jogX - $riserWidth / 2.0}] $trackY($net,below) [expr {$jogX + $riserWidth / 2.0}] $trackY($net,above)
+        centred via2 $jogX $trackY($net,below) $viaSize $viaSize
+        centred via2 $jogX $trackY($net,above) $viaSize $viaSize
     }
 
     # Draw the tracks and label them
