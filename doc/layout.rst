@@ -220,7 +220,7 @@ The rc columns come from ``signoff run signoff/leg_switch.toml`` on commit
 ``signoff sim CONFIG leg_switch --corner tt,slow_cold,slow_hot,fast_hot`` on
 the same commit, where CONFIG is a copy of ``signoff/leg_switch.toml`` outside
 the repository with ``parasitics = "c"``, and ``--schematic`` gives the same
-slow_hot figures. The first drawing took each stripe to its track on a single
+figures at every corner. The first drawing took each stripe to its track on a single
 0.2 um Metal2 riser and one via, which cost 5.7 ohm (pMOS) and 13.5 ohm (nMOS)
 at slow_hot.
 
