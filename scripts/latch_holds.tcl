@@ -1,19 +1,24 @@
 #!/usr/bin/env tclsh
 # Level-shifter holds for the linearity sweep
 #
-# Usage: tclsh scripts/latch_holds.tcl ?output? ?outputs|latch|all?
-#   (default benches/latch_holds.inc, all: every driven node of each shifter)
+# Usage: tclsh scripts/latch_holds.tcl ?output? ?outputs|latch|all? ?levels?
+#   (default benches/latch_holds.inc, all: every driven node of each shifter, and the
+#   starting levels of the held nodes in benches/latch_levels.inc)
 #
 # Every switched leg node is held at the rail tap that its switch selects, whatever the scope.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root benches latch_holds.inc]
+set levelOutput [file join $root benches latch_levels.inc]
 set scope all
 if {$argc > 0} {
     set output [lindex $argv 0]
 }
 if {$argc > 1} {
     set scope [lindex $argv 1]
+}
+if {$argc > 2} {
+    set levelOutput [lindex $argv 2]
 }
 if {$scope ni {outputs latch all}} {
     puts stderr "latch_holds: scope must be outputs, latch or all, not $scope"
@@ -30,6 +35,10 @@ set checkParam check_code
 set refHigh 2.1
 set refLow 0.6
 set supplies [dict create vdd {vdd} vddl {vdd_logic}]
+
+# A cascode node whose input device is off settles about this far under the cascode's gate
+# (0.36 V to 0.41 V over the corners).
+set cascodeDrop 0.4
 
 # Read a SPICE file into logical lines, continuations joined, comments dropped
 proc spice_lines {path} {
@@ -127,8 +136,11 @@ foreach port [dict get $subckts $topCell ports] net [lrange $top 0 end-1] {
 }
 
 # Find each node's pull-down gate and pull-up supply inside the shifter
+# An nMOS whose gate sits on a supply is a cascode. The node above it is pulled down by the
+# device below it, and the cascode node between them has no pull-up of its own.
 set pullDown {}
 set pullUp {}
+set cascodes {}
 set latchNodes {}
 set file [open [file join $root cells level_shifter.sp] r]
 set text [string tolower [read $file]]
@@ -137,13 +149,28 @@ foreach line [split $text \n] {
     regsub {;.*$} $line {} line
     if {![regexp {^\s*x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S*(nmos|pmos))\s} $line \
             -> drain gate source model kind]} continue
-    if {$kind eq "nmos"} {
+    if {$kind eq "nmos" && [dict exists $supplies $gate]} {
+        dict set cascodes $drain [list $source $gate]
+    } elseif {$kind eq "nmos"} {
         dict set pullDown $drain $gate
     } else {
         dict set pullUp $drain [list $gate $source]
     }
 }
+
+# Give the node above each cascode the input of the device below it
+set cascodeNodes {}
+dict for {drain cascode} $cascodes {
+    lassign $cascode source gate
+    if {![dict exists $pullDown $source]} {
+        puts stderr "latch_holds: the cascode under $drain has no input device below it"
+        exit 1
+    }
+    dict set pullDown $drain [dict get $pullDown $source]
+    dict set cascodeNodes $source $gate
+}
 foreach node [dict keys $pullDown] {
+    if {[dict exists $cascodeNodes $node]} continue
     if {![dict exists $pullUp $node]} {
         puts stderr "latch_holds: $node has a pull-down but no pull-up"
         exit 1
@@ -153,7 +180,8 @@ foreach node [dict keys $pullDown] {
         lappend latchNodes $node
     }
 }
-puts "latch_holds: [dict size $pullDown] driven nodes, latch nodes [lsort $latchNodes]"
+puts "latch_holds: [dict size $pullDown] driven nodes, latch nodes [lsort $latchNodes],\
+    cascode nodes [lsort [dict keys $cascodeNodes]]"
 
 # Return 1 when a node is high for a high input
 proc follows_input {node} {
@@ -197,8 +225,8 @@ proc pin_bit {pin} {
 }
 
 # Return a target written in the bench's parameters for the code that the checks re-solve
-# The checks start each code from these levels as nodesets: the logic levels that the code
-# asks for, taken from the decode and never from the sweep.
+# Nodesets at the logic levels that a code asks for, taken from the decode and never from
+# a sweep, for decks that start an operating point at one code
 proc guess {target} {
     global codeNet checkParam
     return [string map [list "v($codeNet)" $checkParam] $target]
@@ -216,11 +244,21 @@ foreach shifter $shifters {
         if {$scope ne "all" && $node ni $latchNodes
                 && !($scope eq "outputs" && $node in [dict get $subckts level_shifter ports])} continue
         set net [resolve $node "$path." $portmap]
-        set supply [resolve [lindex [dict get $pullUp $node] 1] "$path." $portmap]
         set level [expr {[follows_input $node] ? $bit : "(1 - $bit)"}]
         set name "bh_[string map {. _} [string range $path [string length $dut.] end]]_$node"
-        lappend holds "$name $net 0 i = {$strength} * v($switchNet) * $factor * (v($net) - v($supply) * $level)"
-        lappend guesses "v($net)={[guess "[dict get $supplies $supply] * $level"]}"
+        if {[dict exists $cascodeNodes $node]} {
+            set gate [dict get $cascodeNodes $node]
+            set supply [resolve $gate "$path." $portmap]
+            set high "(v($supply) - $cascodeDrop)"
+            set guessHigh "([dict get $supplies $gate] - $cascodeDrop)"
+        } else {
+            set source [lindex [dict get $pullUp $node] 1]
+            set supply [resolve $source "$path." $portmap]
+            set high "v($supply)"
+            set guessHigh [dict get $supplies $source]
+        }
+        lappend holds "$name $net 0 i = {$strength} * v($switchNet) * $factor * (v($net) - $high * $level)"
+        lappend guesses "v($net)={[guess "$guessHigh * $level"]}"
     }
 }
 
@@ -279,10 +317,16 @@ puts $file "* and the decode in benches/linearity.sp. Edit those and regenerate.
 puts $file ""
 puts $file "* [llength $shifters] shifters and $legs legs, [llength $holds] holds ($scope shifter nodes)"
 puts $file [join $holds \n]
+close $file
+puts "latch_holds: wrote [llength $holds] holds for [llength $shifters] shifters to $output"
+
+set file [open $levelOutput w]
+puts $file "* level-shifter and leg starting levels"
+puts $file "* Generated by scripts/latch_holds.tcl with benches/latch_holds.inc. Edit the sources and regenerate."
 puts $file ""
-puts $file "* starting levels of the re-solved codes, for the code in $checkParam"
+puts $file "* the logic levels of the code in $checkParam at every held node"
 foreach guess $guesses {
     puts $file ".nodeset $guess"
 }
 close $file
-puts "latch_holds: wrote [llength $holds] holds for [llength $shifters] shifters to $output"
+puts "latch_holds: wrote [llength $guesses] starting levels to $levelOutput"
