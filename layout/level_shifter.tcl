@@ -10,19 +10,20 @@ lassign [mosrow::read_schematic [file join $root cells level_shifter.sp]] device
 puts "level_shifter: [dict size $devices] devices, ports $ports"
 
 # Order the row from gb's buffer through the latch to g's buffer, so that each net stays short
-# The VDDL well of the input inverter has an nMOS on each side, whose guard rings tie the
-# substrate between it and the VDD wells, more than 1.8 um away.
+# Each cascode sits beside its pull-down, so that their shared node crosses the row in the
+# gap between them. The VDDL well of the input inverter has an nMOS on each side, whose guard
+# rings tie the substrate between it and the VDD wells, more than 1.8 um away.
 set order {
-    xgb3_p xgb3_n xgb2_p xgb2_n xgb1_p xgb1_n xpd_xb xpu_xb
+    xgb3_p xgb3_n xgb2_p xgb2_n xgb1_p xgb1_n xpu_xb xcas_xb xpd_xb
     xinv_n xinv_p xpd_x
-    xpu_x xg1_n xg1_p xg2_n xg2_p xg3_n xg3_p
+    xcas_x xpu_x xg1_n xg1_p xg2_n xg2_p xg3_n xg3_p
 }
 if {[lsort $order] ne [lsort [dict keys $devices]]} {
     error "level_shifter: the row does not hold exactly the schematic's devices"
 }
 
 # Label the ports and the inner nets that benches hold by name
-set labels [concat $ports {inb x xb g_1 g_2 gb_1 gb_2}]
+set labels [concat $ports {inb x xb x_cas xb_cas g_1 g_2 gb_1 gb_2}]
 lassign [mosrow::draw level_shifter $devices $order $labels 0.25] width top bottom
 
 # Write the GDS
