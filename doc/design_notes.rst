@@ -1095,3 +1095,9 @@ With the level shifter's input inverter at the left end of the row, its in and
 inb tracks ran about 30 um and 50 um, and the reach at slow_hot rose from
 1.947 ns to 2.012 ns, over the 2 ns row. The inverter now sits in the middle
 with an nMOS on each side of its VDDL well (1.941 ns).
+
+The cascoded level shifter put x_cas and xb_cas on the drain of a pull-down
+and the source of its cascode, and vddl on the cascode gates above the row
+and the inverter's source below it, which ``mos_row.tcl`` refused, since it
+takes drains and gates to tracks above the row and sources to tracks below.
+Such a net now crosses the row on a Metal2 jog in a device gap.

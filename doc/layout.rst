@@ -238,25 +238,33 @@ Level shifter
 .. image:: level_shifter.png
    :alt: The drawn level shifter
 
-``layout/level_shifter.tcl`` draws the 18 devices of
+``layout/level_shifter.tcl`` draws the 20 devices of
 ``cells/level_shifter.sp`` in one row through ``layout/mos_row.tcl``, in the
 ``risers`` style: every drain, source and gate reaches its Metal3 track on
 one 0.2 um Metal2 riser. The row runs from gb's output stage through the
-latch to g's output stage (xgb3 to xgb1, xpd_xb, xpu_xb, xinv_n, xinv_p,
-xpd_x, xpu_x, xg1 to xg3), so that each latch node stays short. The device
-tops are level, so the drain and gate risers to the tracks above are short,
-and the sources run down to the vdd, vddl and vss tracks below. Every pMOS has
-its own n-well, tied to vdd, or to vddl for the input inverter. The tracks
-are 0.25 um wide. The cell is 79.2 um by 12.9 um (1,021 um2).
+latch to g's output stage (xgb3 to xgb1, xpu_xb, xcas_xb, xpd_xb, xinv_n,
+xinv_p, xpd_x, xcas_x, xpu_x, xg1 to xg3), so that each latch node stays
+short. The device tops are level, so the drain and gate risers to the tracks
+above are short, and the sources run down to the vdd, vddl and vss tracks
+below. Every pMOS has its own n-well, tied to vdd, or to vddl for the input
+inverter. The tracks are 0.25 um wide. The cell is 94.9 um by 13.1 um
+(1,240 um2).
+
+Three nets have terminals on both sides of the row: x_cas and xb_cas (the
+drain of a pull-down and the source of its cascode) and vddl (the cascode
+gates above, the inverter's source below). Each crosses the row on a Metal2
+jog in the gap between two devices nearest the middle of its terminals, where
+no stripe, riser or via runs, and joins its track above to its track below.
+Each cascode sits beside its pull-down, so x_cas and xb_cas cross in the gap
+between the two.
 
 The VDDL well of the input inverter (xinv_p) has an nMOS on each side, xinv_n
-and the latch pull-down xpd_x, whose guard rings tie the substrate to vss
-between it and the VDD wells. The kit asks for 1.8 um of p-well between
-n-wells of different nets (NW.b1), and the kit's DRC deck, as signoff runs
-it, does not report this rule on the cell. ``mos_row.tcl`` therefore reads
-each device's n-well and stops with an error, which fails ``make layout``,
-when two wells of different nets are closer than 1.8 um. It prints the
-smallest such spacing.
+and the pull-down xpd_x, whose guard rings tie the substrate to vss between it
+and the VDD wells. The kit asks for 1.8 um of p-well between n-wells of
+different nets (NW.b1), and the kit's DRC deck, as signoff runs it, does not
+report this rule on the cell. ``mos_row.tcl`` therefore reads each device's
+n-well and stops with an error, which fails ``make layout``, when two wells of
+different nets are closer than 1.8 um. It prints the smallest such spacing.
 
 .. list-table::
    :header-rows: 1
@@ -264,17 +272,18 @@ smallest such spacing.
    * - Wells
      - Spacing
    * - xpu_xb (vdd) and xinv_p (vddl)
-     - 4.45 um, across xinv_n
+     - 14.67 um, across xcas_xb, xpd_xb and xinv_n
    * - xinv_p (vddl) and xpu_x (vdd)
-     - 5.60 um, across xpd_x
+     - 11.22 um, across xpd_x and xcas_x
 
-With the inverter at one end of the row instead, its in and inb tracks grew to
-about 30 um and 50 um, and the reach at slow_hot rose to 2.012 ns.
+Before the cascodes, with the inverter at one end of the row, its in and inb
+tracks grew to about 30 um and 50 um, and the reach at slow_hot rose from
+1.947 ns to 2.012 ns.
 
-Every port and every inner net (inb, x, xb, g_1, g_2, gb_1, gb_2) is labelled
-on its Metal3 track in the top cell, so the extracted netlist keeps the
-schematic's names. The linearity bench holds these nodes by name
-(``xdut.xcore.xls_t1.g_1`` and so on, see ``benches/latch_holds.inc``).
+Every port and every inner net (inb, x, xb, x_cas, xb_cas, g_1, g_2, gb_1,
+gb_2) is labelled on its Metal3 track in the top cell, so the extracted
+netlist keeps the schematic's names. The linearity bench holds these nodes by
+name (``xdut.xcore.xls_t1.g_1`` and so on, see ``benches/latch_holds.inc``).
 
 .. list-table::
    :header-rows: 1
@@ -297,30 +306,37 @@ every corner. The ``level_shifter`` bench drives the input from a kit buffer
 output with one leg switch through the 150 um gate wire of the top level
 (15 ohm, 12 fF). The configuration lists ``leg_switch`` as a second cell with
 its layout, so the load switches are extracted too, and their DRC and LVS run
-again in this configuration.
+again in this configuration. The bench also prints the lowest and highest
+voltage of the latch nodes x and xb over the run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - shifter_reach
+     - Latch nodes
    * - tt
-     - 1.122 ns
+     - 1.026 ns
+     - -0.152 V to 3.307 V
    * - slow_cold
-     - 1.506 ns
+     - 1.350 ns
+     - -0.134 V to 2.708 V
    * - slow_hot
-     - 1.941 ns
+     - 1.785 ns
+     - -0.127 V to 2.706 V
    * - fast_hot
-     - 1.076 ns
+     - 0.994 ns
+     - -0.158 V to 3.605 V
    * - slow_hot, schematic
-     - 1.628 ns
+     - 1.341 ns
+     - -0.056 V to 2.720 V
 
 The rows come from ``signoff run signoff/level_shifter.toml`` on commit
-c568180, which ends in SIGNOFF PASS, and the schematic line from ``signoff
+654ba8e, which ends in SIGNOFF PASS, and the schematic line from ``signoff
 sim signoff/level_shifter.toml level_shifter --corner slow_hot --schematic``
-on commit 3c9acc1. The drawn shifter is 0.31 ns slower at slow_hot. The latch
-nodes x and xb carry about 10 fF of wiring each, and their weak pull-ups set
-the slow edge, so their wiring is kept short.
+on the same commit. The drawn shifter is 0.44 ns slower at slow_hot. The
+latch nodes x and xb carry about 10 fF of wiring each, and their weak pull-ups
+set the slow edge, so their wiring is kept short.
 
 Drawn leaves in the DAC
 -----------------------
@@ -412,37 +428,48 @@ mismatch samples, and the model agrees with the transistors within 0.037 to
 0.040 LSB.
 
 With the switch's wiring in every row, ``signoff sim signoff/possum_ladder.toml
-linearity --corner slow_hot --samples 0`` on commit 3c9acc1 gives a DNL of
-0.0694 LSB and an INL of 0.2332 LSB. The design review (finding 35) read
-0.062 LSB and 0.229 LSB with the capacitance-only merge of the first drawing,
-and 0.104 LSB and 0.253 LSB with the wiring of its single risers. At tt the same command gives an INL of
-0.1251 LSB and a DNL of 0.0427 LSB (0.1246 LSB and 0.0491 LSB on commit
-db66990). No run fell back to gmin stepping.
+linearity --corner slow_hot --samples 0`` on commit 654ba8e gives a DNL of
+0.0694 LSB and an INL of 0.2332 LSB. A scratch copy of the same commit, whose
+``build/merged/leg_switch.spice`` was merged from a capacitance-only
+extraction as before, gives 0.0632 LSB and 0.2299 LSB. The design review
+(finding 35) read 0.062 LSB and 0.229 LSB with the capacitance-only merge of
+the first drawing, and 0.104 LSB and 0.253 LSB with the wiring of its single
+risers. At tt the same command gives an INL of 0.1251 LSB and a DNL of
+0.0427 LSB (0.1246 LSB and 0.0484 LSB with the capacitance-only merge). No
+run fell back to gmin stepping.
 
 The six added nodes a switch cost no CPU time that could be measured. This
 machine's run time moved by up to 30 % from run to run, so the linearity
-bench at tt (``--samples 0``) was run on commit db66990 and on commit 3c9acc1
-side by side, one core each, and then again with the cores swapped:
+bench at tt (``--samples 0``) was run on the two copies of commit 654ba8e side
+by side, one core each, and then again with the cores swapped. The same was
+done before the merge of the shifter's cascodes and the faster linearity deck,
+with commit db66990 against commit 3c9acc1:
 
 .. list-table::
    :header-rows: 1
 
    * - Pair
-     - db66990, user time
-     - 3c9acc1, user time
-   * - 1
+     - Capacitance-only merge, user time
+     - Merge with wiring, user time
+   * - 1, commit 654ba8e
+     - 59.2 s
+     - 55.2 s
+   * - 2, commit 654ba8e
+     - 44.6 s
+     - 48.3 s
+   * - 1, db66990 against 3c9acc1
      - 95.3 s
      - 91.6 s
-   * - 2
+   * - 2, db66990 against 3c9acc1
      - 113.1 s
      - 118.3 s
 
-Single runs of the same command gave 80.5 s and 106.2 s on commit db66990,
-and 98.1 s to 128.8 s on the new netlist. Two smaller merges, run side by
-side with each other, took 95.3 s with the gate resistors left out (four nodes
-a switch) and 96.7 s with each device's source resistance added to its drain
-resistor (two nodes a switch). Neither is faster than the noise, so the gate
-and source nodes are kept.
+The slow_hot runs above took 48.2 s (capacitance only) and 50.1 s (with
+wiring), side by side. On commit 3c9acc1, two smaller merges, run side by
+side with each other, took 95.3 s with the gate resistors left out (four
+nodes a switch) and 96.7 s with each device's source resistance added to its
+drain resistor (two nodes a switch). Neither is faster than the noise, so the
+gate and source nodes are kept.
 
 The gate wiring (about 22 ohm a device) is in series with the 15 ohm gate
 wire of the top level. ``signoff sim signoff/possum_ladder.toml settling
