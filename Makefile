@@ -38,10 +38,12 @@ build/layout/rdac_array.gds: layout/rdac_array.tcl layout/placement.tcl cells/rd
 	$(PYTHON_EXE) scripts/extblock.py build/layout/rdac_array_magic.gds $@
 
 # leg switch and level shifter, drawn by Magic from the kit's MOS generators
+# Magic exits with 0 when the script stops on an error, so the GDS must be there.
 build/layout/%.gds: layout/%.tcl layout/mos_row.tcl cells/%.sp
 	@mkdir -p $(dir $@)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	@test -f $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 # Magic extracts every finger of the drawn leaves as its own device, which makes each DAC
 # bench about twice as slow, so the DAC simulates them with parallel fingers merged, as
@@ -49,6 +51,12 @@ build/layout/%.gds: layout/%.tcl layout/mos_row.tcl cells/%.sp
 build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.tcl
 	signoff extract signoff/level_shifter.toml $* --to build/merged/magic --out build/signoff/extract_$*
 	tclsh scripts/merge_fingers.tcl build/merged/magic/$*.spice $@
+
+# The switch keeps its wire resistance: its own configuration extracts it, and the merge
+# reduces each net's network to resistors between the port and the merged terminals
+build/merged/leg_switch.spice: build/layout/leg_switch.gds scripts/merge_fingers.tcl signoff/leg_switch.toml
+	signoff extract signoff/leg_switch.toml leg_switch --to build/merged/magic --out build/signoff/extract_leg_switch
+	tclsh scripts/merge_fingers.tcl build/merged/magic/leg_switch.spice $@
 
 # pictures of the drawn array, leg switch and level shifter for the docs (outside CI)
 picture: $(GDS)

@@ -922,21 +922,6 @@ The ``level_shifter`` bench now prints the latch nodes' lowest and highest
 voltage over its run as ``latch_min_v`` and ``latch_max_v``. On the
 schematics:
 
-Operating points of the DAC benches started from 0 V
-----------------------------------------------------
-
-Only the linearity bench counted the points at which ngspice left Newton
-for gmin stepping. Counted in the other benches' logs, most operating points
-fell back to dynamic gmin stepping. The table gives the fallbacks of one run
-on commit db66990, with each register bench cut to its operating point
-(``signoff sim`` at the four CI corners), and after the fix, on commit
-c52721b with the same cut (``level_shifter`` on 33b05e7). ``startup`` solves
-no operating point (``uic``), and the array bench sweeps without one and did
-not change.
-``reference_loop`` solves its operating point five times a run (once more
-for each ac sweep) and ``noise`` four times, and ``supply_span`` and
-``reference_loop`` give one count for each temperature or code.
-
 .. list-table::
    :header-rows: 1
 
@@ -1078,6 +1063,24 @@ the deck's step is marginal where the 21 shifters flip, as at ff, 2.7 V,
 runs and is ready at 1.73 us. The deck's step is left to the start-up work
 on the crossing corners.
 
+Operating points of the DAC benches started from 0 V
+----------------------------------------------------
+
+Only the linearity bench counted the points at which ngspice left Newton
+for gmin stepping. Counted in the other benches' logs, most operating points
+fell back to dynamic gmin stepping. The table gives the fallbacks of one run
+on commit db66990, with each register bench cut to its operating point
+(``signoff sim`` at the four CI corners), and after the fix, on commit
+c52721b with the same cut (``level_shifter`` on 33b05e7). ``startup`` solves
+no operating point (``uic``), and the array bench sweeps without one and did
+not change.
+``reference_loop`` solves its operating point five times a run (once more
+for each ac sweep) and ``noise`` four times, and ``supply_span`` and
+``reference_loop`` give one count for each temperature or code.
+
+.. list-table::
+   :header-rows: 1
+
    * - Bench
      - tt
      - slow_cold
@@ -1173,3 +1176,42 @@ tt with 1 ns (about 220 s) and with 2 ns without KLU (about 195 s), timed
 beside other work, cost more. The margin is small: 2 ns failed where 1.5 ns
 ran, so the deck must be rerun at ``ff_2v7_m40c_1v08`` whenever the shifter
 changes.
+
+Leaf wiring and wells
+---------------------
+
+The plated leg switch first kept the four-finger nMOS and read 2.54 ohm of
+wiring in the rc extraction, against 1.14 ohm for the pMOS. Magic puts about
+3 ohm between each stripe's finger terminal and the metal above it, whatever
+is drawn there (tall risers with twice the Via2 cuts took it only from 2.67
+to 2.54 ohm), and the nMOS had two drain stripes and three source stripes. It
+is now drawn with eight fingers of 5 um, which gives 1.75 ohm at slow_hot.
+
+Two DRC failures came from the plates. Where a stripe's Via2 column met the
+Via2 array of its riser 0.15 um away, Magic cut each region on its own grid
+and left cuts 0.2 um apart (V2.b). The riser's cuts now start 0.25 um past the
+column. The 0.62 um risers of the end stripes reached past plates that were
+drawn 0.25 um beyond the stripes, which failed the Metal3 endcap rule at the
+corners (M3.c1). The plates now cover the risers.
+
+The merge first wrote its resistors with six significant digits, and its own
+check, which compares each terminal's resistance with the extracted network's
+to one part in a million, refused the netlist. The resistors are written with
+nine.
+
+A Magic batch script that stops on an error still exits with 0, so the first
+well check left no GDS behind and ``make`` went on. The layout rule now fails
+when the script wrote no GDS. Magic's ``select bbox`` on an empty selection
+reports a box of one grid step at the origin, which read as an n-well on every
+nMOS until the check ignored extents under 0.1 um.
+
+With the level shifter's input inverter at the left end of the row, its in and
+inb tracks ran about 30 um and 50 um, and the reach at slow_hot rose from
+1.947 ns to 2.012 ns, over the 2 ns row. The inverter now sits in the middle
+with an nMOS on each side of its VDDL well (1.941 ns).
+
+The cascoded level shifter put x_cas and xb_cas on the drain of a pull-down
+and the source of its cascode, and vddl on the cascode gates above the row
+and the inverter's source below it, which ``mos_row.tcl`` refused, since it
+takes drains and gates to tracks above the row and sources to tracks below.
+Such a net now crosses the row on a Metal2 jog in a device gap.
