@@ -81,8 +81,10 @@ startup-together: $(VVP) $(GDS) $(MERGED) $(OSDI)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vddl_lag=0
 
 # block benches at five crossing corners and DAC benches at four (outside CI)
+CROSSING_JOBS ?= 2
+
 crossings: $(VVP) $(GDS) $(MERGED) $(OSDI)
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl -j $(CROSSING_JOBS)
 
 # gradient with the P segments also in instance order and N at their mirrors, to show
 # what the random walk does for each output alone (outside CI)

@@ -43,25 +43,44 @@ xdut_high vdd_high 0 vddl ibias_high vrefh_high vrefl_high outp_high outn_high
 * the simulation starts. Without them it falls back to gmin stepping at most corners.
 .param start_code=0
 .include benches/start_span.inc
-.options method=gear klu rshunt=1e10
+* Judge each time step's charge error against at least 0.1 pC (0.01 pC by default). That
+* loosens the small nodes of the shifters, gates and logic, not the outputs or the rails.
+.options method=gear klu rshunt=1e10 chgtol=1e-13
 .control
 set num_threads=1
 save v(outp_low) v(outn_low) v(outp_high) v(outn_high)
-tran 2n 2.15u 0 5n
-* read each full-scale output 600 ns after its edge
-meas tran zp_low find v(outp_low) at=1.3u
-meas tran zn_low find v(outn_low) at=1.3u
-meas tran zp_high find v(outp_high) at=1.3u
-meas tran zn_high find v(outn_high) at=1.3u
-meas tran fp_low find v(outp_low) at=2.1u
-meas tran fn_low find v(outn_low) at=2.1u
-meas tran fp_high find v(outp_high) at=2.1u
-meas tran fn_high find v(outn_high) at=2.1u
+tran 2n 1.2u 0 5n
+
+* Read each full-scale output 280 ns after the edge that takes its code, just before
+* the next code reaches the pins. Read 600 ns after the edge, the shift was the same
+* to 0.00005 LSB at slow_hot and fast_hot.
+meas tran zp_low find v(outp_low) at=0.78u
+meas tran zn_low find v(outn_low) at=0.78u
+meas tran zp_high find v(outp_high) at=0.78u
+meas tran zn_high find v(outn_high) at=0.78u
+meas tran fp_low find v(outp_low) at=1.18u
+meas tran fn_low find v(outn_low) at=1.18u
+meas tran fp_high find v(outp_high) at=1.18u
+meas tran fn_high find v(outn_high) at=1.18u
 let zero_low = zp_low - zn_low
 let zero_high = zp_high - zn_high
 let full_low = fp_low - fn_low
 let full_high = fp_high - fn_high
 let lsb = 3.0 / 1024
+
+* Fail unless each copy reaches both ends of the scale that the codes ask for, within 1 %
+* of the ideal span times the ladders' gain under the loads, so that two dead or stuck
+* copies cannot read as no shift
+let span = 1023 * lsb * 0.997
+let ends = vector(4)
+let ends[0] = abs(zero_low + span / 2) / span
+let ends[1] = abs(zero_high + span / 2) / span
+let ends[2] = abs(full_low - span / 2) / span
+let ends[3] = abs(full_high - span / 2) / span
+if vecmax(ends) > 0.01
+  echo "error: a full-scale output is off its code's level by more than 1 % of the span"
+  quit 1
+end
 let shift_zero = abs(zero_high - zero_low) / lsb
 let shift_full = abs(full_high - full_low) / lsb
 let fs_shift_lsb = shift_zero

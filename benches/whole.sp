@@ -41,7 +41,9 @@ xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 * the simulation starts. Without them it falls back to gmin stepping at most corners.
 .param start_code=0
 .include benches/start_ladder.inc
-.options method=gear klu rshunt=1e10
+* Judge each time step's charge error against at least 0.1 pC (0.01 pC by default). That
+* loosens the small nodes of the shifters, gates and logic, not the outputs or the rails.
+.options method=gear klu rshunt=1e10 chgtol=1e-13
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)

@@ -6,6 +6,15 @@ cd $root
 set folder build/crossings
 set slots 2
 
+# Take the number of runs side by side from -j
+if {[lindex $argv 0] eq "-j"} {
+    set slots [lindex $argv 1]
+    if {![string is integer -strict $slots] || $slots < 1} {
+        puts stderr "crossings: usage: tclsh scripts/crossings.tcl ?-j runs?"
+        exit 2
+    }
+}
+
 # corner name, process, VDD, temperature, resistors, capacitors, VDDL
 set corners {
     ff_2v7_125c       ff 2.7 125 {}  {}  1.32
@@ -198,7 +207,7 @@ puts $channel "modified [expr {[exec git status --porcelain --untracked-files=no
 puts $channel "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
 close $channel
 
-# Run everything, at most two at once
+# Run everything, at most $slots at once
 start_next
 vwait finished
 
