@@ -44,9 +44,7 @@ xlogic clk rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
 xdut vdd 0 vddl ibias vrefh_in vrefl_in outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 b5 possum_ladder
 
-* Judge each time step's charge error against at least 0.1 pC (0.01 pC by default). That
-* loosens the small nodes of the shifters, gates and logic, not the outputs or the rails.
-.options method=gear klu rshunt=1e10 chgtol=1e-13
+.options method=gear klu rshunt=1e10
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(rst_n) v(xdut.vrefh) v(xdut.vrefl) v(vrefh_in) v(vrefl_in)

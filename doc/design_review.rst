@@ -341,8 +341,8 @@ will cover it once it is built.
      - blocks a row
      - Wells at least 1.8 um apart with a substrate tie between them, a
        spacing assertion in the layout script, and a 'tool:' row.
-     - ``layout/level_shifter.tcl`` assertion, ``nwell_spacing_rule`` in
-       ``signoff/pending``
+     - the well-spacing assertion of ``layout/mos_row.tcl`` (wells 14.67 um
+       and 11.22 um apart), ``nwell_spacing_rule`` in ``signoff/pending``
    * - 37
      - The input edge kicked the shifter's undriven latch nodes from
        -0.41 V to 3.75 V at fast_hot through the pull-downs' charge.

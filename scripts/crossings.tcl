@@ -10,9 +10,10 @@ set slots 2
 if {[lindex $argv 0] eq "-j"} {
     set slots [lindex $argv 1]
     if {![string is integer -strict $slots] || $slots < 1} {
-        puts stderr "crossings: usage: tclsh scripts/crossings.tcl ?-j runs?"
+        puts stderr "crossings: usage: tclsh scripts/crossings.tcl ?-j runs? ?bench? ?corner?"
         exit 2
     }
+    set argv [lrange $argv 2 end]
 }
 
 # corner name, process, VDD, temperature, resistors, capacitors, VDDL
@@ -207,7 +208,7 @@ puts $channel "modified [expr {[exec git status --porcelain --untracked-files=no
 puts $channel "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
 close $channel
 
-# Run everything, at most $slots at once
+# Run everything, a few at once
 start_next
 vwait finished
 
