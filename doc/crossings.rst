@@ -81,30 +81,34 @@ schematic leaves, for the block benches (``level_shifter``, ``leg_switch``,
 ``buffer_step`` and ``reference_loop`` at codes 0 and 512, and ``array``, the
 resistor array's own bench), and ``dac.toml``, with the drawn array,
 switches and shifters extracted as in CI, for ``startup``, ``settling`` and
-``whole``. It then calls ``signoff sim`` for each bench and crossing, two at
-a time. Every printed figure goes to ``build/crossings/figures.csv``, each
-run's output to ``build/crossings/logs/``, and the commit and start time to
-``build/crossings/run.txt``. The configurations are kept out of ``signoff/``
-because CI runs every configuration there. ``tclsh scripts/crossings.tcl
-BENCH`` runs one bench at each of its crossings, and ``tclsh
-scripts/crossings.tcl BENCH CROSSING`` one run. Each run's post script
-counts the operating points that fell back to gmin stepping, as in CI, and
-fails the run above 0.
+``whole``. It then calls ``signoff sim`` for each bench and crossing,
+``CROSSING_JOBS`` at a time (2 by default). The figures of each run's
+summary line go to ``build/crossings/figures.csv``, each run's output to
+``build/crossings/logs/``, and the commit and start time to
+``build/crossings/run.txt``. Each call rewrites ``figures.csv`` and
+``run.txt``. The configurations are kept out of ``signoff/`` because CI runs
+every configuration there. ``tclsh scripts/crossings.tcl BENCH`` runs one
+bench at each of its crossings, and ``tclsh scripts/crossings.tcl BENCH
+CROSSING`` one run. ``-j N`` in front of them runs N at a time. Each run's
+post script counts the operating points that fell back to gmin stepping, as
+in CI, and fails the run above 0.
 
-The block figures below come from one run of ``make crossings`` on commit
-``c5aabed``, started on 2026-12-21 at 00:26 UTC, on the schematic netlists
-with estimated wire loads. The 25 runs took about 5 minutes. The array was
-added later and run alone (``tclsh scripts/crossings.tcl array`` on commit
-``2810716`` with the script change uncommitted, started on 2026-12-21 at
-02:34 UTC). The DAC figures and the fallback counts after the fix come from
-``taskset -c 6,7 make crossings`` on commit ``19f4a92``, started on 2026-12-21 at
-20:03 UTC, whose 42 runs all passed in 26 minutes beside other work on the
-same two cores. Its block runs repeat the tables below where they were
-compared (shifter reach, pMOS on-resistance, VREFH dip, VREFH phase margin
-at code 0, VREFH unity-gain frequency at code 512 and array INL) within
-0.5 mV, 0.2 MHz and 0.1 degree. The leaves were being redrawn on other
-branches at the time, so the DAC figures belong to the leaves of ``19f4a92``
-(those of ``db66990``) and must be rerun with the new ones.
+The block, settling and whole-circuit figures below come from one run of
+``make crossings CROSSING_JOBS=6`` on commit ``e3cc59a``, started on
+2026-12-21 at 21:07 UTC. The working tree held the change to
+``scripts/crossings.tcl`` that lets it take ``-j``, which ``b0eafca``
+committed. Its 42 runs took about 4 minutes on six slots. The start-up
+figures come from ``tclsh scripts/crossings.tcl -j 1 startup CROSSING``,
+one crossing at a time, on commit ``b0eafca`` between 21:11 and 21:19 UTC,
+because the first run's start-up deck stopped at two crossings (see
+`Start-up`_). These runs contain the level shifter with a cascode on each
+pull-down (a thin-oxide input device under a thick-oxide cascode gated at
+VDDL) and the leg switch with an eight-finger nMOS. The block benches run on
+the schematic netlists with estimated wire loads. The DAC benches simulate
+the drawn switch with its extracted wiring (1.2 ohm for the pMOS and
+1.75 ohm for the nMOS at ``slow_hot``), and the settling and whole-circuit
+decks judge each time step's charge error against at least 0.1 pC
+(``chgtol=1e-13``).
 
 Level shifter
 -------------
@@ -119,41 +123,48 @@ Level shifter
      - ``ss_rc_bcs``
      - ``ff_rc_wcs``
    * - Delay, input rising (ns)
-     - 0.95
-     - 0.55
-     - 1.02
-     - 0.96
-     - 0.66
+     - 0.93
+     - 0.49
+     - 0.75
+     - 0.80
+     - 0.60
    * - Delay, input falling (ns)
-     - 0.97
-     - 0.57
-     - 0.99
      - 0.96
-     - 0.68
+     - 0.51
+     - 0.77
+     - 0.83
+     - 0.63
    * - Input to 10 % or 90 % of VDD at the switch gates (ns)
-     - 1.18
-     - 0.68
-     - 1.15
-     - 1.12
-     - 0.82
-   * - Output edge, 10 % to 90 % (ns)
-     - 0.36
-     - 0.20
-     - 0.29
-     - 0.34
-     - 0.24
-   * - VDD charge a transition (pC)
      - 1.09
-     - 1.47
-     - 1.38
-     - 1.22
-     - 1.33
-   * - Static VDD current (pA)
-     - 5682
-     - 41
-     - 0.044
-     - 0.87
-     - 89
+     - 0.58
+     - 0.93
+     - 0.95
+     - 0.71
+   * - Output edge, 10 % to 90 % (ns)
+     - 0.32
+     - 0.18
+     - 0.25
+     - 0.29
+     - 0.22
+   * - VDD charge a transition (pC)
+     - 1.34
+     - 1.80
+     - 1.62
+     - 1.46
+     - 1.63
+   * - VDD current after an edge (nA)
+     - 106.1
+     - 30.0
+     - 32.9
+     - 40.4
+     - 38.8
+
+The VDD charge is the larger of the rising and the falling transition, which
+differ by at most 0.002 pC. The current after an edge is the larger of two
+averages, 13 ns to 15 ns after the input rises and 20 ns to 25 ns after it
+falls. It reads well above the leakage of a settled cell, because the off
+input device's cascode node is still creeping up to its level then (see
+``design_notes.rst``).
 
 Leg switch
 ----------
@@ -174,11 +185,11 @@ Leg switch
      - 73.6
      - 52.0
    * - nMOS on-resistance (ohm)
-     - 69.0
-     - 28.2
-     - 32.2
-     - 44.6
-     - 38.7
+     - 69.7
+     - 28.3
+     - 32.3
+     - 45.0
+     - 39.0
    * - Gate charge, rising edge (pC)
      - 0.73
      - 0.96
@@ -189,13 +200,13 @@ Leg switch
      - 0.50
      - 0.61
      - 0.56
-     - 0.52
+     - 0.51
      - 0.56
    * - VREFL charge, rising gate (pC)
      - -0.25
      - -0.36
      - -0.33
-     - -0.30
+     - -0.29
      - -0.32
 
 Reference rails under an 8 pC step
@@ -211,35 +222,35 @@ Reference rails under an 8 pC step
      - ``ss_rc_bcs``
      - ``ff_rc_wcs``
    * - VREFH dip (mV)
-     - 152.2
-     - 135.8
-     - 138.1
-     - 148.8
-     - 137.1
+     - 152.7
+     - 136.1
+     - 138.5
+     - 149.5
+     - 137.5
    * - VREFL rise (mV)
-     - 145.3
-     - 122.1
-     - 123.0
-     - 134.7
-     - 129.0
+     - 145.8
+     - 122.3
+     - 123.2
+     - 135.0
+     - 129.4
    * - VREFH back within 0.7 mV (ns)
-     - 47.2
+     - 47.1
      - 40.8
-     - 34.2
-     - 38.9
-     - 38.0
+     - 38.6
+     - 38.8
+     - 37.9
    * - VREFL back within 0.7 mV (ns)
-     - 41.4
-     - 30.1
-     - 25.7
-     - 31.3
-     - 29.4
+     - 41.3
+     - 30.0
+     - 25.5
+     - 31.2
+     - 29.2
    * - VREFH error 100 ns after the step (mV)
      - 0.003
-     - 0.001
+     - 0.000
      - 0.001
      - 0.000
-     - 0.004
+     - 0.003
    * - VREFL error 100 ns after the step (mV)
      - 0.002
      - 0.000
@@ -260,17 +271,17 @@ Reference buffer loops at code 0
      - ``ss_rc_bcs``
      - ``ff_rc_wcs``
    * - VREFH phase margin (deg)
-     - 70.9
-     - 65.4
+     - 71.0
+     - 65.5
      - 70.0
-     - 68.0
-     - 70.7
+     - 68.1
+     - 70.8
    * - VREFH unity-gain frequency (MHz)
      - 18.7
-     - 32.3
-     - 28.9
-     - 23.4
-     - 26.5
+     - 32.4
+     - 29.0
+     - 23.5
+     - 26.6
    * - VREFH DC loop gain (dB)
      - 83.1
      - 89.6
@@ -287,18 +298,18 @@ Reference buffer loops at code 0
      - 2.10031
      - 2.10015
      - 2.10009
-     - 2.10011
+     - 2.10012
      - 2.10019
    * - VREFL phase margin (deg)
-     - 76.1
-     - 76.9
-     - 79.1
-     - 74.4
-     - 82.1
+     - 76.2
+     - 77.1
+     - 79.3
+     - 74.6
+     - 82.3
    * - VREFL unity-gain frequency (MHz)
      - 17.1
-     - 30.8
-     - 28.2
+     - 30.9
+     - 28.3
      - 22.8
      - 23.2
    * - VREFL DC loop gain (dB)
@@ -333,17 +344,17 @@ Reference buffer loops at code 512
      - ``ss_rc_bcs``
      - ``ff_rc_wcs``
    * - VREFH phase margin (deg)
-     - 84.0
-     - 67.7
+     - 84.1
+     - 67.6
      - 76.6
-     - 81.2
-     - 75.0
+     - 81.4
+     - 74.9
    * - VREFH unity-gain frequency (MHz)
      - 20.7
-     - 43.5
-     - 37.1
+     - 43.7
+     - 37.3
      - 26.6
-     - 34.8
+     - 35.0
    * - VREFH DC loop gain (dB)
      - 70.5
      - 76.7
@@ -363,15 +374,15 @@ Reference buffer loops at code 512
      - 2.09982
      - 2.09994
    * - VREFL phase margin (deg)
-     - 86.0
-     - 86.8
-     - 89.2
-     - 84.6
-     - 91.8
+     - 86.1
+     - 87.0
+     - 89.3
+     - 84.8
+     - 92.0
    * - VREFL unity-gain frequency (MHz)
      - 17.4
-     - 33.6
-     - 30.1
+     - 33.7
+     - 30.2
      - 23.3
      - 24.6
    * - VREFL DC loop gain (dB)
@@ -414,8 +425,8 @@ layout, so these runs are on the schematic.
      - 0.0129
      - 0.1351
      - 0.1351
-     - 0.126
-     - 0.052
+     - 0.1260
+     - 0.0520
    * - DNL (LSB)
      - 0.0138
      - 0.1442
@@ -434,7 +445,12 @@ Start-up
 ``startup`` ramps VDD over 1 us with VDDL 1 us behind it and reset held,
 and reports when both rails and both outputs hold their code-512 values.
 With its former 2 ns step it stopped at ``ff_2v7_m40c_1v08`` (see
-``design_notes.rst``). With 1.5 ns it runs at every crossing:
+``design_notes.rst``), so the step is limited to 1.5 ns. Unlike the
+settling, whole-circuit, supply-span and power decks, the start-up deck
+keeps ngspice's default charge tolerance (0.01 pC). With 0.1 pC, in the run
+on ``e3cc59a``, it stopped with "Timestep too small" at the VDDL ramp at
+``ff_2v7_m40c_1v08`` (1.614 us) and ``ss_3v6_m40c_1v08`` (1.757 us). With
+the default it runs at every crossing:
 
 .. list-table::
    :header-rows: 1
@@ -445,10 +461,10 @@ With its former 2 ns step it stopped at ``ff_2v7_m40c_1v08`` (see
      - ``fs_2v7_125c_1v08``
      - ``ss_3v6_m40c_1v08``
    * - Ready (us)
-     - 1.673
+     - 1.671
      - 1.679
-     - 1.614
-     - 1.825
+     - 1.622
+     - 1.812
    * - VREFH held (V)
      - 2.1000
      - 2.0999
@@ -460,15 +476,15 @@ With its former 2 ns step it stopped at ``ff_2v7_m40c_1v08`` (see
      - 0.6001
      - 0.6001
    * - Codes 0 and 1023, span against ideal (%)
-     - 0.0398
+     - 0.0397
      - 0.0248
-     - 0.0314
+     - 0.0313
      - 0.0151
    * - Code 512 against the line (LSB)
-     - 0.0223
-     - 0.0260
-     - 0.0220
-     - 0.0090
+     - 0.0197
+     - 0.0224
+     - 0.0184
+     - 0.0059
    * - Fallbacks
      - 0
      - 0
@@ -491,45 +507,45 @@ crossings with one slow device type are the slowest:
      - ``fs_2v7_125c_1v08``
      - ``ss_3v6_m40c_1v08``
    * - 512 to 0 (ns)
-     - 37.8
-     - 50.1
-     - 49.8
-     - 40.3
+     - 37.6
+     - 49.9
+     - 49.7
+     - 39.7
    * - 0 to 1023 (ns)
-     - 34.1
-     - 41.0
-     - 33.7
-     - 35.0
+     - 34.2
+     - 40.8
+     - 32.9
+     - 35.1
    * - 1023 to 0 (ns)
-     - 34.0
-     - 40.6
-     - 33.6
-     - 35.0
+     - 34.3
+     - 33.5
+     - 32.8
+     - 35.2
    * - 0 to 511 (ns)
+     - 12.2
+     - 13.3
+     - 13.3
      - 12.4
-     - 13.5
-     - 13.6
-     - 12.7
    * - 511 to 512 (ns)
      - 8.9
-     - 9.9
-     - 9.9
+     - 9.7
+     - 9.8
      - 9.3
    * - 512 to 511 (ns)
      - 8.7
-     - 9.7
-     - 9.6
-     - 9.4
+     - 9.5
+     - 9.5
+     - 8.9
    * - Rail dip (mV)
-     - 185.3
-     - 184.3
      - 188.5
-     - 222.8
+     - 182.8
+     - 192.8
+     - 206.3
    * - Rail error 100 ns after the step (mV)
-     - 0.015
-     - 0.054
-     - 0.048
-     - 0.017
+     - 0.010
+     - 0.050
+     - 0.044
+     - 0.012
    * - Fallbacks
      - 0
      - 0
@@ -551,20 +567,20 @@ against the line of the run's own settled codes:
      - ``fs_2v7_125c_1v08``
      - ``ss_3v6_m40c_1v08``
    * - Error at the end of a period (LSB)
-     - 0.098
-     - 0.150
-     - 0.161
-     - 0.089
+     - 0.099
+     - 0.152
+     - 0.163
+     - 0.091
    * - Complement error (LSB)
      - 0.015
      - 0.025
      - 0.025
      - 0.015
    * - Span error (%)
-     - 0.0398
-     - 0.0248
+     - 0.0397
+     - 0.0247
      - 0.0313
-     - 0.0151
+     - 0.0150
    * - Fallbacks
      - 0
      - 0
@@ -575,15 +591,15 @@ Misses against the plan
 -----------------------
 
 The level shifter reaches 10 % or 90 % of VDD at the switch gates within
-1.18 ns of its input at every crossing, against the 2 ns of the plan. Both
-leg-switch devices stay at or below 73.6 ohm (the pMOS at ``ss_rc_bcs``).
+1.09 ns of its input at every crossing, against the 2 ns of the plan. The
+highest leg-switch on-resistance is 73.6 ohm (the pMOS at ``ss_rc_bcs``).
 The plan sets the 100 ohm limit at ss, 2.7 V, 125 C, which is the CI corner
-``slow_hot`` and not a crossing. Both buffers keep at least 65.4 degrees of
-phase margin, against 55 degrees. At the DAC crossings the outputs settle
-within 50.1 ns (``sf_2v7_125c_1v08``, against 120 ns), start-up is ready
-within 1.83 us (``ss_3v6_m40c_1v08``, against 10 us), and the whole circuit
-stays within 0.161 LSB at the end of a period (``fs_2v7_125c_1v08``,
-against 1.5 LSB).
+``slow_hot`` and not a crossing. The lowest phase margin is 65.5 degrees
+(VREFH at ``ff_3v6_m40c``, code 0), against 55 degrees. At the DAC
+crossings the slowest step settles in 49.9 ns (``sf_2v7_125c_1v08``,
+against 120 ns), start-up is ready by 1.812 us (``ss_3v6_m40c_1v08``,
+against 10 us), and the whole circuit stays within 0.163 LSB at the end of a
+period (``fs_2v7_125c_1v08``, against 1.5 LSB).
 
 The buffers' unity-gain frequency misses the plan's 20 MHz to 30 MHz at four
 of the five crossings:
@@ -602,41 +618,43 @@ of the five crossings:
      - 17.1 MHz (low)
      - 17.4 MHz (low)
    * - ``ff_3v6_m40c``
-     - 32.3 MHz (high)
-     - 43.5 MHz (high)
-     - 30.8 MHz (high)
-     - 33.6 MHz (high)
+     - 32.4 MHz (high)
+     - 43.7 MHz (high)
+     - 30.9 MHz (high)
+     - 33.7 MHz (high)
    * - ``ss_3v6_m40c_1v08``
-     - 28.9 MHz
-     - 37.1 MHz (high)
-     - 28.2 MHz
-     - 30.1 MHz (high)
+     - 29.0 MHz
+     - 37.3 MHz (high)
+     - 28.3 MHz
+     - 30.2 MHz (high)
    * - ``ss_rc_bcs``
-     - 23.4 MHz
+     - 23.5 MHz
      - 26.6 MHz
      - 22.8 MHz
      - 23.3 MHz
    * - ``ff_rc_wcs``
-     - 26.5 MHz
-     - 34.8 MHz (high)
+     - 26.6 MHz
+     - 35.0 MHz (high)
      - 23.2 MHz
      - 24.6 MHz
 
 The frequency follows the cold corners up and the hot corners down, as at
 the CI corners, where ``buffer_ugf`` in ``signoff/pending`` already lists
-14.5 MHz to 40.5 MHz. The circuits were not changed for these misses.
+14.4 MHz to 40.5 MHz. The circuits were not changed for these misses.
 
 Operating points
 ----------------
 
-Before the DAC benches started their operating points from the levels that
+Before the benches started their operating points from the levels that
 their code asks for (``benches/start_*.inc``), many crossings fell back to
 dynamic gmin stepping on the way, with up to 59,445 resistor ``vmax``
 warnings a run (``reference_loop`` at ``ss_3v6_m40c_1v08``, code 512). The
 counts below are fallbacks a run, before (commit ``db66990``, the register
-benches cut to their operating point, counted from each run's log) and
-after (the run of ``19f4a92``). ``reference_loop`` solves its operating
-point five times a run, once for each ac sweep as well.
+benches cut to their operating point, counted from each run's log) and now
+(the runs above). ``reference_loop`` solves its operating point five times
+a run, once for each ac sweep as well. The level shifter's summary line is
+cut short before its count, so its count is read from each run's
+``post.log``.
 
 .. list-table::
    :header-rows: 1
@@ -703,7 +721,6 @@ point five times a run, once for each ac sweep as well.
      - 0, 0
 
 The array bench sweeps its codes without an operating point of its own and
-did not change, and it fell back nowhere in the run of ``19f4a92``.
-``startup`` starts from 0 V with ``uic`` and solves no operating point, so
-its count stays 0 by construction, and the log is still read for a run that
-stops short. No run of ``19f4a92`` printed a resistor warning.
+fell back nowhere. ``startup`` starts from 0 V with ``uic`` and solves no
+operating point, so its count stays 0 by construction, and the log is still
+read for a run that stops short. No run printed a resistor warning.

@@ -139,11 +139,15 @@ VDDL (up to 1.32 V), which stay within their cards' 1.6 V limits. So do the
 level shifters' input devices, which sit under thick-oxide cascodes gated at
 VDDL, so their drains stay below 1.0 V.
 
-A level shifter's latch nodes stay within a few tens of millivolts of the
-rails through the input edge. In the ``level_shifter`` bench on the
-schematic they stay between -0.065 V and VDD + 0.045 V at the four corners
-and at ss, 3.6 V, -40 C with VDDL at 1.08 V (``doc/design_notes.rst``,
-"Level shifter latch nodes past the rails").
+A level shifter's latch nodes stay within about 0.16 V of the rails through
+the input edge. In the ``level_shifter`` bench on the schematic they stay
+between -0.065 V and VDD + 0.045 V at the four corners and at ss, 3.6 V,
+-40 C with VDDL at 1.08 V (``doc/design_notes.rst``, "Level shifter latch
+nodes past the rails"). The drawn shifter, extracted, stays between -0.158 V
+and VDD + 0.008 V at the four corners in the CI run of commit b0eafca, and
+between -0.135 V and VDD + 0.008 V at ss, 3.6 V, -40 C with VDDL at 1.08 V
+(``signoff sim signoff/level_shifter.toml level_shifter --corner slow_cold
+--at vdd=3.6 --at vdd_logic=1.08`` on commit e3cc59a).
 
 ``make soa`` runs the settling sequence (full-scale steps both ways and the
 steps around mid-scale, with the logic) at fast_hot (ff, 3.6 V, 125 C) with
@@ -187,8 +191,9 @@ The table gives the worst figure of each row over its corners, mismatch
 samples, codes and temperatures, from the CI run named under `Sources of
 the figures`_. Every row on transistors simulates the resistor array, the
 leg switches and the level shifters as extracted from their drawn layouts
-(capacitance only, with each device's parallel fingers merged) and the
-buffers and bias tree as schematics with estimated wire loads.
+(the array and the shifters with capacitance only, the switches with their
+wire resistance too, each device's parallel fingers merged) and the buffers
+and bias tree as schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +205,7 @@ buffers and bias tree as schematics with estimated wire loads.
      - Source
    * - DNL, 10 fixed-seed mismatch samples a corner
      - 0.75 LSB
-     - 0.191 LSB
+     - 0.176 LSB
      - fast_hot
      - transistors
    * - Missing codes
@@ -210,7 +215,7 @@ buffers and bias tree as schematics with estimated wire loads.
      - transistors
    * - INL, 10 fixed-seed mismatch samples a corner
      - 1.5 LSB (1.0 LSB stretch)
-     - 0.354 LSB
+     - 0.325 LSB
      - slow_hot
      - transistors
    * - INL with a 1 % linear sheet gradient across the drawn array, no
@@ -227,23 +232,23 @@ buffers and bias tree as schematics with estimated wire loads.
      - transistors
    * - Complement error, all 512 code pairs, 10 mismatch samples a corner
      - 0.5 LSB
-     - 0.297 LSB
-     - slow_cold
+     - 0.309 LSB
+     - slow_hot
      - transistors
    * - Step settled to 1 LSB (six steps, among them full scale both ways
        and one LSB each way across mid-scale)
      - 120 ns
-     - 53.1 ns
+     - 53.0 ns
      - slow_hot
      - transistors
    * - Phase margin of the VREFH buffer at codes 0 and 512
      - 55 deg
-     - 66.3 deg
+     - 66.1 deg
      - fast_hot, code 0
      - transistors
    * - Phase margin of the VREFL buffer at codes 0 and 512
      - 55 deg
-     - 70.9 deg
+     - 70.8 deg
      - fast_hot, code 0
      - transistors
    * - Full-scale shift as VDD spans 2.7 V to 3.6 V, at -40 C and 125 C
@@ -258,7 +263,7 @@ buffers and bias tree as schematics with estimated wire loads.
      - transistors
    * - Whole circuit with its logic at 5 MS/s, error at the end of a period
      - 1.0 LSB at tt, 1.5 LSB
-     - 0.099 LSB at tt, 0.191 LSB
+     - 0.101 LSB at tt, 0.193 LSB
      - slow_hot
      - transistors
    * - Complemented code gives the negated output, whole circuit
@@ -268,14 +273,14 @@ buffers and bias tree as schematics with estimated wire loads.
      - transistors
    * - Start-up to ready, VDDL 1 us behind VDD, reset held
      - 10 us
-     - 1.81 us
+     - 1.79 us
      - slow_cold
      - transistors
    * - Model INL against transistor INL, code by code, 3 mismatch samples,
        switches and rails predicted from block runs
      - 0.25 LSB
-     - 0.040 LSB
-     - tt, sample 2
+     - 0.044 LSB
+     - tt, sample 3
      - model and transistors
    * - SFDR, 300 kHz full-scale sine at 5 MS/s (stretch)
      - 60 dB
@@ -298,11 +303,11 @@ The drawn cells are also signed off on their own in the same CI run. The
 array alone, driven at its 44 leg pins through 85 ohm, gives at most
 0.202 LSB of INL over 10 mismatch samples at each corner (slow_cold, limit
 1.5 LSB). The extracted leg switch, with its wire resistance, passes 2.1 V
-through its pMOS with at most 91.8 ohm and 0.6 V through its nMOS with at
-most 95.8 ohm (slow_hot, limit 100 ohm). The extracted level shifter, loaded
-by a leg switch on each output through the gate wire, takes g and gb past
-10 % and 90 % of VDD at most 1.94 ns after its input edge (slow_hot, limit
-2 ns).
+through its pMOS with at most 87.2 ohm and 0.6 V through its nMOS with at
+most 84.8 ohm (slow_hot, limit 100 ohm), of which 1.2 ohm and 1.7 ohm are
+wiring. The extracted level shifter, loaded by a leg switch on each output
+through the gate wire, takes g and gb past 10 % and 90 % of VDD at most
+1.79 ns after its input edge (slow_hot, limit 2 ns).
 
 Every row at every corner is in ``results.rst``, which ``make datasheet``
 generates from the same CI run's ``values.csv``.
@@ -340,7 +345,7 @@ Supply current
      - 3.75 mA
      - ``power`` bench, transient average
    * - VDDL, level shifters, static
-     - 15 nA
+     - 28 nA
      - ``power`` bench (the register runs in Icarus and draws nothing there)
    * - VDDL, register and decoder at 5 MHz
      - 6.0 uA (slow, 1.08 V) to 7.4 uA (fast, 1.32 V)
@@ -439,7 +444,8 @@ Sources of the figures
 ----------------------
 
 Every figure of the performance tables comes from the CI job, ``make test``
-on a clean clone with an empty HOME, of commit 9a1cb8e on 2026-12-21.
+on a clean clone with an empty HOME, of commit b0eafca on 2026-12-21, and the
+plots from ``make plots`` in that clone after the run.
 signoff judged all four configurations (``signoff/possum_ladder.toml``,
 ``signoff/rdac_array.toml``, ``signoff/leg_switch.toml`` and
 ``signoff/level_shifter.toml``) as SIGNOFF PASS in that run. The model bench

@@ -863,6 +863,15 @@ moved it by at most 4 % between 0.1 S and 100 S. With 1 kS the whole sweep at tt
 16,643, and every written output and both rails agreed with the 10 S sweep
 to 1e-9 V.
 
+``valgrind --tool=callgrind`` on copies of the tt deck that swept codes -0.5
+to 15 and -0.5 to 47 (commit db66990) counted 17.6 million instructions for
+each Newton iteration that the longer sweep added. The kit's OSDI models (PSP
+and r3_cmc) with their calls into libm took about three quarters of them,
+and ngspice's own code the rest, of which the hold B-sources' expression
+trees took about 7 % of the whole.
+Rewriting every hold to read its target from 21 shared level nodes cut
+the instructions by 1 %, so the hold expressions were left as they are.
+
 Each checked code is now re-solved in a two-by-two sweep of its own, ``dc
 vcode K-0.5 K 0.5 vholds 1 0 -1``. It starts cold at the half code below K,
 where the holds set every shifter node, leg and rail to the levels that K
@@ -1215,3 +1224,253 @@ and the source of its cascode, and vddl on the cascode gates above the row
 and the inverter's source below it, which ``mos_row.tcl`` refused, since it
 takes drains and gates to tracks above the row and sources to tracks below.
 Such a net now crosses the row on a Metal2 jog in a device gap.
+
+Time points of the transient benches
+------------------------------------
+
+``rusage all`` after the settling transient at tt (a copy of the CI run's
+deck of commit db66990, run with ngspice alone) gave 14,622 Newton iterations
+over 4,988 time points, 926 of them rejected, and 7 ms of CPU an iteration.
+Between clock edges the step sat at its 5 ns limit. Each clock edge cost about
+25 points, and each edge that changed the code about 320 points in the first
+5 ns, at an average step of 21 ps, while the shifters flipped. The first 20 ns
+cost another 349 points, because the register drives every output low while
+the operating point is solved and loads code 512 at the start. ``trtol=25``,
+``abstol=1e-9`` and ``vntol=1e-5`` left the count within 5 %. The charge
+tolerance did not:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``chgtol``
+     - Iterations
+     - Worst settling (512 to 0)
+     - 0 to 1023
+     - 0 to 511
+     - Rail dip
+   * - 1e-15 C
+     - 20,859
+     - 43.267 ns
+     - 37.929 ns
+     - 12.838 ns
+     - 215.48 mV
+   * - 1e-14 C (ngspice's default)
+     - 14,622
+     - 43.350 ns
+     - 38.066 ns
+     - 12.637 ns
+     - 215.47 mV
+   * - 1e-13 C
+     - 9,343
+     - 43.276 ns
+     - 38.460 ns
+     - 12.599 ns
+     - 215.42 mV
+   * - 1e-12 C
+     - 5,693
+     - 43.829 ns
+     - 39.709 ns
+     - 12.130 ns
+     - 215.01 mV
+
+ngspice judges each capacitor's truncation error against its charge times
+``reltol``, or against ``chgtol`` times ``reltol`` where the charge is
+smaller. At 1e-13 C that floor loosens only the nodes that hold under
+0.1 pC, which are the shifters' inner nodes, the switch gates and the logic.
+The outputs (2 pF at about 1.5 V) and the rails (27 pF) keep their own
+tolerance. The settling times then move by at most 0.5 ns (1.3 %), against
+0.2 ns between the default and 1e-15 C, and the whole-circuit bench at tt gave
+the same figures to the last printed digit (0.0992 LSB, complement 0.0190 LSB)
+with 25,408 iterations in place of 41,397. The settling, whole-circuit,
+supply-span and power decks now set ``chgtol=1e-13``. The start-up deck
+keeps the default: with 1e-13 C it stopped with "Timestep too small" at the
+VDDL ramp at ``ff_2v7_m40c_1v08`` and ``ss_3v6_m40c_1v08`` (1.61 us and
+1.76 us), and with the default it runs there (ready at 1.671 us and
+1.812 us).
+
+The supply-span bench read each copy's full-scale outputs 600 ns after the
+edge that took the code. Read 300 ns after the edge in the same runs, the
+shift was 0.0298667 LSB against 0.0299008 LSB at slow_hot and 125 C, and the
+same 0.0371371 LSB at fast_hot and -40 C. The register now takes code 0 at
+the first edge after reset and code 1023 two periods later, and each output
+is read 280 ns after its edge, so a run ends at 1.2 us in place of 2.15 us.
+The deck also fails unless both copies reach each end of the scale within
+1 % of the span, because two dead or stuck copies read no shift at all.
+``signoff sim signoff/possum_ladder.toml supply_span`` at the four corners
+(commit e3cc59a) gave 0.029901 to 0.037171 LSB, against 0.029901 to
+0.037137 LSB in the CI run of db66990 with the old leaves, in 332 s of CPU
+for the eight runs (three side by side), against 593 s with the shorter
+record and the default charge tolerance.
+
+CI on two cores
+---------------
+
+A clean clone of commit db66990 ran ``.ci/run`` under ``taskset -c 0,1``
+(signoff then sees two cores and runs three simulations side by side) in
+1 h 18 min 39 s, with 8390 s user and 71 s system time (141 CPU-minutes).
+Its spec phase took 4258 s and its planted faults 436 s. A linearity run of
+that deck alone at tt took 127 s of CPU before the run and 63 s and 81 s
+at two times after it, so this machine's speed moves by a factor of two
+within a day, and every comparison below was made between runs close
+together in time. signoff's ``report.json`` gives each check's wall time
+but no CPU time of a bench or fault, so the profile below comes from the
+run folders. Before the changes, each bench's share is the time its runs
+held one of the three run slots, from each run folder's first and last
+file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Run-slot time
+   * - linearity
+     - 40
+     - 6752 s
+   * - whole
+     - 4
+     - 1463 s
+   * - supply_span
+     - 8
+     - 1344 s
+   * - settling
+     - 4
+     - 956 s
+   * - startup
+     - 4
+     - 737 s
+   * - model
+     - 3
+     - 525 s
+   * - gradient
+     - 1
+     - 348 s
+   * - reference_loop
+     - 8
+     - 208 s
+   * - spectrum
+     - 4
+     - 124 s
+   * - flow
+     - 1
+     - 70 s
+   * - power
+     - 1
+     - 40 s
+
+More than half went to the 40 linearity runs and most of the rest to the
+transients, and the fault ``bias_hi_open`` reruns start-up at four corners.
+The cuts, none of which drops a row, a corner, a sample or a transistor:
+
+- the linearity deck's rail holds at 1 kS and its checked codes re-solved in
+  sweeps of their own (see above), which the gradient, model and spectrum
+  benches share;
+- ``chgtol=1e-13`` in the settling, whole-circuit, supply-span and power
+  decks, and a supply-span record of 1.2 us (see above);
+- operating points started from the levels of their code, which took the
+  settling operating point from 718 to 16 Newton iterations (see
+  "Operating points of the DAC benches started from 0 V").
+
+The cascoded level shifters add 42 devices, about 6 % of a linearity run, and
+the start-up deck's 1.5 ns step about 20 s a start-up run.
+
+Clean clones of commit b0eafca then ran ``.ci/run`` with an empty HOME and
+``CI=true``, first on all 8 cores and then under ``taskset -c 0,1``, with
+the kernel's process accounting on (``accton``, from Debian's acct). Each
+bench's CPU below is the sum over its runs of the process that each run's
+``.cmd`` file names and of every process below it, matched by start and end
+time. The DRC runs of the three cells (KLayout) were not matched, and took
+18 s to 35 s of wall time each on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - CPU, 8 cores
+     - CPU, 2 cores
+   * - linearity
+     - 40
+     - 2382 s
+     - 2256 s
+   * - whole
+     - 4
+     - 439 s
+     - 409 s
+   * - startup
+     - 4
+     - 437 s
+     - 382 s
+   * - supply_span
+     - 8
+     - 372 s
+     - 357 s
+   * - settling
+     - 4
+     - 159 s
+     - 161 s
+   * - model
+     - 3
+     - 169 s
+     - 140 s
+   * - gradient
+     - 1
+     - 133 s
+     - 139 s
+   * - spectrum
+     - 4
+     - 58 s
+     - 51 s
+   * - reference_loop
+     - 8
+     - 47 s
+     - 48 s
+   * - flow
+     - 1
+     - 36 s
+     - 37 s
+   * - power
+     - 1
+     - 15 s
+     - 16 s
+   * - logic
+     - 1
+     - under 1 s
+     - under 1 s
+   * - fault ``bias_hi_open`` (startup at four corners)
+     -
+     - 391 s
+     - 403 s
+   * - fault ``unit_narrow`` (``make layout``, then gradient)
+     -
+     - 118 s
+     - 139 s
+   * - fault ``segment_late`` (``make rtl``, then logic)
+     -
+     - under 1 s
+     - 1 s
+   * - configurations ``rdac_array``, ``leg_switch`` and
+       ``level_shifter``, DRC left out
+     -
+     - 128 s
+     - 74 s
+
+On 8 cores the CI job took 11 min 48 s, with 4954 s user and 50 s system
+time (83 CPU-minutes). On 2 cores it took 42 min 56 s, with 4705 s user and
+47 s system time (79 CPU-minutes), a spec phase of 2109 s and a fault phase
+of 450 s, against 78 min 39 s and 141 CPU-minutes for db66990 on the same
+machine earlier the same day. The linearity runs are still about half of
+the CPU, and the transients with the start-up fault about a third.
+
+The plan's 2-core target is 60 minutes on a machine where a linearity run of
+db66990 alone at tt takes about 112 s, in proportion on another. Here that
+run took 81 s just before the 2-core run and 62 s just after it (the deck of
+b0eafca: 48 s and 47 s), which puts the proportional target at 33 to 43
+minutes, so the 42 min 56 s run meets it only against the slower of the two
+measurements. Counted in Newton iterations, which do not depend on the
+machine, the linearity sweep now needs about 36 % fewer and each iteration
+costs about 6 % more, the whole-circuit and settling transients about 36 %
+to 39 % fewer, and the supply span, with its shorter record, about 60 %
+fewer, while start-up costs about 20 % more. Applied to the run-slot times
+above, these give about 54 minutes on the machine of the db66990 run, which
+leaves little of the room that the second channel and power-down need.

@@ -46,62 +46,67 @@ make test       # the Tcl tests, then signoff run on both configurations in sign
 ## Results
 
 Every figure below comes from one run of `make test` (the CI job) on a clean
-clone of commit 9a1cb8e on 2026-12-21, in which `signoff run` ended in
+clone of commit b0eafca on 2026-12-21, in which `signoff run` ended in
 SIGNOFF PASS on all four configurations: `possum_ladder`, `rdac_array`,
 `leg_switch` and `level_shifter`. Rows on transistors simulate the resistor
 array, the leg switches and the level shifters as extracted from their drawn
-layouts (capacitance only, with each device's parallel fingers merged) and
-the buffers and bias tree as schematics with estimated wire loads. The worst
+layouts (the array and the shifters with capacitance only, the switches with
+their wire resistance too, each device's parallel fingers merged) and the
+buffers and bias tree as schematics with estimated wire loads. The worst
 value over all corners, mismatch samples, codes and temperatures is given.
 `doc/datasheet.rst` has the conditions and plots, and `doc/results.rst`
 every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.191 LSB | fast_hot | transistors |
+| DNL, 10 fixed-seed mismatch samples a corner | 0.75 LSB | 0.176 LSB | fast_hot | transistors |
 | Missing codes | 0 | 0 | every run | transistors |
-| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.354 LSB | slow_hot | transistors |
+| INL, 10 fixed-seed mismatch samples a corner | 1.5 LSB (1.0 stretch) | 0.325 LSB | slow_hot | transistors |
 | INL, 1 % linear gradient at the drawn unit positions, no mismatch, OUTP - OUTN | 1.0 LSB | 0.125 LSB | tt | transistors |
 | INL of the change that the gradient makes in one output alone (`inl_gradient_single`) | 1.0 LSB | 0.447 LSB | tt, along x | transistors |
-| Complement error, all 512 pairs, 10 samples a corner (`complement_mismatch`) | 0.5 LSB | 0.297 LSB | slow_cold | transistors |
-| Step settled to 1 LSB | 120 ns | 53.1 ns | slow_hot | transistors |
-| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 66.3 deg | fast_hot, code 0 | transistors |
-| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 70.9 deg | fast_hot, code 0 | transistors |
+| Complement error, all 512 pairs, 10 samples a corner (`complement_mismatch`) | 0.5 LSB | 0.309 LSB | slow_hot | transistors |
+| Step settled to 1 LSB | 120 ns | 53.0 ns | slow_hot | transistors |
+| Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 66.1 deg | fast_hot, code 0 | transistors |
+| Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 70.8 deg | fast_hot, code 0 | transistors |
 | Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | transistors |
 | VDD current, mid-scale, 3.3 V | 5 mA | 3.75 mA | tt | transistors |
-| Whole circuit at 5 MS/s, error at the end of a period, typical | 1 LSB | 0.099 LSB | tt | transistors |
-| Whole circuit at 5 MS/s, error at the end of a period | 1.5 LSB | 0.191 LSB | slow_hot | transistors |
+| Whole circuit at 5 MS/s, error at the end of a period, typical | 1 LSB | 0.101 LSB | tt | transistors |
+| Whole circuit at 5 MS/s, error at the end of a period | 1.5 LSB | 0.193 LSB | slow_hot | transistors |
 | Complemented code against negated output, whole circuit | 0.5 LSB | 0.028 LSB | slow_hot | transistors |
-| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.81 us | slow_cold | transistors |
-| Model INL against transistor INL, code by code, 3 samples, switches and rails predicted from block runs | 0.25 LSB | 0.040 LSB | tt | model and transistors |
+| Start-up to ready (VDDL lagging VDD by 1 us) | 10 us | 1.79 us | slow_cold | transistors |
+| Model INL against transistor INL, code by code, 3 samples, switches and rails predicted from block runs | 0.25 LSB | 0.044 LSB | tt | model and transistors |
 | SFDR, 300 kHz full-scale sine at 5 MS/s (stretch) | 60 dB | 73.0 dB | slow_hot | model |
 | Logic bench failures, unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | Router violations | 0 | 0 | | OpenROAD |
 | Setup and hold slack, slow and fast, 5 % derate | 0 ns | 3.912 ns, 0.119 ns | hold at fast | OpenROAD |
 | Array INL alone (`rdac_array`, `array_inl`), 10 samples a corner | 1.5 LSB | 0.202 LSB | slow_cold | extracted array |
-| Leg switch on-resistance, pMOS passing 2.1 V and nMOS passing 0.6 V (`leg_switch`) | 100 ohm | 91.8 ohm, 95.8 ohm | slow_hot | extracted switch, wire resistance too |
-| Level shifter, input edge to g and gb past 10 % and 90 % of VDD (`level_shifter`) | 2 ns | 1.94 ns | slow_hot | extracted shifter and its load switches |
+| Leg switch on-resistance, pMOS passing 2.1 V and nMOS passing 0.6 V (`leg_switch`) | 100 ohm | 87.2 ohm, 84.8 ohm | slow_hot | extracted switch, wire resistance too |
+| Level shifter, input edge to g and gb past 10 % and 90 % of VDD (`level_shifter`) | 2 ns | 1.79 ns | slow_hot | extracted shifter and its load switches |
 
 ![INL and DNL at the worst of the 40 linearity runs](doc/inl_dnl.png)
 
 The model bench predicts the switches and rails from its own `leg_switch`
 and `reference_loop` runs and takes only the array from the transistor sweep
-(0.037 to 0.040 LSB); with every parameter fitted to the sweep it agrees to
+(0.036 to 0.044 LSB); with every parameter fitted to the sweep it agrees to
 0.024 to 0.025 LSB. With the P segments in instance order and every N unit at
 its mirror site, `make gradient-order` gives 1.059 LSB for one output alone
 against the walk's 0.447 LSB, and the same 0.124 LSB for OUTP - OUTN, in a
-run outside CI on commit 32a9a4a (`doc/layout.rst`). DRC, LVS and the layout fault `unit_short` pass in the
-same CI run. Each planted fault is caught: `bias_hi_open` (bias tree output
-to the VREFH buffer left open) fails `startup` at all four corners (10.5 us),
-`unit_narrow` (one unit of P segment t9 entered 2 um wide) fails
-`inl_gradient` (4.92 LSB, and, in a `spectrum` run on a patched copy outside
-CI, moves the model's `rleg_p_t9` from 9990 ohm to 13714 ohm), and
-`segment_late` (segment 8 decoded one coarse code late) fails `logic_bench`
-(753 failures). The CI job took 31 min 58 s and 232 CPU-minutes on 8 cores,
-over its 30 minutes and its CPU budget (see `signoff/pending`). A linearity
-run took 218 s to 271 s on average at each corner with twelve side by side,
-and 139 s alone at tt, over the 90 s target. Every linearity run of that CI
-run fell back to gmin stepping at no point.
+run outside CI on commit 32a9a4a (`doc/layout.rst`). DRC, LVS and the layout
+fault `unit_short` pass in the same CI run. Each planted fault is caught:
+`bias_hi_open` (bias tree output to the VREFH buffer left open) fails
+`startup` at all four corners (10.5 us), `unit_narrow` (one unit of P segment
+t9 entered 2 um wide) fails `inl_gradient` (4.92 LSB, and, in a `spectrum`
+run on a patched copy outside CI, moves the model's `rleg_p_t9` from 9990 ohm
+to 13714 ohm), and `segment_late` (segment 8 decoded one coarse code late)
+fails `logic_bench` (753 failures). No bench of that CI run fell back to gmin
+stepping at any operating point or sweep point.
+
+The CI job took 11 min 48 s and 83 CPU-minutes on 8 cores, and 42 min 56 s
+and 79 CPU-minutes on 2 cores (`taskset -c 0,1`), against 78 min 39 s and
+141 CPU-minutes for commit db66990 on 2 cores of the same machine. A
+linearity run alone at tt took 47 s to 48 s of CPU, beside 62 s to 81 s for
+the deck of db66990 on the same machine around the 2-core run; the 30 s aim
+is not met (see `signoff/pending`).
 Everything that is not met is listed in `signoff/pending`.
 
 ## Other targets
@@ -114,7 +119,7 @@ every figure with its source, gain, offset, currents, noise and plots.
 Outside CI, `make layout` draws the array, the leg switch and the level
 shifter, `make crossings` runs the block benches at five crossing corners
 and start-up, settling and the whole circuit at four others
-(`doc/crossings.rst`), `make gradient-order` adds the gradient with the P
+(`doc/crossings.rst`, `CROSSING_JOBS` runs side by side, 2 by default), `make gradient-order` adds the gradient with the P
 segments in instance order and every N unit at its mirror site, `make soa`
 lists every device over the model cards' voltage limits at fast_hot,
 `make robustness` runs linearity at both slow corners with 20 samples of
