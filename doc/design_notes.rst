@@ -1474,3 +1474,13 @@ to 39 % fewer, and the supply span, with its shorter record, about 60 %
 fewer, while start-up costs about 20 % more. Applied to the run-slot times
 above, these give about 54 minutes on the machine of the db66990 run, which
 leaves little of the room that the second channel and power-down need.
+
+Other seeds on the final leaves
+-------------------------------
+
+``signoff sim signoff/possum_ladder.toml linearity --corner
+tt,slow_cold,slow_hot,fast_hot --samples 3 --seed S`` for seeds 7 and 42 in
+the clean clone of commit b0eafca (24 draws that CI does not use, with the
+cascoded shifters and the wired switches) fell back to gmin stepping at no
+point. Over the 24 draws INL was 0.151 LSB to 0.333 LSB (slow_hot, seed 42),
+DNL 0.046 LSB to 0.169 LSB, and the hold error at most 0.000127 LSB.
