@@ -125,8 +125,8 @@ lists every device over the model cards' voltage limits at fast_hot,
 `make robustness` runs linearity at both slow corners with 20 samples of
 two other seeds, `make holds` rewrites the linearity sweep's continuation
 holds and the starting levels of the other benches' operating points
-(`benches/start_*.inc`), and `make plots` draws the datasheet's plots into `doc/` with gnuplot
-from the run folders of the last `signoff run`.
+(`benches/start_*.inc`), and `make plots` draws the datasheet's plots into
+`doc/` with gnuplot from the run folders of the last `signoff run`.
 
 ## Ports
 
@@ -177,8 +177,9 @@ and writes their GDS to `build/layout/`. It then extracts both leaves and
 merges each device's parallel fingers into one device
 (`scripts/merge_fingers.tcl`, `build/merged/`), which is what every row of
 the DAC simulates. The switch is extracted with its wire resistance, which
-the merge keeps as a few resistors between its ports and the merged devices. `doc/layout.rst` describes the drawings, the pins, the
-leg wiring, the merged netlists and each cell's own sign-off configuration.
+the merge keeps as a few resistors between its ports and the merged
+devices. `doc/layout.rst` describes the drawings, the pins, the leg wiring,
+the merged netlists and each cell's own sign-off configuration.
 
 ## Layout of the repository
 
