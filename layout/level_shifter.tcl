@@ -24,7 +24,9 @@ if {[lsort $order] ne [lsort [dict keys $devices]]} {
 
 # Label the ports and the inner nets that benches hold by name
 set labels [concat $ports {inb x xb x_cas xb_cas g_1 g_2 gb_1 gb_2}]
-lassign [mosrow::draw level_shifter $devices $order $labels 0.25] width top bottom
+# The supplies carry the output stages' switching current along the whole row, so they get
+# wide tracks with a via column at every source stripe
+lassign [mosrow::draw level_shifter $devices $order $labels 0.25 risers {vdd 2.0 vss 2.0 vddl 1.0}] width top bottom
 
 # Write the GDS
 file mkdir [file dirname $output]

@@ -261,7 +261,9 @@ proc mosrow::draw_plates {device geo centre py drainTrack sourceTrack trackWidth
 # upper half of each device is covered by a Metal3 plate on its drain stripes and the lower
 # half by one on its source stripes, each joined to its stripes by a Via2 column along them and
 # running on to the track next to the row, for the low wiring resistance of a switch.
-proc mosrow::draw {top devices order labels trackWidth {style risers}} {
+# A net named in widths gets a track of its own width, such as a supply that carries the
+# switching current of the whole row.
+proc mosrow::draw {top devices order labels trackWidth {style risers} {widths {}}} {
     variable gap
     variable viaSize
     variable riserWidth
@@ -388,14 +390,23 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
         lassign [pack $spans] belowTrack belowCount
     }
     set belowSpans $spans
-    set pitch [expr {$trackWidth + 0.3}]
-    set aboveBase [snap [expr {$maxTop + 0.9 + $trackWidth / 2.0}]]
-    set belowBase [snap [expr {$minBottom - 0.6 - $trackWidth / 2.0}]]
-    dict for {net track} $aboveTrack {
-        set trackY($net,above) [snap [expr {$aboveBase + $track * $pitch}]]
-    }
-    dict for {net track} $belowTrack {
-        set trackY($net,below) [snap [expr {$belowBase - $track * $pitch}]]
+    # Stack the tracks out from the row, each as wide as its widest net
+    foreach {side tracks count edge sign} [list above $aboveTrack $aboveCount [expr {$maxTop + 0.9}] 1 \
+            below $belowTrack $belowCount [expr {$minBottom - 0.6}] -1] {
+        set trackWidths [lrepeat $count $trackWidth]
+        dict for {net track} $tracks {
+            if {[dict exists $widths $net]} {
+                lset trackWidths $track [expr {max([lindex $trackWidths $track], [dict get $widths $net])}]
+            }
+        }
+        set centres {}
+        foreach width $trackWidths {
+            lappend centres [snap [expr {$edge + $sign * $width / 2.0}]]
+            set edge [expr {$edge + $sign * ($width + 0.3)}]
+        }
+        dict for {net track} $tracks {
+            set trackY($net,$side) [lindex $centres $track]
+        }
     }
     puts "mosrow: $top has [llength $order] devices, $aboveCount tracks above and $belowCount below"
 
@@ -432,7 +443,11 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
             rect metal1 [expr {$cx - 0.08}] [expr {$ry1 - 0.105}] [expr {$cx + 0.08}] [expr {$ry1 + 0.3}]
         }
         set bulk [dict get $devices $name bulk]
-        if {$bulk ne [dict get $devices $name source] && $bulk in $labels} {
+        # A bulk net with a track of its own is labelled on the track only. Labelled on a guard
+        # ring too, the port was taken there, where the ring reaches the track only through the
+        # substrate (about 175 ohm in the level shifter's resistance extraction).
+        if {$bulk ne [dict get $devices $name source] && $bulk in $labels
+                && ![dict exists $below $bulk] && ![dict exists $above $bulk]} {
             tag $bulk metal1 [expr {$placeX($name) + $rx1}] [expr {$ry1 + 0.15}]
         }
     }
@@ -447,6 +462,19 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
                     rect metal2 [expr {$tx - $riserWidth / 2.0}] $placeY($owner) [expr {$tx + $riserWidth / 2.0}] $trackY($net,$side)
                 }
                 centred via2 $tx $trackY($net,$side) $viaSize $viaSize
+
+                # Give a wide track a column of vias down its width
+                if {$kind ne "gate" && [dict exists $widths $net]} {
+                    set reach [expr {([dict get $widths $net] - $viaSize) / 2.0 - 0.1}]
+                    for {set offset 0.6} {$offset <= $reach} {set offset [expr {$offset + 0.6}]} {
+                        foreach dy [list $offset -$offset] {
+                            set vy [expr {$trackY($net,$side) + $dy}]
+                            rect metal2 [expr {$tx - $riserWidth / 2.0}] [expr {min($vy, $trackY($net,$side))}] \
+                                [expr {$tx + $riserWidth / 2.0}] [expr {max($vy, $trackY($net,$side))}]
+                            centred via2 $tx $vy $viaSize $viaSize
+                        }
+                    }
+                }
             }
         }
     }
@@ -482,7 +510,8 @@ proc mosrow::draw {top devices order labels trackWidth {style risers}} {
         dict for {net span} $spans {
             lassign $span low high
             set y $trackY($net,$side)
-            rect metal3 $low [expr {$y - $trackWidth / 2.0}] $high [expr {$y + $trackWidth / 2.0}]
+            set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : $trackWidth}]
+            rect metal3 $low [expr {$y - $width / 2.0}] $high [expr {$y + $width / 2.0}]
             if {$net in $labels && [info exists labelAt($net)]} {
                 tag $net metal3 {*}$labelAt($net)
             } elseif {$net in $labels && $style eq "plates" && $net in [concat $drainNets $sourceNets]} {
