@@ -47,10 +47,16 @@ build/layout/%.gds: layout/%.tcl layout/mos_row.tcl cells/%.sp
 
 # Magic extracts every finger of the drawn leaves as its own device, which makes each DAC
 # bench about twice as slow, so the DAC simulates them with parallel fingers merged, as
-# LVS merges them (capacitance only, the drawn junction areas summed)
-build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.tcl
-	signoff extract signoff/level_shifter.toml $* --to build/merged/magic --out build/signoff/extract_$*
-	tclsh scripts/merge_fingers.tcl build/merged/magic/$*.spice $@
+# LVS merges them, with the drawn junction areas summed.
+# The shifter's own configuration extracts wire resistance, which the merge cannot reduce
+# for it, so the DAC's shifter comes from a capacitance-only extraction of a configuration
+# written here (see the shifter_wire_resistance_dac row of signoff/pending).
+build/merged/level_shifter.spice: build/layout/level_shifter.gds scripts/merge_fingers.tcl
+	@mkdir -p build/merged
+	printf '%s\n' 'include = "signoff/level_shifter.limits.toml"' '[library]' 'cells = ["level_shifter"]' \
+		'layout = "build/layout/{cell}.gds"' 'schematic = "cells/{cell}.sp"' > build/merged/shifter_c.toml
+	signoff extract build/merged/shifter_c.toml level_shifter --to build/merged/magic --out build/signoff/extract_level_shifter
+	tclsh scripts/merge_fingers.tcl build/merged/magic/level_shifter.spice $@
 
 # The switch keeps its wire resistance: its own configuration extracts it, and the merge
 # reduces each net's network to resistors between the port and the merged terminals
