@@ -108,7 +108,11 @@ the schematic netlists with estimated wire loads. The DAC benches simulate
 the drawn switch with its extracted wiring (1.2 ohm for the pMOS and
 1.75 ohm for the nMOS at ``slow_hot``), and the settling and whole-circuit
 decks judge each time step's charge error against at least 0.1 pC
-(``chgtol=1e-13``).
+(``chgtol=1e-13``). The shifter's drawing was changed after these runs
+(commit bffa112: 2 um supply tracks, and its vss port labelled on the track
+alone), which moved the DAC's settling at slow_hot in CI from 52.961 ns to
+52.851 ns and start-up at slow_cold from 1.787 us to 1.785 us; the DAC
+crossings were not run again on that drawing.
 
 Level shifter
 -------------

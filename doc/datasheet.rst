@@ -143,11 +143,12 @@ A level shifter's latch nodes stay within about 0.16 V of the rails through
 the input edge. In the ``level_shifter`` bench on the schematic they stay
 between -0.065 V and VDD + 0.045 V at the four corners and at ss, 3.6 V,
 -40 C with VDDL at 1.08 V (``doc/design_notes.rst``, "Level shifter latch
-nodes past the rails"). The drawn shifter, extracted, stays between -0.158 V
-and VDD + 0.008 V at the four corners in the CI run of commit b0eafca, and
-between -0.135 V and VDD + 0.008 V at ss, 3.6 V, -40 C with VDDL at 1.08 V
-(``signoff sim signoff/level_shifter.toml level_shifter --corner slow_cold
---at vdd=3.6 --at vdd_logic=1.08`` on commit e3cc59a).
+nodes past the rails"). The drawn shifter, extracted with its wire
+resistance, stays between -0.150 V and VDD + 0.008 V at the four corners in
+the CI run of commit 0f94e9e, and between -0.130 V and VDD + 0.008 V at ss,
+3.6 V, -40 C with VDDL at 1.08 V, where it reaches in 1.20 ns (``signoff sim
+signoff/level_shifter.toml level_shifter --corner slow_cold --at vdd=3.6 --at
+vdd_logic=1.08`` on the same drawing before it was committed in bffa112).
 
 ``make soa`` runs the settling sequence (full-scale steps both ways and the
 steps around mid-scale, with the logic) at fast_hot (ff, 3.6 V, 125 C) with
@@ -238,7 +239,7 @@ and bias tree as schematics with estimated wire loads.
    * - Step settled to 1 LSB (six steps, among them full scale both ways
        and one LSB each way across mid-scale)
      - 120 ns
-     - 53.0 ns
+     - 52.9 ns
      - slow_hot
      - transistors
    * - Phase margin of the VREFH buffer at codes 0 and 512
@@ -305,9 +306,11 @@ array alone, driven at its 44 leg pins through 85 ohm, gives at most
 1.5 LSB). The extracted leg switch, with its wire resistance, passes 2.1 V
 through its pMOS with at most 87.2 ohm and 0.6 V through its nMOS with at
 most 84.8 ohm (slow_hot, limit 100 ohm), of which 1.2 ohm and 1.7 ohm are
-wiring. The extracted level shifter, loaded by a leg switch on each output
-through the gate wire, takes g and gb past 10 % and 90 % of VDD at most
-1.79 ns after its input edge (slow_hot, limit 2 ns).
+wiring. The level shifter, extracted with its wire resistance and loaded by a
+leg switch on each output through the gate wire, takes g and gb past 10 % and
+90 % of VDD at most 1.84 ns after its input edge (slow_hot, limit 2 ns). The
+DAC rows simulate the shifter from its capacitance-only extraction (see
+``signoff/pending``).
 
 Every row at every corner is in ``results.rst``, which ``make datasheet``
 generates from the same CI run's ``values.csv``.
@@ -444,7 +447,7 @@ Sources of the figures
 ----------------------
 
 Every figure of the performance tables comes from the CI job, ``make test``
-on a clean clone with an empty HOME, of commit b0eafca on 2026-12-21, and the
+on a clean clone with an empty HOME, of commit 0f94e9e on 2026-12-21, and the
 plots from ``make plots`` in that clone after the run.
 signoff judged all four configurations (``signoff/possum_ladder.toml``,
 ``signoff/rdac_array.toml``, ``signoff/leg_switch.toml`` and

@@ -1484,3 +1484,26 @@ the clean clone of commit b0eafca (24 draws that CI does not use, with the
 cascoded shifters and the wired switches) fell back to gmin stepping at no
 point. Over the 24 draws INL was 0.151 LSB to 0.333 LSB (slow_hot, seed 42),
 DNL 0.046 LSB to 0.169 LSB, and the hold error at most 0.000127 LSB.
+
+Level shifter port on a guard ring
+----------------------------------
+
+A resistance extraction of the drawn shifter (``signoff sim`` of
+``signoff/level_shifter.toml`` with ``parasitics = "rc"`` on the shifter, commit
+b0eafca) read a reach of 2.29 ns at slow_hot, against 1.79 ns with the
+capacitance-only extraction that the configuration judged, over the 2 ns row.
+Cutting the resistors of the supply nets to a tenth brought it to 1.81 ns, and
+nodal analysis of the vss network put every vss source about 175 ohm from the
+vss port. ``mos_row.tcl`` labelled a bulk net on the guard ring of each device
+whose source is another net, so vss was labelled on the rings of the cascodes
+and the output stages' pull-downs as well as on its track. Magic took the port
+on a ring, and a ring reaches the track only through the substrate. Widening the
+supply tracks alone (2 um, 6 um) gave 2.17 ns and 2.08 ns, and Via2 columns at
+the sources 2.08 ns. With vss labelled on its track only the reach is 1.84 ns
+at slow_hot (1.86 ns with 6 um tracks), so the supplies keep 2 um tracks (1 um
+for vddl) with the via columns. LVS and DRC pass, the leg switch's drawing
+and merged netlist are the same as before, and the shifter's configuration now
+extracts wire resistance. The DAC rows keep the shifter's capacitance-only
+merge, because ``scripts/merge_fingers.tcl`` does not reduce its networks
+within its own check; the settling bench at slow_hot with the unmerged rc
+shifters read 52.953 ns against 52.851 ns.

@@ -247,8 +247,21 @@ xinv_p, xpd_x, xcas_x, xpu_x, xg1 to xg3), so that each latch node stays
 short. The device tops are level, so the drain and gate risers to the tracks
 above are short, and the sources run down to the vdd, vddl and vss tracks
 below. Every pMOS has its own n-well, tied to vdd, or to vddl for the input
-inverter. The tracks are 0.25 um wide. The cell is 94.9 um by 13.1 um
-(1,240 um2).
+inverter. The signal tracks are 0.25 um wide. The vdd and vss tracks are
+2 um wide and the vddl track 1 um, and each source riser meets its supply
+track with a column of Via2 cuts down the track's width, because the supplies
+carry the switching current of both output stages along the whole row. The
+cell is 94.9 um by 18.0 um (1,713 um2).
+
+Each supply port is labelled on its track only. In an earlier drawing vss was
+also labelled on the guard rings of the nMOS whose source is not vss. The
+extraction then took the port on one of those rings, which reaches the vss
+track only through the substrate, and in the resistance extraction every vss
+source sat about 175 ohm from the port. That slowed the reach at slow_hot
+from 1.79 ns (capacitance only) to 2.29 ns, over the 2 ns row, while the
+capacitance-only extraction that the configuration then judged did not show
+it. ``mos_row.tcl`` now labels a bulk net on a ring only when the net has no
+track of its own.
 
 Three nets have terminals on both sides of the row: x_cas and xb_cas (the
 drain of a pull-down and the source of its cascode) and vddl (the cascode
@@ -299,7 +312,7 @@ name (``xdut.xcore.xls_t1.g_1`` and so on, see ``benches/latch_holds.inc``).
      - tracks below the devices
 
 ``signoff/level_shifter.toml`` signs the shifter off on its own with DRC, LVS,
-extraction (capacitance only) and the ``shifter_reach`` row: the time from the
+extraction with wire resistance and the ``shifter_reach`` row: the time from the
 input edge until g and gb pass 10 % and 90 % of VDD must stay under 2 ns at
 every corner. The ``level_shifter`` bench drives the input from a kit buffer
 (``sg13g2_buf_1``) on VDDL, feeds both supplies through 0.5 ohm, and loads each
@@ -316,27 +329,34 @@ voltage of the latch nodes x and xb over the run.
      - shifter_reach
      - Latch nodes
    * - tt
-     - 1.026 ns
-     - -0.152 V to 3.307 V
+     - 1.070 ns
+     - -0.144 V to 3.307 V
    * - slow_cold
-     - 1.350 ns
-     - -0.134 V to 2.708 V
+     - 1.406 ns
+     - -0.129 V to 2.708 V
    * - slow_hot
-     - 1.785 ns
-     - -0.127 V to 2.706 V
+     - 1.835 ns
+     - -0.123 V to 2.706 V
    * - fast_hot
-     - 0.994 ns
-     - -0.158 V to 3.605 V
+     - 1.031 ns
+     - -0.149 V to 3.605 V
+   * - slow_hot, capacitance only
+     - 1.796 ns
+     - -0.126 V to 2.706 V
    * - slow_hot, schematic
      - 1.341 ns
      - -0.056 V to 2.720 V
 
-The rows come from ``signoff run signoff/level_shifter.toml`` on commit
-654ba8e, which ends in SIGNOFF PASS, and the schematic line from ``signoff
+The rows come from the CI run of commit 0f94e9e, in which
+``signoff/level_shifter.toml`` ends in SIGNOFF PASS. The capacitance-only line
+comes from ``signoff sim`` of a copy of that configuration without its
+``parasitics`` key, on the same commit, and the schematic line from ``signoff
 sim signoff/level_shifter.toml level_shifter --corner slow_hot --schematic``
-on the same commit. The drawn shifter is 0.44 ns slower at slow_hot. The
-latch nodes x and xb carry about 10 fF of wiring each, and their weak pull-ups
-set the slow edge, so their wiring is kept short.
+on commit 654ba8e (the schematic has not changed since). The drawn shifter is
+0.49 ns slower at slow_hot than the schematic, 0.04 ns of it from wire
+resistance.
+The latch nodes x and xb carry about 10 fF of wiring each, and their weak
+pull-ups set the slow edge, so their wiring is kept short.
 
 Drawn leaves in the DAC
 -----------------------
@@ -354,8 +374,10 @@ LVS joins them. The configuration names these files in its ``extracted``
 keys, and signoff checks them against the schematics. The extracted netlists
 keep every inner net name that the linearity holds use.
 
-The level shifter is merged from a capacitance-only extraction (``signoff
-extract signoff/level_shifter.toml``). The leg switch is merged from the
+The level shifter is merged from a capacitance-only extraction of a
+configuration that the Makefile writes into ``build/merged/``, because the
+merge cannot reduce the shifter's resistor networks within its check (see
+``shifter_wire_resistance_dac`` in ``signoff/pending``). The leg switch is merged from the
 extraction of its own configuration, with wire resistance, so that every row
 of the DAC and the model bench's switch resistance carry the switch's wiring.
 The merge ties the finger terminals of each device on a net into one node

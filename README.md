@@ -46,12 +46,13 @@ make test       # the Tcl tests, then signoff run on both configurations in sign
 ## Results
 
 Every figure below comes from one run of `make test` (the CI job) on a clean
-clone of commit b0eafca on 2026-12-21, in which `signoff run` ended in
+clone of commit 0f94e9e on 2026-12-21, in which `signoff run` ended in
 SIGNOFF PASS on all four configurations: `possum_ladder`, `rdac_array`,
 `leg_switch` and `level_shifter`. Rows on transistors simulate the resistor
 array, the leg switches and the level shifters as extracted from their drawn
 layouts (the array and the shifters with capacitance only, the switches with
-their wire resistance too, each device's parallel fingers merged) and the
+their wire resistance too, each device's parallel fingers merged; the
+shifter's own configuration judges it with its wire resistance) and the
 buffers and bias tree as schematics with estimated wire loads. The worst
 value over all corners, mismatch samples, codes and temperatures is given.
 `doc/datasheet.rst` has the conditions and plots, and `doc/results.rst`
@@ -65,7 +66,7 @@ every corner.
 | INL, 1 % linear gradient at the drawn unit positions, no mismatch, OUTP - OUTN | 1.0 LSB | 0.125 LSB | tt | transistors |
 | INL of the change that the gradient makes in one output alone (`inl_gradient_single`) | 1.0 LSB | 0.447 LSB | tt, along x | transistors |
 | Complement error, all 512 pairs, 10 samples a corner (`complement_mismatch`) | 0.5 LSB | 0.309 LSB | slow_hot | transistors |
-| Step settled to 1 LSB | 120 ns | 53.0 ns | slow_hot | transistors |
+| Step settled to 1 LSB | 120 ns | 52.9 ns | slow_hot | transistors |
 | Phase margin, VREFH buffer, codes 0 and 512 | 55 deg | 66.1 deg | fast_hot, code 0 | transistors |
 | Phase margin, VREFL buffer, codes 0 and 512 | 55 deg | 70.8 deg | fast_hot, code 0 | transistors |
 | Full-scale shift, VDD 2.7 V to 3.6 V, -40 C and 125 C | 1 LSB | 0.037 LSB | fast_hot, -40 C | transistors |
@@ -81,7 +82,7 @@ every corner.
 | Setup and hold slack, slow and fast, 5 % derate | 0 ns | 3.912 ns, 0.119 ns | hold at fast | OpenROAD |
 | Array INL alone (`rdac_array`, `array_inl`), 10 samples a corner | 1.5 LSB | 0.202 LSB | slow_cold | extracted array |
 | Leg switch on-resistance, pMOS passing 2.1 V and nMOS passing 0.6 V (`leg_switch`) | 100 ohm | 87.2 ohm, 84.8 ohm | slow_hot | extracted switch, wire resistance too |
-| Level shifter, input edge to g and gb past 10 % and 90 % of VDD (`level_shifter`) | 2 ns | 1.79 ns | slow_hot | extracted shifter and its load switches |
+| Level shifter, input edge to g and gb past 10 % and 90 % of VDD (`level_shifter`) | 2 ns | 1.84 ns | slow_hot | extracted shifter with wire resistance, and its load switches |
 
 ![INL and DNL at the worst of the 40 linearity runs](doc/inl_dnl.png)
 
