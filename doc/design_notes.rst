@@ -1279,7 +1279,8 @@ smaller. At 1e-13 C that floor loosens only the nodes that hold under
 0.1 pC, which are the shifters' inner nodes, the switch gates and the logic.
 The outputs (2 pF at about 1.5 V) and the rails (27 pF) keep their own
 tolerance. The settling times then move by at most 0.5 ns (1.3 %), against
-0.2 ns between the default and 1e-15 C, and the whole-circuit bench at tt gave
+0.2 ns between the default and 1e-15 C, and a copy of the CI run's whole-circuit
+deck of db66990 at tt gave
 the same figures to the last printed digit (0.0992 LSB, complement 0.0190 LSB)
 with 25,408 iterations in place of 41,397. The settling, whole-circuit,
 supply-span and power decks now set ``chgtol=1e-13``. The start-up deck
