@@ -1486,6 +1486,19 @@ cascoded shifters and the wired switches) fell back to gmin stepping at no
 point. Over the 24 draws INL was 0.151 LSB to 0.333 LSB (slow_hot, seed 42),
 DNL 0.046 LSB to 0.169 LSB, and the hold error at most 0.000127 LSB.
 
+After the shifter's supply tracks were widened and its configuration took
+wire resistance (commit 0f94e9e), clean clones ran ``.ci/run`` again in the
+same way: 10 min 43 s with 4553 s user and 47 s system time (77 CPU-minutes)
+on 8 cores, and 42 min 33 s with 4682 s user and 46 s system time
+(79 CPU-minutes) on 2 cores, a spec phase of 2108 s and a fault phase of
+429 s. The 2-core run's benches took about the same CPU as in the run of
+b0eafca (linearity 2259 s, start-up 394 s, whole 391 s, supply span 336 s,
+settling 150 s, model 150 s, gradient 134 s, the start-up fault 379 s and
+``unit_narrow`` 145 s). The linearity run of db66990 alone at tt took 59 s
+just before that run and 67 s just after it (the deck of 0f94e9e: 43 s), so
+the proportional target is 32 to 36 minutes and the run misses it; the
+``ci_budget`` row stays open.
+
 Level shifter port on a guard ring
 ----------------------------------
 

@@ -102,12 +102,13 @@ to 13714 ohm), and `segment_late` (segment 8 decoded one coarse code late)
 fails `logic_bench` (753 failures). No bench of that CI run fell back to gmin
 stepping at any operating point or sweep point.
 
-The CI job took 11 min 48 s and 83 CPU-minutes on 8 cores, and 42 min 56 s
-and 79 CPU-minutes on 2 cores (`taskset -c 0,1`), against 78 min 39 s and
-141 CPU-minutes for commit db66990 on 2 cores of the same machine. A
-linearity run alone at tt took 47 s to 48 s of CPU, beside 62 s to 81 s for
-the deck of db66990 on the same machine around the 2-core run; the 30 s aim
-is not met (see `signoff/pending`).
+The CI job of commit 0f94e9e took 10 min 43 s and 77 CPU-minutes on 8
+cores, and 42 min 33 s and 79 CPU-minutes on 2 cores (`taskset -c 0,1`),
+against 78 min 39 s and 141 CPU-minutes for commit db66990 on 2 cores of the
+same machine. A linearity run alone at tt took 43 s of CPU, beside 59 s to
+67 s for the deck of db66990 on the same machine around the 2-core run; the
+2-core target in proportion to that and the 30 s aim are not met (see
+`signoff/pending`).
 Everything that is not met is listed in `signoff/pending`.
 
 ## Other targets
