@@ -79,7 +79,8 @@ Pins
    * - VREFH_IN, VREFL_IN
      - input
      - 2.1 V and 0.6 V
-     - reference inputs into MOS gates, no DC current
+     - reference inputs into MOS gates, no DC current, each driven from at
+       most 100 ohm
    * - OUTP, OUTN
      - output
      - 0.6 V to 2.1 V
@@ -104,8 +105,8 @@ conditions the testbenches apply.
    * - Temperature
      - -40 C to 125 C
    * - References
-     - 2.1 V and 0.6 V, each through 100 ohm (transient benches) or
-       1 kohm (DC sweeps) of source resistance
+     - 2.1 V and 0.6 V, each from a source of at most 100 ohm (transient
+       and loop-gain benches), or 1 kohm in the DC sweeps
    * - Bias
      - 10 uA into IBIAS
    * - Loads
@@ -113,6 +114,10 @@ conditions the testbenches apply.
    * - Code and clock
      - code through 100 ohm and clock through 50 ohm, with 0.5 ns edges,
        clock up to 5 MHz
+
+The reference inputs draw no DC current, but the buffers' phase margin falls
+as the source resistance rises, most in the VREFL buffer, so drive each input
+from at most 100 ohm, the source of the loop-gain bench.
 
 The four corners of sign-off are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V,
 -40 C, resistors and capacitors worst), slow_hot (ss, 2.7 V, 125 C,

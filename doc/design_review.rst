@@ -396,6 +396,12 @@ will cover it once it is built.
      - Not adopted. Every swept netlist that gives a row keeps the shifters
        on transistors.
      - ``linearity`` bench as it stands
+   * - 44
+     - The documents called the reference inputs high impedance, yet a
+       source of a few kohm costs the VREFL buffer its phase margin.
+     - costs margin
+     - README and datasheet bound each source to 100 ohm.
+     - ``reference_loop`` bench, 100 ohm sources
 
 Findings 15 to 21 came from a second reading of the plan and from a review of
 the first circuit, in which its netlists, benches and measurement scripts were

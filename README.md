@@ -140,7 +140,7 @@ holds and the starting levels of the other benches' operating points
 | RST_N | input | VDDL | asynchronous reset, low active, loads code 512 |
 | CODE[9:0] | input | VDDL | offset-binary code |
 | IBIAS | input | about 0.8 V | 10 uA sunk into the pin |
-| VREFH_IN, VREFL_IN | input | 2.1 V, 0.6 V | reference inputs, high impedance |
+| VREFH_IN, VREFL_IN | input | 2.1 V, 0.6 V | reference inputs into MOS gates, each driven from at most 100 ohm |
 | OUTP, OUTN | output | 0.6 V to 2.1 V | each loaded by 2 pF and 200 kohm to 1.35 V |
 
 ## Tools
